@@ -1,0 +1,55 @@
+# essrx
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+BENCHES := ac_fast ac_slow noise_fast stability walk function startup calibration jitter
+
+.PHONY: all typical check test signoff pending dac-step cal-on-level clean
+
+all: build/calibration.vvp
+
+# compile the logic for d_cosim
+build/calibration.vvp: rtl/calibration.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $<
+
+# run every bench at the typical corner
+typical: all
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench (tt)"; \
+	  signoff sim signoff/essrx.toml $$bench --corner tt || exit 1; \
+	done
+
+test: all
+	$(PYTHON) -m pytest -v tests
+
+# whole sign-off of each configuration, timed
+signoff: all
+	@status=0; \
+	for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$config"; \
+	  start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "== $$config took $$(( $$(date +%s) - start )) s of wall time"; \
+	done; \
+	exit $$status
+
+# long records outside CI, written to doc/results
+dac-step: all
+	mkdir -p doc/results
+	signoff sim benches/sweeps.toml dac_step --corner tt | tee build/dac_step.log
+	$(PYTHON) -m measure.record "DAC step over every threshold code" "make dac-step" dac_step build/dac_step.log doc/results/dac_step.md
+
+cal-on-level: all
+	mkdir -p doc/results
+	signoff sim benches/sweeps.toml cal_on_level --corner tt | tee build/cal_on_level.log
+	$(PYTHON) -m measure.record "Search with the offset on a DAC level" "make cal-on-level" cal_on_level build/cal_on_level.log doc/results/cal_on_level.md
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: test signoff pending
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,68 @@
+* essrx bench harness
+
+* defaults, which a bench overrides after its include
+.param supply_v0={vdd} supply_ramp=1n
+.param range_start=0 range_end=0 range_switch=1
+.param thr_lo_code=0 thr_hi_code=0
+
+* supplies through their feed resistance
+Vsupa supa 0 pwl(0 {supply_v0} {supply_ramp} {vdd})
+Vsupd supd 0 pwl(0 {supply_v0*vddd/vdd} {supply_ramp} {vddd})
+Rsupa supa vdda 0.5
+Rsupd supd vddd 0.5
+Rgnda vssa 0 0.5
+Rgndd vssd 0 0.5
+
+* bench reference
+Vvref vref_source 0 0.6
+Rvref vref_source vref 1k
+
+* APD and pad on inp, matching dummy on inn
+Capd inp 0 0.5p
+xpad_p inp 0 cparasitic c=0.2p
+Cdummy inn 0 0.5p
+xpad_n inn 0 cparasitic c=0.2p
+
+* APD photocurrent: Gaussian of the given FWHM, sampled every half sigma
+.subckt apd_pulse node params: peak=20u tpk=10n fwhm=300p
+.param sigma={fwhm/2.3548}
+Iphoto 0 node pwl(0 0
++ {tpk-5*sigma} {peak*exp(-12.5)}
++ {tpk-4.5*sigma} {peak*exp(-10.125)}
++ {tpk-4*sigma} {peak*exp(-8)}
++ {tpk-3.5*sigma} {peak*exp(-6.125)}
++ {tpk-3*sigma} {peak*exp(-4.5)}
++ {tpk-2.5*sigma} {peak*exp(-3.125)}
++ {tpk-2*sigma} {peak*exp(-2)}
++ {tpk-1.5*sigma} {peak*exp(-1.125)}
++ {tpk-1*sigma} {peak*exp(-0.5)}
++ {tpk-0.5*sigma} {peak*exp(-0.125)}
++ {tpk} {peak}
++ {tpk+0.5*sigma} {peak*exp(-0.125)}
++ {tpk+1*sigma} {peak*exp(-0.5)}
++ {tpk+1.5*sigma} {peak*exp(-1.125)}
++ {tpk+2*sigma} {peak*exp(-2)}
++ {tpk+2.5*sigma} {peak*exp(-3.125)}
++ {tpk+3*sigma} {peak*exp(-4.5)}
++ {tpk+3.5*sigma} {peak*exp(-6.125)}
++ {tpk+4*sigma} {peak*exp(-8)}
++ {tpk+4.5*sigma} {peak*exp(-10.125)}
++ {tpk+5*sigma} {peak*exp(-12.5)})
+.ends apd_pulse
+
+* range pin
+Vrange range_source 0 pwl(0 {range_start*vdd} {range_switch} {range_start*vdd} {range_switch+100p} {range_end*vdd})
+Rrange range_source range 50
+
+* the channel
+xdut inp inn vref range
++ dlo0 dlo1 dlo2 dlo3 dlo4 dlo5 dlo6
++ dhi0 dhi1 dhi2 dhi3 dhi4 dhi5 dhi6
++ busy mark_lo mark_hi vdda vssa vddd vssd essrx
+
+* TDC inputs: the kit's buffer and 50 fF
+Vsuptdc suptdc 0 {vddd}
+xtdc_lo tdc_lo mark_lo suptdc 0 sg13g2_buf_1
+xtdc_hi tdc_hi mark_hi suptdc 0 sg13g2_buf_1
+Ctdc_lo tdc_lo 0 50f
+Ctdc_hi tdc_hi 0 50f

@@ -1,0 +1,145 @@
+* stability: Tian probes on every loop
+.include $ROOT/cells/essrx.sp
+.include $ROOT/benches/harness.sp
+.include $ROOT/benches/codes.sp
+
+* Each probe is a zero-volt source in its cell at a loop's break point.
+* These sources inject into the load side and stay at zero until altered.
+Iinj_outerp 0 xdut.xtia.fbp dc 0 ac 0
+Iinj_outern 0 xdut.xtia.fbn dc 0 ac 0
+Iinj_innerp 0 xdut.xtia.firstp dc 0 ac 0
+Iinj_innern 0 xdut.xtia.firstn dc 0 ac 0
+Iinj_cm 0 xdut.xtia.cmgate dc 0 ac 0
+Iinj_bias 0 xdut.xbias.gate dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* fast range
+alterparam range_start = 0
+alterparam range_end = 0
+reset
+
+* outer loop, fast range
+alter @v.xdut.xtia.vprobe_outerp[acmag] = 1
+alter @v.xdut.xtia.vprobe_outern[acmag] = 1
+alter @v.xdut.xtia.vprobe_outern[acphase] = 180
+ac dec 20 1e4 1e11
+let drive = v(xdut.tiap) - v(xdut.tian)
+let load = v(xdut.xtia.fbp) - v(xdut.xtia.fbn)
+wrdata stab_outer_fast_v.txt drive load
+alter @v.xdut.xtia.vprobe_outerp[acmag] = 0
+alter @v.xdut.xtia.vprobe_outern[acmag] = 0
+alter @iinj_outerp[acmag] = 1
+alter @iinj_outern[acmag] = 1
+alter @iinj_outern[acphase] = 180
+ac dec 20 1e4 1e11
+let into_drive = i(v.xdut.xtia.vprobe_outerp) - i(v.xdut.xtia.vprobe_outern)
+wrdata stab_outer_fast_i.txt into_drive
+alter @iinj_outerp[acmag] = 0
+alter @iinj_outern[acmag] = 0
+
+* inner loop, fast range
+alter @v.xdut.xtia.vprobe_innerp[acmag] = 1
+alter @v.xdut.xtia.vprobe_innern[acmag] = 1
+alter @v.xdut.xtia.vprobe_innern[acphase] = 180
+ac dec 20 1e4 1e11
+let drive = v(xdut.xtia.gmfp) - v(xdut.xtia.gmfn)
+let load = v(xdut.xtia.firstp) - v(xdut.xtia.firstn)
+wrdata stab_inner_fast_v.txt drive load
+alter @v.xdut.xtia.vprobe_innerp[acmag] = 0
+alter @v.xdut.xtia.vprobe_innern[acmag] = 0
+alter @iinj_innerp[acmag] = 1
+alter @iinj_innern[acmag] = 1
+alter @iinj_innern[acphase] = 180
+ac dec 20 1e4 1e11
+let into_drive = i(v.xdut.xtia.vprobe_innerp) - i(v.xdut.xtia.vprobe_innern)
+wrdata stab_inner_fast_i.txt into_drive
+alter @iinj_innerp[acmag] = 0
+alter @iinj_innern[acmag] = 0
+
+* cm loop, fast range
+alter @v.xdut.xtia.vprobe_cm[acmag] = 1
+ac dec 20 1e4 1e11
+let drive = v(xdut.xtia.cmout)
+let load = v(xdut.xtia.cmgate)
+wrdata stab_cm_fast_v.txt drive load
+alter @v.xdut.xtia.vprobe_cm[acmag] = 0
+alter @iinj_cm[acmag] = 1
+ac dec 20 1e4 1e11
+let into_drive = i(v.xdut.xtia.vprobe_cm)
+wrdata stab_cm_fast_i.txt into_drive
+alter @iinj_cm[acmag] = 0
+
+* slow range
+alterparam range_start = 1
+alterparam range_end = 1
+reset
+
+* outer loop, slow range
+alter @v.xdut.xtia.vprobe_outerp[acmag] = 1
+alter @v.xdut.xtia.vprobe_outern[acmag] = 1
+alter @v.xdut.xtia.vprobe_outern[acphase] = 180
+ac dec 20 1e4 1e11
+let drive = v(xdut.tiap) - v(xdut.tian)
+let load = v(xdut.xtia.fbp) - v(xdut.xtia.fbn)
+wrdata stab_outer_slow_v.txt drive load
+alter @v.xdut.xtia.vprobe_outerp[acmag] = 0
+alter @v.xdut.xtia.vprobe_outern[acmag] = 0
+alter @iinj_outerp[acmag] = 1
+alter @iinj_outern[acmag] = 1
+alter @iinj_outern[acphase] = 180
+ac dec 20 1e4 1e11
+let into_drive = i(v.xdut.xtia.vprobe_outerp) - i(v.xdut.xtia.vprobe_outern)
+wrdata stab_outer_slow_i.txt into_drive
+alter @iinj_outerp[acmag] = 0
+alter @iinj_outern[acmag] = 0
+
+* inner loop, slow range
+alter @v.xdut.xtia.vprobe_innerp[acmag] = 1
+alter @v.xdut.xtia.vprobe_innern[acmag] = 1
+alter @v.xdut.xtia.vprobe_innern[acphase] = 180
+ac dec 20 1e4 1e11
+let drive = v(xdut.xtia.gmfp) - v(xdut.xtia.gmfn)
+let load = v(xdut.xtia.firstp) - v(xdut.xtia.firstn)
+wrdata stab_inner_slow_v.txt drive load
+alter @v.xdut.xtia.vprobe_innerp[acmag] = 0
+alter @v.xdut.xtia.vprobe_innern[acmag] = 0
+alter @iinj_innerp[acmag] = 1
+alter @iinj_innern[acmag] = 1
+alter @iinj_innern[acphase] = 180
+ac dec 20 1e4 1e11
+let into_drive = i(v.xdut.xtia.vprobe_innerp) - i(v.xdut.xtia.vprobe_innern)
+wrdata stab_inner_slow_i.txt into_drive
+alter @iinj_innerp[acmag] = 0
+alter @iinj_innern[acmag] = 0
+
+* cm loop, slow range
+alter @v.xdut.xtia.vprobe_cm[acmag] = 1
+ac dec 20 1e4 1e11
+let drive = v(xdut.xtia.cmout)
+let load = v(xdut.xtia.cmgate)
+wrdata stab_cm_slow_v.txt drive load
+alter @v.xdut.xtia.vprobe_cm[acmag] = 0
+alter @iinj_cm[acmag] = 1
+ac dec 20 1e4 1e11
+let into_drive = i(v.xdut.xtia.vprobe_cm)
+wrdata stab_cm_slow_i.txt into_drive
+alter @iinj_cm[acmag] = 0
+
+* bias opamp loop; its probe runs from the opamp output (+) to the gates
+alter @v.xdut.xbias.vprobe_opamp[acmag] = 1
+ac dec 20 1e2 1e11
+let drive = v(xdut.xbias.amp)
+let load = v(xdut.xbias.gate)
+wrdata stab_bias_v.txt drive load
+alter @v.xdut.xbias.vprobe_opamp[acmag] = 0
+alter @iinj_bias[acmag] = 1
+ac dec 20 1e2 1e11
+let into_drive = -i(v.xdut.xbias.vprobe_opamp)
+wrdata stab_bias_i.txt into_drive
+alter @iinj_bias[acmag] = 0
+.endc
+.end

@@ -1,0 +1,34 @@
+* walk: leading-edge delay of the low comparator against pulse height
+.include $ROOT/cells/essrx.sp
+.include $ROOT/benches/harness.sp
+.include $ROOT/benches/codes.sp
+.param thr_lo_code=27 thr_hi_code=40
+.param peak=20u
+.options method=gear
+
+xapd inp apd_pulse peak={peak} tpk=10n fwhm=300p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p 30n
+let cm = (v(inp) + v(inn)) / 2
+wrdata walk_20ua.txt v(tdc_lo) v(vddd) cm
+alterparam peak=50u
+reset
+tran 5p 30n
+let cm = (v(inp) + v(inn)) / 2
+wrdata walk_50ua.txt v(tdc_lo) v(vddd) cm
+alterparam peak=100u
+reset
+tran 5p 30n
+let cm = (v(inp) + v(inn)) / 2
+wrdata walk_100ua.txt v(tdc_lo) v(vddd) cm
+alterparam peak=250u
+reset
+tran 5p 30n
+let cm = (v(inp) + v(inn)) / 2
+wrdata walk_250ua.txt v(tdc_lo) v(vddd) cm
+.endc
+.end

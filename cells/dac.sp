@@ -1,0 +1,137 @@
+* threshold DAC
+.subckt dac d0 d1 d2 d3 d4 d5 d6 busy outp outn ndac vddd vssd vssa
+
+* switch-on level
+* The switch gates swing between vssd and von, which a replica of one cell sets so that
+* every current source sees the drain voltage of the ndac diode (0.5 percent per 10 mV).
+* XR1 drops the replica sink to near the cell drain voltage, so the replica carries close to four units.
+XMr1 sink ndac vssa vssa sg13_lv_nmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ 4 units, 2.5 uA replica current
+XR1 mirror sink vssa rppd w=0.5u l=292u b=0 $ 150 kOhm, puts XMr1 within 0.12 V of the cell drain voltage at every corner
+XMr2 mirror mirror vddd vddd sg13_lv_pmos w=16u l=2u ng=2 as=4.08p ad=2.72p ps=24.72u pd=16.68u $ weak inversion and l=2u, so the copy holds with 0.15 V across XMr3 at ss_cold
+XMr3 von mirror vddd vddd sg13_lv_pmos w=16u l=2u ng=2 as=4.08p ad=2.72p ps=24.72u pd=16.68u $ matched to XMr2, 57 mV out of triode at ss_cold
+XMr4 von von replica vssa sg13_lv_nmos w=0.6u l=0.25u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u $ four unit switches, same current density as every cell switch
+XMr5 replica replica vssa vssa sg13_lv_nmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ four unit sources as a diode, so the cells sit at the reference's drain voltage
+XC1 von vssa cap_cmim w=30u l=30u $ 1.4 pF holds von while the drivers switch
+
+* d0 drivers
+XMd01 d0inv d0 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
+XMd02 d0inv d0 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
+XMd03 d0buf d0inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
+XMd04 d0buf d0inv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
+XMd05 d0on d0inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
+XMd06 d0on d0inv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
+XMd07 d0off d0buf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
+XMd08 d0off d0buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
+
+* d1 drivers
+XMd11 d1inv d1 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
+XMd12 d1inv d1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
+XMd13 d1buf d1inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
+XMd14 d1buf d1inv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
+XMd15 d1on d1inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
+XMd16 d1on d1inv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
+XMd17 d1off d1buf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
+XMd18 d1off d1buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
+
+* d2 drivers
+XMd21 d2inv d2 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
+XMd22 d2inv d2 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
+XMd23 d2buf d2inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
+XMd24 d2buf d2inv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
+XMd25 d2on d2inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
+XMd26 d2on d2inv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
+XMd27 d2off d2buf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
+XMd28 d2off d2buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
+
+* d3 drivers
+XMd31 d3inv d3 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
+XMd32 d3inv d3 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
+XMd33 d3buf d3inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
+XMd34 d3buf d3inv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
+XMd35 d3on d3inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
+XMd36 d3on d3inv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
+XMd37 d3off d3buf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
+XMd38 d3off d3buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
+
+* d4 drivers
+XMd41 d4inv d4 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
+XMd42 d4inv d4 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
+XMd43 d4buf d4inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
+XMd44 d4buf d4inv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
+XMd45 d4on d4inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
+XMd46 d4on d4inv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
+XMd47 d4off d4buf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
+XMd48 d4off d4buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
+
+* d5 drivers
+XMd51 d5inv d5 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
+XMd52 d5inv d5 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
+XMd53 d5buf d5inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
+XMd54 d5buf d5inv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
+XMd55 d5on d5inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
+XMd56 d5on d5inv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
+XMd57 d5off d5buf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
+XMd58 d5off d5buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
+
+* d6 drivers
+XMd61 d6inv d6 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
+XMd62 d6inv d6 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
+XMd63 d6buf d6inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
+XMd64 d6buf d6inv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
+XMd65 d6on d6inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
+XMd66 d6on d6inv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
+XMd67 d6off d6buf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
+XMd68 d6off d6buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
+
+* busy drivers
+XMbusy1 busyinv busy vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
+XMbusy2 busyinv busy vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
+XMbusy3 busybuf busyinv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
+XMbusy4 busybuf busyinv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
+XMbusy5 busyon busyinv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
+XMbusy6 busyon busyinv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
+XMbusy7 busyoff busybuf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
+XMbusy8 busyoff busybuf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
+
+* Each current source has its own switch pair, both held in saturation at vdda - 0.40 V.
+* cell 0
+XM0s cell0 ndac vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1 unit fingers of w=1u l=2u, one mismatch draw per cell
+XM0p outp d0on cell0 vssa sg13_lv_nmos w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ 1 unit switches of 0.15u, same density as the replica
+XM0n outn d0off cell0 vssa sg13_lv_nmos w=0.15u l=0.25u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matched to the outp switch
+
+* cell 1
+XM1s cell1 ndac vssa vssa sg13_lv_nmos w=2u l=2u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u $ 2 unit fingers of w=1u l=2u, one mismatch draw per cell
+XM1p outp d1on cell1 vssa sg13_lv_nmos w=0.3u l=0.25u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u $ 2 unit switches of 0.15u, same density as the replica
+XM1n outn d1off cell1 vssa sg13_lv_nmos w=0.3u l=0.25u ng=2 as=0.102p ad=0.051p ps=1.96u pd=0.98u $ matched to the outp switch
+
+* cell 2
+XM2s cell2 ndac vssa vssa sg13_lv_nmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ 4 unit fingers of w=1u l=2u, one mismatch draw per cell
+XM2p outp d2on cell2 vssa sg13_lv_nmos w=0.6u l=0.25u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u $ 4 unit switches of 0.15u, same density as the replica
+XM2n outn d2off cell2 vssa sg13_lv_nmos w=0.6u l=0.25u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u $ matched to the outp switch
+
+* cell 3
+XM3s cell3 ndac vssa vssa sg13_lv_nmos w=8u l=2u ng=8 as=1.7p ad=1.36p ps=13.4u pd=10.72u $ 8 unit fingers of w=1u l=2u, one mismatch draw per cell
+XM3p outp d3on cell3 vssa sg13_lv_nmos w=1.2u l=0.25u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u $ 8 unit switches of 0.15u, same density as the replica
+XM3n outn d3off cell3 vssa sg13_lv_nmos w=1.2u l=0.25u ng=8 as=0.255p ad=0.204p ps=4.9u pd=3.92u $ matched to the outp switch
+
+* cell 4
+XM4s cell4 ndac vssa vssa sg13_lv_nmos w=16u l=2u ng=16 as=3.06p ad=2.72p ps=24.12u pd=21.44u $ 16 unit fingers of w=1u l=2u, one mismatch draw per cell
+XM4p outp d4on cell4 vssa sg13_lv_nmos w=2.4u l=0.25u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u $ 16 unit switches of 0.15u, same density as the replica
+XM4n outn d4off cell4 vssa sg13_lv_nmos w=2.4u l=0.25u ng=16 as=0.459p ad=0.408p ps=8.82u pd=7.84u $ matched to the outp switch
+
+* cell 5
+XM5s cell5 ndac vssa vssa sg13_lv_nmos w=32u l=2u ng=32 as=5.78p ad=5.44p ps=45.56u pd=42.88u $ 32 unit fingers of w=1u l=2u, one mismatch draw per cell
+XM5p outp d5on cell5 vssa sg13_lv_nmos w=4.8u l=0.25u ng=32 as=0.867p ad=0.816p ps=16.66u pd=15.68u $ 32 unit switches of 0.15u, same density as the replica
+XM5n outn d5off cell5 vssa sg13_lv_nmos w=4.8u l=0.25u ng=32 as=0.867p ad=0.816p ps=16.66u pd=15.68u $ matched to the outp switch
+
+* cell 6
+XM6s cell6 ndac vssa vssa sg13_lv_nmos w=64u l=2u ng=64 as=11.22p ad=10.88p ps=88.44u pd=85.76u $ 64 unit fingers of w=1u l=2u, one mismatch draw per cell
+XM6p outp d6on cell6 vssa sg13_lv_nmos w=9.6u l=0.25u ng=64 as=1.683p ad=1.632p ps=32.34u pd=31.36u $ 64 unit switches of 0.15u, same density as the replica
+XM6n outn d6off cell6 vssa sg13_lv_nmos w=9.6u l=0.25u ng=64 as=1.683p ad=1.632p ps=32.34u pd=31.36u $ matched to the outp switch
+
+* half cell
+XMh1 half ndac vssa vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ with XMh2 one device of twice the unit length, half a unit; this one runs in triode by design
+XMh2 cellh ndac half vssa sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ upper half of the stacked half-unit source
+XMhn outn busyon cellh vssa sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ half a unit switch, 0.15u at twice the length
+XMhp outp busyoff cellh vssa sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ matched to XMhn
+.ends

@@ -1,0 +1,84 @@
+* TIA core
+.subckt tia inp inn outp outn range nbias pbias vdda vssa
+
+* input pair
+XM1p firstn inp tail1 vssa sg13_lv_nmos w=128u l=0.2u ng=16 as=23.12p ad=23.12p ps=141.8u pd=141.8u $ 1.15 mA each, moderate inversion for gm, low vgs for the tail
+XM1n firstp inn tail1 vssa sg13_lv_nmos w=128u l=0.2u ng=16 as=23.12p ad=23.12p ps=141.8u pd=141.8u $ 1.15 mA each, moderate inversion for gm, low vgs for the tail
+XM1t tail1 nbias vssa vssa sg13_lv_nmos w=400u l=0.5u ng=40 as=69.7p ad=69.7p ps=423.9u pd=423.9u $ 80 units, 2 mA
+
+* first stage load
+* The pmos sources carry most of the drain current, so the resistors drop only
+* about 0.2 V and stage two keeps its tail out of triode at ss_cold.
+XP1p firstp pbias vdda vdda sg13_lv_pmos w=360u l=0.5u ng=36 as=62.9p ad=62.9p ps=382.6u pd=382.6u $ 36 units, 0.84 mA as mirrored
+XP1n firstn pbias vdda vdda sg13_lv_pmos w=360u l=0.5u ng=36 as=62.9p ad=62.9p ps=382.6u pd=382.6u $ 36 units, 0.84 mA as mirrored
+XR1p vdda firstp vssa rppd w=4u l=10.16u b=0 $ 670 Ohm, 0.31 mA, sets the stage one common mode
+XR1n vdda firstn vssa rppd w=4u l=10.16u b=0 $ 670 Ohm, 0.31 mA, sets the stage one common mode
+
+* second stage
+XM2p outn firstp tail2 vssa sg13_lv_nmos w=64u l=0.2u ng=8 as=12.24p ad=12.24p ps=75.06u pd=75.06u $ 0.8 mA each, wide for low vgs, l for gds
+XM2n outp firstn tail2 vssa sg13_lv_nmos w=64u l=0.2u ng=8 as=12.24p ad=12.24p ps=75.06u pd=75.06u $ 0.8 mA each, wide for low vgs, l for gds
+XM2t tail2 nbias vssa vssa sg13_lv_nmos w=280u l=0.5u ng=28 as=49.3p ad=49.3p ps=299.9u pd=299.9u $ 56 units, 1.4 mA
+XR2p vdda outp vssa rppd w=2u l=7.51u b=0 $ 1 kOhm, 0.45 mA at tt
+XR2n vdda outn vssa rppd w=2u l=7.51u b=0 $ 1 kOhm, 0.45 mA at tt
+
+* gmf feedback pair
+* A stronger gmf lowered the gain to 10 and the bandwidth to 300 MHz, so the
+* inner loop is kept light and only trims the amplifier gain to about 18.
+XMfp gmfp outp tailf vssa sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 12 uA each, 0.2 mS
+XMfn gmfn outn tailf vssa sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 12 uA each, 0.2 mS
+XMft tailf nbias vssa vssa sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 1 unit, 25 uA
+Vprobe_innerp firstp gmfp 0
+Vprobe_innern firstn gmfn 0
+
+* common-mode sense and reference
+* The reference is an input-pair replica over 0.25 V, so the input tail keeps its headroom
+* while the threshold moves with corner.
+XRsp outp cmsense vssa rppd w=1u l=38.64u b=0 $ 10 kOhm, keeps the sense pole clear of the loop crossover
+XRsn outn cmsense vssa rppd w=1u l=38.64u b=0 $ 10 kOhm, keeps the sense pole clear of the loop crossover
+XMrp cmref pbias vdda vdda sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ one pbias unit, 25 uA
+XMrn cmref cmref replica vssa sg13_lv_nmos w=3.2u l=0.2u ng=1 as=1.088p ad=1.088p ps=7.08u pd=7.08u $ input device density at 25 uA
+XRr replica vssa vssa rppd w=1u l=38.64u b=0 $ 10 kOhm, 0.25 V for the input tail
+
+* common-mode feedback amplifier
+XM3a cmdiode cmsense tail3 vssa sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 25 uA each, high vgs so the tail sits low and cmout can swing down
+XM3b cmout cmref tail3 vssa sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 25 uA each, high vgs so the tail sits low and cmout can swing down
+XM3t tail3 nbias vssa vssa sg13_lv_nmos w=10u l=0.5u ng=2 as=2.55p ad=2.55p ps=16.02u pd=16.02u $ 2 units, 50 uA
+XM4a cmdiode cmdiode vdda vdda sg13_lv_pmos w=8u l=0.2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror unit
+XM4b cmout cmdiode vdda vdda sg13_lv_pmos w=8u l=0.2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror unit
+Vprobe_cm cmgate cmout 0
+XCcm vdda cmgate cap_cmim w=12u l=12u $ 218 fF, common-mode loop dominant pole
+
+* common-mode current sources
+XM5p outp cmgate vdda vdda sg13_lv_pmos w=160u l=0.2u ng=20 as=28.56p ad=28.56p ps=175.1u pd=175.1u $ 20 mirror units, up to 0.6 mA at ss_cold within the amplifier's swing
+XM5n outn cmgate vdda vdda sg13_lv_pmos w=160u l=0.2u ng=20 as=28.56p ad=28.56p ps=175.1u pd=175.1u $ 20 mirror units, up to 0.6 mA at ss_cold within the amplifier's swing
+
+* outer loop probes
+Vprobe_outerp fbp outp 0
+Vprobe_outern fbn outn 0
+
+* fast shunt set
+* The switches sit at the input end, where the swing is least. At a 0.73 V common mode
+* the nmos has under 0.5 V of drive, so the pmos carries the switch.
+XRfastp fbp fastp vssa rppd w=1u l=23.07u b=0 $ 6 kOhm
+XRfastn fbn fastn vssa rppd w=1u l=23.07u b=0 $ 6 kOhm
+XSfastpn fastp rangeb inn vssa sg13_lv_nmos w=16u l=0.13u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u $ little help at 0.75 V, kept for lower common modes
+XSfastpp fastp range inn vdda sg13_lv_pmos w=64u l=0.13u ng=8 as=12.24p ad=12.24p ps=75.06u pd=75.06u $ 103 Ohm with the nmos at tt, 1.7% of 6 kOhm
+XSfastnn fastn rangeb inp vssa sg13_lv_nmos w=16u l=0.13u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u $ little help at 0.75 V, kept for lower common modes
+XSfastnp fastn range inp vdda sg13_lv_pmos w=64u l=0.13u ng=8 as=12.24p ad=12.24p ps=75.06u pd=75.06u $ 103 Ohm with the nmos at tt, 1.7% of 6 kOhm
+
+* slow shunt set
+XRslowp fbp slowp vssa rppd w=1u l=69.77u b=0 $ 18 kOhm
+XRslown fbn slown vssa rppd w=1u l=69.77u b=0 $ 18 kOhm
+XSslowpn slowp range inn vssa sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ little help at 0.75 V, kept for lower common modes
+XSslowpp slowp rangeb inn vdda sg13_lv_pmos w=32u l=0.13u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ 211 Ohm with the nmos at tt, 1.2% of 18 kOhm
+XSslownn slown range inp vssa sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ little help at 0.75 V, kept for lower common modes
+XSslownp slown rangeb inp vdda sg13_lv_pmos w=32u l=0.13u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ 211 Ohm with the nmos at tt, 1.2% of 18 kOhm
+
+* range complement
+XMip rangeb range vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives about 70 fF of switch gates
+XMin rangeb range vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives about 70 fF of switch gates
+
+* wire loads
+XCop outp vssa cparasitic c=10f
+XCon outn vssa cparasitic c=10f
+.ends

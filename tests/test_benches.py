@@ -1,0 +1,229 @@
+import numpy as np
+import pytest
+
+from measure import benches
+from measure.data import DataError
+
+
+def write_table(path, columns):
+    """Write a wrdata-style record; a complex vector is two columns of one name."""
+    pairs = list(columns.items()) if isinstance(columns, dict) else list(columns)
+    names = [name for name, _ in pairs]
+    rows = np.column_stack([values for _, values in pairs])
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(names) + "\n")
+        for row in rows:
+            handle.write(" " + " ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def figures(capsys):
+    values = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, _, text = line.partition(" = ")
+        values[name] = float(text)
+    return values
+
+
+VDD = 1.2
+
+
+def code_bits(code):
+    unsigned = code + 128 if code < 0 else code
+    return [(unsigned >> bit) & 1 for bit in range(7)]
+
+
+def calibration_record(path, error_lo_mv, error_hi_mv, code_lo, code_hi, busy_until=1.0e-6):
+    time = np.arange(0, 2.28e-6, 0.5e-9)
+    ramp = np.interp(time, [0, 1.60e-6, 1.61e-6, 1.935e-6, 2.26e-6, 2.27e-6, 3e-6], [0, 0, 25e-3, 95e-3, 25e-3, 0, 0])
+    columns = {"time": time}
+    for side, branch, code, error, zero in (
+        ("lo", "branch_a", 27, error_lo_mv, 2e-3),
+        ("hi", "branch_b", 40, error_hi_mv, -3e-3),
+    ):
+        columns[branch] = zero + ramp
+        trip = (code * 1.5 + error) * 1e-3
+        columns[f"v(tdc_{side})"] = np.where(ramp > trip, VDD, 0.0)
+    columns["v(busy)"] = np.where((time > 0.1e-6) & (time < busy_until), VDD, 0.0)
+    for prefix, code in (("clo", code_lo), ("chi", code_hi)):
+        for bit, level in enumerate(code_bits(code)):
+            columns[f"v({prefix}{bit})"] = np.full_like(time, level * VDD)
+    write_table(path / "calibration.txt", columns)
+
+
+@pytest.mark.parametrize("error_lo, error_hi", [(1.2, -0.4), (-0.4, 1.2)])
+def test_calibration_takes_worst_comparator(tmp_path, capsys, error_lo, error_hi):
+    calibration_record(tmp_path, error_lo, error_hi, -5, 9)
+    benches.bench_calibration(tmp_path)
+    values = figures(capsys)
+    assert values["residual_lo_mv"] == pytest.approx(error_lo, abs=0.1)
+    assert values["residual_hi_mv"] == pytest.approx(error_hi, abs=0.1)
+    assert values["threshold_error_mv"] == pytest.approx(1.2, abs=0.1)
+    assert values["cal_lo_code"] == -5
+    assert values["cal_hi_code"] == 9
+
+
+@pytest.mark.parametrize("code_lo, code_hi, offset", [(-12, 5, -18.0), (5, -12, -18.0), (3, 7, 10.5)])
+def test_untrimmed_offset_takes_larger_code(tmp_path, capsys, code_lo, code_hi, offset):
+    calibration_record(tmp_path, 0.0, 0.0, code_lo, code_hi)
+    benches.bench_calibration(tmp_path)
+    assert figures(capsys)["untrimmed_offset_mv"] == pytest.approx(offset)
+
+
+def test_calibration_still_busy_fails(tmp_path):
+    calibration_record(tmp_path, 0.0, 0.0, 0, 0, busy_until=1.58e-6)
+    with pytest.raises(DataError, match="not finished"):
+        benches.bench_calibration(tmp_path)
+
+
+def test_calibration_missing_record_fails(tmp_path):
+    with pytest.raises(DataError):
+        benches.bench_calibration(tmp_path)
+
+
+def walk_records(path, delays_ns):
+    time = np.arange(0, 30e-9, 2e-12)
+    for peak, delay in zip(benches.WALK_PEAKS_UA, delays_ns):
+        edge = benches.WALK_PULSE_S + delay * 1e-9
+        write_table(
+            path / f"walk_{peak}ua.txt",
+            {
+                "time": time,
+                "v(tdc_lo)": np.where(time > edge, VDD, 0.0),
+                "v(vddd)": np.full_like(time, VDD),
+                "cm": 0.7 + 0.05 * np.exp(-(((time - 10e-9) / 0.2e-9) ** 2)),
+            },
+        )
+
+
+@pytest.mark.parametrize("delays", [(1.9, 1.2, 0.9, 0.7), (0.7, 0.9, 1.2, 1.9)])
+def test_walk_is_spread_of_delays(tmp_path, capsys, delays):
+    walk_records(tmp_path, delays)
+    benches.bench_walk(tmp_path)
+    values = figures(capsys)
+    assert values["walk_ns"] == pytest.approx(1.2, abs=0.01)
+    assert values["delay_20ua_ns"] == pytest.approx(delays[0], abs=0.01)
+    assert values["input_cm_rise_mv"] == pytest.approx(50, abs=1)
+
+
+def test_walk_without_edge_fails(tmp_path):
+    walk_records(tmp_path, (1.0, 1.0, 1.0, 1.0))
+    time = np.arange(0, 30e-9, 2e-12)
+    write_table(
+        tmp_path / "walk_50ua.txt",
+        {"time": time, "v(tdc_lo)": np.zeros_like(time), "v(vddd)": np.full_like(time, VDD), "cm": np.full_like(time, 0.7)},
+    )
+    with pytest.raises(DataError, match="no leading edge"):
+        benches.bench_walk(tmp_path)
+
+
+def startup_records(path, settle_fast, settle_slow, nbias_end=0.5):
+    (path / "startup_op.txt").write_text(
+        "v(xdut.nbias) = 5.000000e-01\nv(xdut.pbias) = 7.000000e-01\nv(xdut.ndac) = 4.000000e-01\n"
+    )
+    for name, ramp, settle in (("fast", 100e-9, settle_fast), ("slow", 1e-3, settle_slow)):
+        time = np.linspace(0, ramp + 5e-6, 5001)
+        rise = np.clip((time - ramp) / settle, 0, 1) if settle > 0 else np.ones_like(time)
+        write_table(
+            path / f"startup_{name}.txt",
+            {
+                "time": time,
+                "v(vdda)": np.clip(time / ramp, 0, 1) * VDD,
+                "v(xdut.nbias)": nbias_end * rise,
+                "v(xdut.pbias)": np.full_like(time, 0.7),
+                "v(xdut.ndac)": np.full_like(time, 0.4),
+                "cm": np.full_like(time, 0.7),
+                "v(tdc_lo)": np.zeros_like(time),
+                "v(tdc_hi)": np.zeros_like(time),
+            },
+        )
+
+
+@pytest.mark.parametrize("fast, slow", [(2e-6, 0.5e-6), (0.5e-6, 2e-6)])
+def test_startup_takes_worse_ramp(tmp_path, capsys, fast, slow):
+    startup_records(tmp_path, fast, slow)
+    benches.bench_startup(tmp_path)
+    values = figures(capsys)
+    # the bias enters its 1% band at 99% of the linear rise
+    assert values["settle_us"] == pytest.approx(0.99 * 2.0, abs=0.01)
+
+
+def test_startup_dead_bias_fails(tmp_path):
+    startup_records(tmp_path, 1e-6, 1e-6, nbias_end=0.02)
+    with pytest.raises(DataError, match="did not start"):
+        benches.bench_startup(tmp_path)
+
+
+def test_ac_fast_figures(tmp_path, capsys):
+    frequency = np.logspace(6, 10, 400)
+    response = 26e3 / (1 + 1j * frequency / 350e6)
+    write_table(tmp_path / "ac_fast.txt", [("frequency", frequency), ("zt", response.real), ("zt", response.imag)])
+    benches.bench_ac_fast(tmp_path)
+    values = figures(capsys)
+    assert values["zt_kohm"] == pytest.approx(26, rel=0.005)
+    assert values["bw_mhz"] == pytest.approx(350, rel=0.01)
+
+
+def injection_records(path, name, loop, injected, frequency):
+    # an inverting stage of gain A = T (1 + k) into a load of ratio k
+    ratio = 0.25
+    gain = loop * (1 + ratio)
+    drive = (gain + ratio) / (1 + gain + ratio)
+    load = drive - 1
+    into_drive = 1 - ratio / (gain + 1 + ratio)
+    scale = injected
+    write_table(
+        path / f"stab_{name}_v.txt",
+        [("frequency", frequency), ("drive", (scale * drive).real), ("drive", (scale * drive).imag),
+         ("load", (scale * load).real), ("load", (scale * load).imag)],
+    )
+    write_table(
+        path / f"stab_{name}_i.txt",
+        [("frequency", frequency), ("into_drive", (scale * into_drive).real), ("into_drive", (scale * into_drive).imag)],
+    )
+
+
+def two_pole(frequency, dc_gain, second_pole):
+    return dc_gain / ((1 + 1j * frequency / 1e5) * (1 + 1j * frequency / second_pole))
+
+
+@pytest.mark.parametrize("weak", ["outer_fast", "cm_slow"])
+def test_stability_takes_lowest_margin(tmp_path, capsys, weak):
+    frequency = np.logspace(3, 11, 1601)
+    for loop, range_name, injected in benches.STABILITY_LOOPS:
+        name = f"{loop}_{range_name}" if range_name else loop
+        if loop == "inner":
+            gain = 0.3 / (1 + 1j * frequency / 1e9)
+        elif name == weak:
+            gain = two_pole(frequency, 1000.0, 100e6)
+        else:
+            gain = two_pole(frequency, 1000.0, 1e9)
+        injection_records(tmp_path, name, gain, injected, frequency)
+    benches.bench_stability(tmp_path)
+    values = figures(capsys)
+    assert values[f"pm_{weak}_deg"] == pytest.approx(52, abs=1)
+    assert values["pm_min_deg"] == pytest.approx(values[f"pm_{weak}_deg"])
+    assert values["inner_fast_peak_db"] == pytest.approx(20 * np.log10(0.3), abs=0.1)
+    assert "pm_inner_fast_deg" not in values
+
+
+def test_stability_missing_run_fails(tmp_path):
+    with pytest.raises(DataError, match="no such data file"):
+        benches.bench_stability(tmp_path)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_dac_step_figures(direction):
+    codes = np.arange(-64, 64)[::direction]
+    levels = -1.5 * codes.astype(float)
+    levels[codes > 10] -= 0.4  # one wide step between codes 10 and 11
+    lsb, worst = benches.step_figures(codes, levels)
+    assert lsb == pytest.approx(1.5, abs=0.02)
+    assert worst == pytest.approx(1.9, abs=1e-9)
+
+
+def test_dac_step_not_monotonic_fails():
+    codes = np.arange(-64, 64)
+    levels = -1.5 * codes.astype(float)
+    levels[70] = levels[69] + 0.1
+    with pytest.raises(DataError, match="does not rise"):
+        benches.step_figures(codes, levels)

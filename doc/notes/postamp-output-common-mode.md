@@ -1,0 +1,5 @@
+# Post-amplifier output common mode at ss_cold
+
+The branch outputs sit at vdda - 0.263 V at tt, vdda - 0.279 V at ss_hot, vdda - 0.189 V at ss_cold and vdda - 0.251 V at ff_cold, with the DAC at code 64 (`ac_<corner>.sp`, operating point). ss_cold is 61 mV above the vdda - 0.25 V end of the range given for the comparator inputs.
+
+The load drop is the constant-gm tail current times rppd, which is 0.68 times its tt value at ss_cold and 1.2 times at ss_hot. The window of 0.15 V cannot hold a spread of that size, and a larger drop at tt would take the headroom that ss_hot needs in the cascoded branch. The comparator must accept the higher common mode at ss_cold. Not fixed.
