@@ -1,3 +1,4 @@
+# Test path set-up
 import sys
 from pathlib import Path
 

@@ -1,3 +1,4 @@
+# Bench figure tests on synthetic records
 import numpy as np
 import pytest
 

@@ -1,3 +1,4 @@
+# Data file reader tests
 import numpy as np
 import pytest
 

@@ -1,3 +1,4 @@
+# Calibration logic test in Icarus
 import shutil
 import subprocess
 from pathlib import Path

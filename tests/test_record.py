@@ -1,3 +1,4 @@
+# Results page tests
 import pytest
 
 from measure.data import DataError

@@ -1,3 +1,4 @@
+# Waveform and spectrum measurement tests
 import numpy as np
 import pytest
 

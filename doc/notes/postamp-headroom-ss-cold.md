@@ -16,3 +16,7 @@ The margin is Vds less the larger of the model's saturation voltage (vdss) and V
 Branch B gives the same figures. The outputs sit at 0.843 V on the side with the full DAC current and 0.938 V on the other.
 
 Every device is at least 50 mV out of triode by the model, and the least margin is the stage-two pair at 52 mV with a 0.65 V input. By the constant-current threshold the stage-two pair is 65 mV short. Its source sits 0.33 V above vssa, and the model's threshold there is about 0.45 V, so that rule overstates its saturation voltage.
+
+## Second cut
+
+The degenerated second cut was checked at the operating point of the whole channel at ss_cold, where the TIA sets the input common mode to 0.68 V. Every stacked device is at least 76 mV out of triode, and the stage-two pairs have the least. At ss_hot the stage-two tails have 40 mV, which the ss_cold rule does not cover.

@@ -12,3 +12,7 @@ The output resistance of branch A was measured with a differential 1 A AC curren
 Only ss_cold meets the 100 times target. The first cut, with l=0.13u pairs and cascodes, gave 44 at tt. The operating point at tt shows the pair and the cascode each with an output conductance near 0.18 mS at 180 uA, because both run within 70 to 130 mV of their saturation voltage. Longer devices were tried at tt: cascode l=0.5u and pair l=0.3u or l=0.4u raised the ratio only to 77 to 80 and cut the stage-one pole to 1.0 GHz or less, so they were not kept.
 
 The DAC steps still hold within 1% at tt, ss_hot and ss_cold (see the DAC notes), because the unit current is 1.4% above its nominal value at tt and 0.5% above at ss_hot, which partly offsets the loss. The margin is small, and the branch resistance is an open item.
+
+## Second cut
+
+With the degenerated second cut, the same measurement on the whole channel's netlist (DAC at code 64) gives 87 at tt, 73 at ss_hot, 135 at ss_cold and 105 at ff_cold. tt and ss_hot are still below 100 times the load, which leaves the DAC step short at those corners. This stays open.
