@@ -21,7 +21,33 @@ One range pin selects the fast range (300 ps pulses, 6 kOhm shunt resistors per 
 
 ## Results
 
-RESULTS_TABLE
+The table below is spec/table.md of one `make check` run in a clean clone of commit 686b0c8 on 2026-12-20 (`signoff run signoff/essrx.toml`). Every figure comes from the schematic, with estimated wire loads and no extracted layout. Worst is the worst value over the four locked corners (tt, ss_hot, ss_cold, ff_cold) and, for the threshold error, over five fixed-seed mismatch samples at each corner. Where names the corner of the worst value. The rows that are not measured belong to parts that are not built yet (the channel model, the cocotb bench and reset test of the logic, and the OpenROAD flow). They stand in signoff/pending. That run ended SIGNOFF FAIL on its planted-fault check alone, because the first form of the fault gave ngspice no operating point at ss_cold (doc/notes/fault-switch-phase.md). With the fault redrawn, `signoff run signoff/essrx.toml --only faults` passed its faults check on the same day. A run whose failures are all on the pending list ends SIGNOFF OPEN, which is not a sign-off.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Fast range -3 dB bandwidth at the post-amplifier output | at least 250 | 334.68 | MHz | ss_hot | 334.68 | 429.54 | met on the schematic |
+| Fast range midband differential transimpedance at the post-amplifier output | at least 20 | 23.337 | kOhm | ss_hot | 23.337 | 25.135 | met on the schematic |
+| Slow range midband differential transimpedance at the post-amplifier output | at least 60 | 69.938 | kOhm | ss_hot | 69.938 | 75.171 | met on the schematic |
+| Fast range output noise to 1 GHz divided by midband transimpedance (.noise estimate) | at most 250 | 116.74 | nA | tt | 116.74 | 116.74 | met on the schematic |
+| Lowest phase margin of the differential and common-mode loops in both ranges | at least 50 | 61.275 | deg | ff_cold | 61.275 | 70.951 | met on the schematic |
+| Threshold error of both comparators after calibration, at the post-amplifier output | at most 3 | 2.4784 | mV | ss_hot sample 4 | 0.23247 | 2.4784 | met on the schematic |
+| Fast range leading-edge walk from 20 uA to 250 uA peak at a 40 mV threshold | at most 1.5 | 0.37651 | ns | ss_hot | 0.27453 | 0.37651 | met on the schematic |
+| Supply power of both supplies | at most 24 | 8.2924 | mW | tt | 8.2924 | 8.2924 | met on the schematic |
+| Timing marks produced in both ranges at the typical corner (of 8) | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
+| Timing marks produced in both ranges at every corner (of 8) | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
+| Settling after a supply ramp: bias, common-mode loops and both comparators | at most 5 | 0.92567 | us | ss_cold | 0.37254 | 0.92567 | met on the schematic |
+| Verilog-A model against the transistors: midband transimpedance, both ranges | at most 10 |  | % |  |  |  | not measured |
+| Self-checking bench of the calibration logic around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Stock OpenROAD flow of the calibration logic: routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Untrimmed threshold offset at the post-amplifier output, beside the trimmed error | no limit | -21 | mV | tt sample 1 | -21 | 27 | measured on the schematic (stretch) |
+| Jitter at SNR 10, estimated from .noise and slew | at most 110 | 45.805 | ps | tt | 45.805 | 45.805 | met on the schematic (stretch) |
+| Icarus bench of the search: offsets over the span, split votes near the first trial, unknown samples, threshold pins with the clock stopped | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Settling after a 1 ms supply ramp, with every bias line at its operating point | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
+
+Two more records come from make targets outside CI: doc/results/dac_step.md (the DAC step over every threshold code through the logic, at tt) and doc/results/cal_on_level.md (a search whose last trial sits on a comparator's trip point).
 
 ## Using the project
 
