@@ -46,7 +46,7 @@ The architecture was reviewed before design work started, by working concrete ca
      - With every tail current set by vref over a resistor, the slow corner loses about 16% of the gain of each resistively loaded stage and the transimpedance rows fail.
      - high
      - The amplifier tails come from a constant-gm reference with the same rppd as the loads. Only the DACs take vref over a resistor.
-     - The ac_fast and ac_slow benches at every corner, and the startup bench for the reference's start-up.
+     - The ac_fast and ac_slow benches at every corner, and the startup bench for the reference's start-up. The rows hold at every corner, but the post-amplifier's own gain still moves by -14% to +15% from tt, outside the 10% aim, because the reference does not hold gm times R closely enough for these pairs (doc/notes/postamp-gain-spread.md).
    * - DR-8
      - The CPU budget left out the planted-fault reruns and the TIA's own configuration.
      - medium

@@ -49,6 +49,21 @@ The table below is spec/table.md of one `make check` run in a clean clone of com
 
 Two more records come from make targets outside CI: doc/results/dac_step.md (the DAC step over every threshold code through the logic, at tt) and doc/results/cal_on_level.md (a search whose last trial sits on a comparator's trip point).
 
+## Where the first cut departs from the plan
+
+Every binding row above is met, but several of the plan's own aims are not yet. Each has a note in doc/notes.
+
+| Item | Plan | First cut |
+|---|---|---|
+| Comparator output stage | one CMOS inverter | two inverters, because the short-channel second stage lacks gain for a full level at 0.75 mV of overdrive |
+| TIA inner gmf loop | closes stage two | a light 25 uA pair that only trims the gain (loop gain below -5 dB at every corner), because a strong pair cut the fast bandwidth to 300 MHz. The stability bench prints its peak loop gain, since it has no crossover |
+| Post-amplifier gain over corners | within 10% of tt | -14% to +15%, with resistively degenerated stages |
+| Branch output resistance | above 100 times the load | 73 to 135 times, so make dac-step gives a step 1.49% short at tt |
+| DAC capacitance at a branch output | under 15 fF per side | 19.5 fF on the side whose switches are on |
+| Untrimmed offset at the post-amplifier output | sigma 10 mV | -21 to +27 mV over 20 mismatch samples, which leaves little of the high comparator's +34.5 mV trim range |
+| Comparator tails at ss_hot | saturated | at the edge of saturation (gain and delay still met) |
+| Logic in every bench | through d_cosim | only in the benches of one transient, because d_cosim cannot restart Icarus. The others hold the DAC inputs at the code that the logic gives out of reset |
+
 ## Using the project
 
 You need the tools of the chip machine image: ngspice 45 with d_cosim and Icarus, Icarus Verilog 13, Yosys, the ihp-sg13g2 kit under $PDK_ROOT, and the sign-off command `signoff`. Python packages are listed in requirements.txt.
