@@ -6,10 +6,10 @@
 .param rst_release=20n clk_start=30n clk_cycles=300 cal_start=60n
 .options method=gear
 
-* At 24.0 kOhm, 50 nA gives 1.20 mV at branch A, which puts the search
+* At 24.71 kOhm, 48.4 nA gives 1.20 mV at branch A, which puts the search
 * level of code 1 (1.875 mV) on the low comparator's trip point at tt. The
 * calibration bench at tt shows that trip at -0.68 mV of branch A.
-Ilevel 0 inp dc 50n
+Ilevel 0 inp dc 48.4n
 
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ The architecture was reviewed before design work started, by working concrete ca
      - A comparator output that settles between the bridge thresholds reaches the logic as unknown, and a vote written as a sum carries the unknown into every later code.
      - high
      - The comparator outputs enter the logic through a bridge with one threshold at vddd/2, and a vote counts only on a sample of 1.
-     - The Icarus bench of the logic runs a search with an unknown comparator and checks that every code stays known. make cal-on-level runs a search at tt with a DC input current that puts its last trial 25 uV from the low comparator's trip point, and records in doc/results/cal_on_level.md that every code bit ends at 0 or 1. The comparator's gain makes that last trial a full logic level, so the unknown state itself is exercised only by the Icarus bench.
+     - The Icarus bench of the logic runs a search with an unknown comparator and checks that every code stays known. make cal-on-level runs a search at tt with a DC input current sized to put its last trial on the low comparator's trip point. The record in doc/results/cal_on_level.md has branch A at -0.662 mV in that trial, against a trip measured at -0.68 mV on the first-cut post-amplifier, and every code bit ends at 0 or 1. The comparator's gain makes that last trial a full logic level, so the unknown state itself is exercised only by the Icarus bench.
    * - DR-6
      - With 3 mV rms of noise at the comparator, 16 votes on the last two bits leave 0.94 mV rms of decision noise, which a noise-free transient cannot show.
      - medium
