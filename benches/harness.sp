@@ -54,11 +54,19 @@ Iphoto 0 node pwl(0 0
 Vrange range_source 0 pwl(0 {range_start*vdd} {range_switch} {range_start*vdd} {range_switch+100p} {range_end*vdd})
 Rrange range_source range 50
 
-* the channel
+* the channel, with its TIA loops joined through zero-volt probes
 xdut inp inn vref range
 + dlo0 dlo1 dlo2 dlo3 dlo4 dlo5 dlo6
 + dhi0 dhi1 dhi2 dhi3 dhi4 dhi5 dhi6
-+ busy mark_lo mark_hi vdda vssa vddd vssd essrx
++ busy mark_lo mark_hi vdda vssa vddd vssd
++ tiap tian fbp fbn firstp firstn gmfp gmfn cmout cmgate essrx_open
+
+* loop probes, which the stability bench drives and every other bench leaves at zero
+Vprobe_outerp fbp tiap 0
+Vprobe_outern fbn tian 0
+Vprobe_innerp firstp gmfp 0
+Vprobe_innern firstn gmfn 0
+Vprobe_cm cmgate cmout 0
 
 * TDC inputs: the kit's buffer and 50 fF
 Vsuptdc suptdc 0 {vddd}

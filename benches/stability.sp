@@ -3,13 +3,13 @@
 .include $ROOT/benches/harness.sp
 .include $ROOT/benches/codes.sp
 
-* Each probe is a zero-volt source in its cell at a loop's break point.
+* Each probe is a zero-volt source of the harness, or of the bias cell, at a loop's break point.
 * These sources inject into the load side and stay at zero until altered.
-Iinj_outerp 0 xdut.xtia.fbp dc 0 ac 0
-Iinj_outern 0 xdut.xtia.fbn dc 0 ac 0
-Iinj_innerp 0 xdut.xtia.firstp dc 0 ac 0
-Iinj_innern 0 xdut.xtia.firstn dc 0 ac 0
-Iinj_cm 0 xdut.xtia.cmgate dc 0 ac 0
+Iinj_outerp 0 fbp dc 0 ac 0
+Iinj_outern 0 fbn dc 0 ac 0
+Iinj_innerp 0 firstp dc 0 ac 0
+Iinj_innern 0 firstn dc 0 ac 0
+Iinj_cm 0 cmgate dc 0 ac 0
 Iinj_bias 0 xdut.xbias.gate dc 0 ac 0
 
 .control
@@ -23,53 +23,53 @@ alterparam range_end = 0
 reset
 
 * outer loop, fast range
-alter @v.xdut.xtia.vprobe_outerp[acmag] = 1
-alter @v.xdut.xtia.vprobe_outern[acmag] = 1
-alter @v.xdut.xtia.vprobe_outern[acphase] = 180
+alter @vprobe_outerp[acmag] = 1
+alter @vprobe_outern[acmag] = 1
+alter @vprobe_outern[acphase] = 180
 ac dec 20 1e4 1e11
-let drive = v(xdut.tiap) - v(xdut.tian)
-let load = v(xdut.xtia.fbp) - v(xdut.xtia.fbn)
+let drive = v(tiap) - v(tian)
+let load = v(fbp) - v(fbn)
 wrdata stab_outer_fast_v.txt drive load
-alter @v.xdut.xtia.vprobe_outerp[acmag] = 0
-alter @v.xdut.xtia.vprobe_outern[acmag] = 0
+alter @vprobe_outerp[acmag] = 0
+alter @vprobe_outern[acmag] = 0
 alter @iinj_outerp[acmag] = 1
 alter @iinj_outern[acmag] = 1
 alter @iinj_outern[acphase] = 180
 ac dec 20 1e4 1e11
-let into_drive = i(v.xdut.xtia.vprobe_outerp) - i(v.xdut.xtia.vprobe_outern)
+let into_drive = i(vprobe_outerp) - i(vprobe_outern)
 wrdata stab_outer_fast_i.txt into_drive
 alter @iinj_outerp[acmag] = 0
 alter @iinj_outern[acmag] = 0
 
 * inner loop, fast range
-alter @v.xdut.xtia.vprobe_innerp[acmag] = 1
-alter @v.xdut.xtia.vprobe_innern[acmag] = 1
-alter @v.xdut.xtia.vprobe_innern[acphase] = 180
+alter @vprobe_innerp[acmag] = 1
+alter @vprobe_innern[acmag] = 1
+alter @vprobe_innern[acphase] = 180
 ac dec 20 1e4 1e11
-let drive = v(xdut.xtia.gmfp) - v(xdut.xtia.gmfn)
-let load = v(xdut.xtia.firstp) - v(xdut.xtia.firstn)
+let drive = v(gmfp) - v(gmfn)
+let load = v(firstp) - v(firstn)
 wrdata stab_inner_fast_v.txt drive load
-alter @v.xdut.xtia.vprobe_innerp[acmag] = 0
-alter @v.xdut.xtia.vprobe_innern[acmag] = 0
+alter @vprobe_innerp[acmag] = 0
+alter @vprobe_innern[acmag] = 0
 alter @iinj_innerp[acmag] = 1
 alter @iinj_innern[acmag] = 1
 alter @iinj_innern[acphase] = 180
 ac dec 20 1e4 1e11
-let into_drive = i(v.xdut.xtia.vprobe_innerp) - i(v.xdut.xtia.vprobe_innern)
+let into_drive = i(vprobe_innerp) - i(vprobe_innern)
 wrdata stab_inner_fast_i.txt into_drive
 alter @iinj_innerp[acmag] = 0
 alter @iinj_innern[acmag] = 0
 
 * cm loop, fast range
-alter @v.xdut.xtia.vprobe_cm[acmag] = 1
+alter @vprobe_cm[acmag] = 1
 ac dec 20 1e4 1e11
-let drive = v(xdut.xtia.cmout)
-let load = v(xdut.xtia.cmgate)
+let drive = v(cmout)
+let load = v(cmgate)
 wrdata stab_cm_fast_v.txt drive load
-alter @v.xdut.xtia.vprobe_cm[acmag] = 0
+alter @vprobe_cm[acmag] = 0
 alter @iinj_cm[acmag] = 1
 ac dec 20 1e4 1e11
-let into_drive = i(v.xdut.xtia.vprobe_cm)
+let into_drive = i(vprobe_cm)
 wrdata stab_cm_fast_i.txt into_drive
 alter @iinj_cm[acmag] = 0
 
@@ -79,53 +79,53 @@ alterparam range_end = 1
 reset
 
 * outer loop, slow range
-alter @v.xdut.xtia.vprobe_outerp[acmag] = 1
-alter @v.xdut.xtia.vprobe_outern[acmag] = 1
-alter @v.xdut.xtia.vprobe_outern[acphase] = 180
+alter @vprobe_outerp[acmag] = 1
+alter @vprobe_outern[acmag] = 1
+alter @vprobe_outern[acphase] = 180
 ac dec 20 1e4 1e11
-let drive = v(xdut.tiap) - v(xdut.tian)
-let load = v(xdut.xtia.fbp) - v(xdut.xtia.fbn)
+let drive = v(tiap) - v(tian)
+let load = v(fbp) - v(fbn)
 wrdata stab_outer_slow_v.txt drive load
-alter @v.xdut.xtia.vprobe_outerp[acmag] = 0
-alter @v.xdut.xtia.vprobe_outern[acmag] = 0
+alter @vprobe_outerp[acmag] = 0
+alter @vprobe_outern[acmag] = 0
 alter @iinj_outerp[acmag] = 1
 alter @iinj_outern[acmag] = 1
 alter @iinj_outern[acphase] = 180
 ac dec 20 1e4 1e11
-let into_drive = i(v.xdut.xtia.vprobe_outerp) - i(v.xdut.xtia.vprobe_outern)
+let into_drive = i(vprobe_outerp) - i(vprobe_outern)
 wrdata stab_outer_slow_i.txt into_drive
 alter @iinj_outerp[acmag] = 0
 alter @iinj_outern[acmag] = 0
 
 * inner loop, slow range
-alter @v.xdut.xtia.vprobe_innerp[acmag] = 1
-alter @v.xdut.xtia.vprobe_innern[acmag] = 1
-alter @v.xdut.xtia.vprobe_innern[acphase] = 180
+alter @vprobe_innerp[acmag] = 1
+alter @vprobe_innern[acmag] = 1
+alter @vprobe_innern[acphase] = 180
 ac dec 20 1e4 1e11
-let drive = v(xdut.xtia.gmfp) - v(xdut.xtia.gmfn)
-let load = v(xdut.xtia.firstp) - v(xdut.xtia.firstn)
+let drive = v(gmfp) - v(gmfn)
+let load = v(firstp) - v(firstn)
 wrdata stab_inner_slow_v.txt drive load
-alter @v.xdut.xtia.vprobe_innerp[acmag] = 0
-alter @v.xdut.xtia.vprobe_innern[acmag] = 0
+alter @vprobe_innerp[acmag] = 0
+alter @vprobe_innern[acmag] = 0
 alter @iinj_innerp[acmag] = 1
 alter @iinj_innern[acmag] = 1
 alter @iinj_innern[acphase] = 180
 ac dec 20 1e4 1e11
-let into_drive = i(v.xdut.xtia.vprobe_innerp) - i(v.xdut.xtia.vprobe_innern)
+let into_drive = i(vprobe_innerp) - i(vprobe_innern)
 wrdata stab_inner_slow_i.txt into_drive
 alter @iinj_innerp[acmag] = 0
 alter @iinj_innern[acmag] = 0
 
 * cm loop, slow range
-alter @v.xdut.xtia.vprobe_cm[acmag] = 1
+alter @vprobe_cm[acmag] = 1
 ac dec 20 1e4 1e11
-let drive = v(xdut.xtia.cmout)
-let load = v(xdut.xtia.cmgate)
+let drive = v(cmout)
+let load = v(cmgate)
 wrdata stab_cm_slow_v.txt drive load
-alter @v.xdut.xtia.vprobe_cm[acmag] = 0
+alter @vprobe_cm[acmag] = 0
 alter @iinj_cm[acmag] = 1
 ac dec 20 1e4 1e11
-let into_drive = i(v.xdut.xtia.vprobe_cm)
+let into_drive = i(vprobe_cm)
 wrdata stab_cm_slow_i.txt into_drive
 alter @iinj_cm[acmag] = 0
 

@@ -15,12 +15,12 @@ alterparam supply_v0=0
 alterparam supply_ramp=100n
 reset
 tran 1n 6u
-let cm = (v(xdut.tiap) + v(xdut.tian)) / 2
+let cm = (v(tiap) + v(tian)) / 2
 wrdata startup_fast.txt v(vdda) v(xdut.nbias) v(xdut.pbias) v(xdut.ndac) cm v(tdc_lo) v(tdc_hi)
 alterparam supply_ramp=1m
 reset
 tran 100n 1.006m
-let cm = (v(xdut.tiap) + v(xdut.tian)) / 2
+let cm = (v(tiap) + v(tian)) / 2
 wrdata startup_slow.txt v(vdda) v(xdut.nbias) v(xdut.pbias) v(xdut.ndac) cm v(tdc_lo) v(tdc_hi)
 .endc
 .end

@@ -4,11 +4,26 @@
 + dhi0 dhi1 dhi2 dhi3 dhi4 dhi5 dhi6
 + busy mark_lo mark_hi vdda vssa vddd vssd
 
+* join the TIA's loop-break pins
+xchannel inp inn vref range
++ dlo0 dlo1 dlo2 dlo3 dlo4 dlo5 dlo6
++ dhi0 dhi1 dhi2 dhi3 dhi4 dhi5 dhi6
++ busy mark_lo mark_hi vdda vssa vddd vssd
++ tiap tian tiap tian firstp firstn firstp firstn cmgate cmgate essrx_open
+.ends essrx
+
+* The channel with the TIA's loops open at its pins, for the benches' loop probes
+.subckt essrx_open inp inn vref range
++ dlo0 dlo1 dlo2 dlo3 dlo4 dlo5 dlo6
++ dhi0 dhi1 dhi2 dhi3 dhi4 dhi5 dhi6
++ busy mark_lo mark_hi vdda vssa vddd vssd
++ tiap tian fbp fbn firstp firstn gmfp gmfn cmout cmgate
+
 * bias
 xbias vref nbias pbias ndac vdda vssa bias
 
 * transimpedance amplifier
-xtia inp inn tiap tian range nbias pbias vdda vssa tia
+xtia inp inn tiap tian fbp fbn firstp firstn gmfp gmfn cmout cmgate range nbias pbias vdda vssa tia
 
 * post-amplifier, branch A to the low comparator, branch B to the high one
 xpost tiap tian outap outan outbp outbn nbias vdda vssa postamp
@@ -34,4 +49,4 @@ xwire_ndac ndac vssa cparasitic c=30f $ bias line to both DACs, about 300 um
 xwire_marklo mark_lo vssd cparasitic c=15f $ route to the output pin
 xwire_markhi mark_hi vssd cparasitic c=15f $ route to the output pin
 xwire_busy busy vssd cparasitic c=10f $ route from the logic to both DACs
-.ends essrx
+.ends essrx_open

@@ -1,5 +1,9 @@
 * TIA core
-.subckt tia inp inn outp outn range nbias pbias vdda vssa
+.subckt tia inp inn outp outn fbp fbn firstp firstn gmfp gmfn cmout cmgate range nbias pbias vdda vssa
+
+* The three TIA loops are opened at pin pairs (outp-fbp, firstp-gmfp, cmout-cmgate), which
+* the level above joins, so a bench can break each loop with a probe and no ideal element
+* sits inside the drawn core.
 
 * input pair
 XM1p firstn inp tail1 vssa sg13_lv_nmos w=128u l=0.2u ng=16 as=23.12p ad=23.12p ps=141.8u pd=141.8u $ 1.15 mA each, moderate inversion for gm, low vgs for the tail
@@ -27,8 +31,6 @@ XR2n vdda outn vssa rppd w=2u l=7.51u b=0 $ 1 kOhm, 0.45 mA at tt
 XMfp gmfp outp tailf vssa sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 12 uA each, 0.2 mS
 XMfn gmfn outn tailf vssa sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 12 uA each, 0.2 mS
 XMft tailf nbias vssa vssa sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 1 unit, 25 uA
-Vprobe_innerp firstp gmfp 0
-Vprobe_innern firstn gmfn 0
 
 * common-mode sense and reference
 * The reference is an input-pair replica over 0.25 V, so the input tail keeps its headroom
@@ -45,16 +47,11 @@ XM3b cmout cmref tail3 vssa sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4
 XM3t tail3 nbias vssa vssa sg13_lv_nmos w=10u l=0.5u ng=2 as=2.55p ad=2.55p ps=16.02u pd=16.02u $ 2 units, 50 uA
 XM4a cmdiode cmdiode vdda vdda sg13_lv_pmos w=8u l=0.2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror unit
 XM4b cmout cmdiode vdda vdda sg13_lv_pmos w=8u l=0.2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ mirror unit
-Vprobe_cm cmgate cmout 0
 XCcm vdda cmgate cap_cmim w=12u l=12u $ 218 fF, common-mode loop dominant pole
 
 * common-mode current sources
 XM5p outp cmgate vdda vdda sg13_lv_pmos w=160u l=0.2u ng=20 as=28.56p ad=28.56p ps=175.1u pd=175.1u $ 20 mirror units, up to 0.6 mA at ss_cold within the amplifier's swing
 XM5n outn cmgate vdda vdda sg13_lv_pmos w=160u l=0.2u ng=20 as=28.56p ad=28.56p ps=175.1u pd=175.1u $ 20 mirror units, up to 0.6 mA at ss_cold within the amplifier's swing
-
-* outer loop probes
-Vprobe_outerp fbp outp 0
-Vprobe_outern fbn outn 0
 
 * fast shunt set
 * The switches sit at the input end, where the swing is least. At a 0.73 V common mode
