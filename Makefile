@@ -53,3 +53,10 @@ check: test signoff pending
 
 clean:
 	rm -rf build spec
+
+.PHONY: layout layout-png
+
+# draw the TIA core into build/gds/tia.gds
+layout:
+	mkdir -p build/gds
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia.py

@@ -85,6 +85,13 @@ def bench_ac_fast(folder):
     report("peaking_db", peaking)
 
 
+def bench_ac_tia(folder):
+    midband, bandwidth, peaking = ac(folder, "ac_tia.txt", FAST_MIDBAND_HZ)
+    report("zt_kohm", midband / 1e3)
+    report("bw_mhz", bandwidth / 1e6)
+    report("peaking_db", peaking)
+
+
 def bench_ac_slow(folder):
     midband, bandwidth, _ = ac(folder, "ac_slow.txt", SLOW_MIDBAND_HZ)
     report("zt_kohm", midband / 1e3)
@@ -370,6 +377,7 @@ def bench_jitter(folder):
 
 BENCHES = {
     "ac_fast": bench_ac_fast,
+    "ac_tia": bench_ac_tia,
     "ac_slow": bench_ac_slow,
     "noise_fast": bench_noise_fast,
     "stability": bench_stability,

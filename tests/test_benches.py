@@ -228,3 +228,25 @@ def test_dac_step_not_monotonic_fails():
     levels[70] = levels[69] + 0.1
     with pytest.raises(DataError, match="does not rise"):
         benches.step_figures(codes, levels)
+
+
+@pytest.mark.parametrize("bandwidth_hz", [180e6, 420e6])
+def test_ac_tia_figures(tmp_path, capsys, bandwidth_hz):
+    frequency = np.logspace(6, 10, 400)
+    response = 14e3 / (1 + 1j * frequency / bandwidth_hz)
+    write_table(tmp_path / "ac_tia.txt", [("frequency", frequency), ("zt", response.real), ("zt", response.imag)])
+    benches.bench_ac_tia(tmp_path)
+    values = figures(capsys)
+    assert values["zt_kohm"] == pytest.approx(14, rel=0.005)
+    assert values["bw_mhz"] == pytest.approx(bandwidth_hz / 1e6, rel=0.01)
+
+
+def test_ac_tia_missing_record_fails(tmp_path):
+    with pytest.raises(DataError):
+        benches.bench_ac_tia(tmp_path)
+
+
+def test_ac_tia_garbled_record_fails(tmp_path):
+    (tmp_path / "ac_tia.txt").write_text(" frequency zt zt\n 1e6 nan\n")
+    with pytest.raises(DataError):
+        benches.bench_ac_tia(tmp_path)

@@ -1,0 +1,541 @@
+# TIA core layout
+import os
+import re
+import sys
+
+import klayout.db as db
+
+SCHEMATIC = "cells/tia.sp"
+OUTPUT = "build/gds/tia.gds"
+LIBRARY = "SG13_dev"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "m4pin": (50, 2), "m4text": (50, 25),
+    "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+}
+
+# Lanes and spacings in um
+LANE = 0.6             # source and gate connectors sit this far outside the active
+UNIT_GAP = 1.8         # active to active between units in a row
+RESISTOR_GAP = 1.6
+RING_MARGIN = 1.2      # ring inner edge to the nearest device shape
+RING_WIDTH = 0.5
+BAND_GAP = 1.0         # ring to first track
+TRACK_WIDTH = 0.4
+SUPPLY_WIDTH = 1.2
+TRACK_SPACE = 0.4
+TRUNK_WIDTH = 0.6
+TRUNK_PITCH = 1.6
+CONNECTOR = 0.3
+VIA = 0.19
+SUPPLIES = ("vssa", "vdda")
+
+TWINS = [
+    ("M1p", "M1n"), ("P1p", "P1n"), ("R1p", "R1n"), ("M2p", "M2n"), ("R2p", "R2n"),
+    ("Mfp", "Mfn"), ("Rsp", "Rsn"), ("M3a", "M3b"), ("M4a", "M4b"), ("M5p", "M5n"),
+    ("Rfastp", "Rfastn"), ("Rslowp", "Rslown"), ("Sfastpn", "Sfastnn"),
+    ("Sfastpp", "Sfastnp"), ("Sslowpn", "Sslownn"), ("Sslowpp", "Sslownp"),
+]
+
+
+def log(text):
+    print(f"tia layout: {text}", flush=True)
+
+
+def value(text):
+    """SPICE number in um (or plain for counts)."""
+    match = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", text)
+    if not match:
+        raise ValueError(f"unparsed value {text!r}")
+    scale = {"": 1e6, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+    suffix = match.group(2).lower()
+    if suffix not in scale:
+        raise ValueError(f"unparsed unit in {text!r}")
+    return float(match.group(1)) * scale[suffix]
+
+
+def read_devices(path):
+    """Devices of the tia subcircuit, keyed by name without the leading X."""
+    lines = []
+    inside = False
+    for raw in open(path):
+        line = raw.split("$")[0].rstrip()
+        if line.lower().startswith(".subckt tia "):
+            inside = True
+            continue
+        if line.lower().startswith(".ends"):
+            inside = False
+        if not inside or not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    devices = {}
+    for line in lines:
+        words = line.split()
+        name = words[0][1:]
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        nodes = [word for word in words[1:] if "=" not in word]
+        model = nodes.pop()
+        if model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+            drain, gate, source, bulk = nodes
+            devices[name] = {
+                "kind": "nmos" if model.endswith("nmos") else "pmos",
+                "nets": {"d": drain, "g": gate, "s": source, "b": bulk},
+                "w": value(params["w"]), "l": value(params["l"]), "ng": int(params.get("ng", "1")),
+            }
+        elif model == "rppd":
+            devices[name] = {
+                "kind": "rppd", "nets": {"a": nodes[0], "b": nodes[1]},
+                "w": value(params["w"]), "l": value(params["l"]),
+            }
+        elif model == "cap_cmim":
+            devices[name] = {
+                "kind": "cmim", "nets": {"top": nodes[0], "bottom": nodes[1]},
+                "w": value(params["w"]), "l": value(params["l"]),
+            }
+        elif model == "cparasitic":
+            continue
+        else:
+            raise ValueError(f"{path}: no drawing for model {model} of X{name}")
+    return devices
+
+
+def snap(number):
+    """Round to the 5 nm drawing grid."""
+    return round(number / 0.005) * 0.005
+
+
+def microns(number):
+    return f"{round(number, 3):g}u"
+
+
+class Layout:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.technology_name = "sg13g2"
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("tia")
+        self.index = {name: self.layout.layer(*number) for name, number in LAYERS.items()}
+        self.pcells = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, y0, x1, y1 = (snap(v) for v in (x0, y0, x1, y1))
+        self.top.shapes(self.index[layer]).insert(
+            db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def pcell(self, name, params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(name, LIBRARY, params)
+            if cell is None:
+                raise RuntimeError(f"PCell {name} {params} not made")
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def shapes_of(self, cell, layer):
+        found = set()
+        for shape in cell.each_shape(self.index[layer]):
+            if shape.is_box() or shape.is_polygon():
+                box = shape.dbbox()
+                found.add((box.left, box.bottom, box.right, box.top))
+        return sorted(found)
+
+    def place(self, cell, x, y):
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
+
+
+class Unit:
+    """One PCell instance with its terminals, as placed in a row."""
+
+    def __init__(self, device, kind, params, nets, label):
+        self.device = device
+        self.kind = kind
+        self.params = params
+        self.nets = nets
+        self.label = label
+        self.x = 0.0
+
+
+def mos_unit(name, device, fingers, finger_width, nets=None):
+    params = {"w": microns(finger_width * fingers), "l": microns(device["l"]), "ng": str(fingers)}
+    return Unit(name, device["kind"], params, nets or device["nets"], name)
+
+
+def whole(devices, name):
+    device = devices[name]
+    if device["kind"] in ("nmos", "pmos"):
+        return [mos_unit(name, device, device["ng"], device["w"] / device["ng"])]
+    return [Unit(name, device["kind"], {"w": microns(device["w"]), "l": microns(device["l"])},
+                 device["nets"], name)]
+
+
+def finger_width(device):
+    width = device["w"] / device["ng"]
+    if width < 0.3 or abs(width * 100 - round(width * 100)) > 1e-6:
+        raise ValueError(f"finger width {width:.4f} um gets no contacts")
+    return width
+
+
+def halves(devices, name):
+    """Two equal halves of a device for both ends of a row (one if ng is odd)."""
+    device = devices[name]
+    width = finger_width(device)
+    if device["ng"] % 2:
+        return [mos_unit(name, device, device["ng"], width)], []
+    half = device["ng"] // 2
+    return [mos_unit(name, device, half, width)], [mos_unit(name, device, half, width)]
+
+
+def pair_units(devices, first, second):
+    """Unit fingers and count for an ABBA pattern of two equal devices."""
+    a, b = devices[first], devices[second]
+    if (a["w"], a["l"], a["ng"]) != (b["w"], b["l"], b["ng"]):
+        raise ValueError(f"{first} and {second} differ in size")
+    width = finger_width(a)
+    if a["ng"] % 4 == 0:
+        return 2, a["ng"] // 2, width
+    if a["ng"] % 2 == 0:
+        return 1, a["ng"], width
+    # A single finger is split along its width into two parallel units.
+    half = a["w"] / 2
+    if a["ng"] == 1 and half >= 1.0 and abs(half * 100 - round(half * 100)) < 1e-6:
+        return 1, 2, half
+    return a["ng"], 1, width
+
+
+def interdigitated(devices, first, second):
+    fingers, count, width = pair_units(devices, first, second)
+    pattern = "AB" if count == 1 else "ABBA" * (count // 2) if count % 2 == 0 else "AB" * count
+    units = []
+    for letter in pattern:
+        name = first if letter == "A" else second
+        units.append(mos_unit(name, devices[name], fingers, width))
+    return units
+
+
+def common_centroid(devices, first, second, tie):
+    units = interdigitated(devices, first, second)
+    device = devices[first]
+    dummy_nets = {"d": tie, "g": tie, "s": tie, "b": tie}
+    fingers = int(units[0].params["ng"])
+    width = value(units[0].params["w"]) / fingers
+    left = mos_unit(first, device, fingers, width, dummy_nets)
+    right = mos_unit(first, device, fingers, width, dummy_nets)
+    left.label = right.label = "dummy"
+    return [left] + units + [right]
+
+
+def mirrored(devices, units):
+    twin = {}
+    for a, b in TWINS:
+        twin[a], twin[b] = b, a
+    result = []
+    for unit in reversed(units):
+        name = twin.get(unit.device, unit.device)
+        result.extend(whole(devices, name) if name != unit.device else [unit])
+    return result
+
+
+def floorplan(devices):
+    """Rows from bottom to top, each a list of units left to right."""
+    tail1_left, tail1_right = halves(devices, "M1t")
+    tail2_left, tail2_right = halves(devices, "M2t")
+    switches_n = whole(devices, "Sslowpn") + whole(devices, "Sfastpn")
+    switches_p = whole(devices, "Sslowpp") + whole(devices, "Sfastpp")
+    loads_p = whole(devices, "P1p") + whole(devices, "M5p")
+    resistors = (whole(devices, "Rslowp") + whole(devices, "Rfastp") + whole(devices, "R1p")
+                 + whole(devices, "R2p") + whole(devices, "Rsp"))
+    return [
+        ("nmos", tail1_left + common_centroid(devices, "M1p", "M1n", "vssa") + tail1_right),
+        ("nmos", switches_n + tail2_left + interdigitated(devices, "M2p", "M2n") + tail2_right
+         + mirrored(devices, switches_n)),
+        ("nmos", whole(devices, "Min") + whole(devices, "Mft") + interdigitated(devices, "Mfp", "Mfn")
+         + whole(devices, "Ccm") + interdigitated(devices, "M3a", "M3b") + whole(devices, "M3t")
+         + whole(devices, "Mrn")),
+        ("rppd", resistors + whole(devices, "Rr") + mirrored(devices, resistors)),
+        ("pmos", loads_p + interdigitated(devices, "M4a", "M4b") + mirrored(devices, loads_p)),
+        ("pmos", switches_p + whole(devices, "Mip") + whole(devices, "Mrp") + mirrored(devices, switches_p)),
+    ]
+
+
+class Drawer:
+    def __init__(self, canvas):
+        self.canvas = canvas
+        self.connectors = []   # (net, x, y_from, row) to be finished on the row's band
+        self.stubs = []        # (net, layer, x0, x1, y_from, row) for M5 and TopMetal1
+
+    def via_stack(self, x, y, lowest, highest):
+        """Vias from metal `lowest` up to metal `highest` at one point, with landing pads."""
+        c = self.canvas
+        for level in range(lowest, highest):
+            c.square(f"via{level}", x, y, VIA)
+            if level + 1 < highest:
+                c.box(f"m{level + 1}", x - 0.15, y - 0.15, x + 0.15, y + 0.35)
+
+    def mos(self, unit, x, y, row):
+        """Place a MOS unit with its active's lower-left at (x, y); return its extent."""
+        c = self.canvas
+        cell = c.pcell(unit.kind, unit.params)
+        active = max(c.shapes_of(cell, "activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        ox, oy = snap(x - active[0]), snap(y - active[1])
+        c.place(cell, ox, oy)
+        height = active[3] - active[1]
+        x0, x1 = x, x + active[2] - active[0]
+        if height < 0.95:
+            raise ValueError(f"{unit.device}: fingers of {height} um are too short for two straps")
+
+        strips = [(b[0] + ox, b[2] + ox) for b in c.shapes_of(cell, "m1") if b[3] - b[1] > 0.2]
+        strips = sorted(set(strips))
+        polys = sorted(set((b[0] + ox, b[2] + ox) for b in c.shapes_of(cell, "poly")))
+        sources = [(s[0] + s[1]) / 2 for s in strips[0::2]]
+        drains = [(s[0] + s[1]) / 2 for s in strips[1::2]]
+
+        # straps across the fingers
+        source_y, drain_y = y + 0.2, y + height - 0.2
+        source_lane, gate_lane = x0 - LANE, x1 + LANE
+        for centre in sources:
+            c.box("m1", centre - 0.105, source_y - 0.145, centre + 0.105, source_y + 0.145)
+            c.square("via1", centre, source_y, VIA)
+        for centre in drains:
+            c.box("m1", centre - 0.105, drain_y - 0.145, centre + 0.105, drain_y + 0.145)
+            c.square("via1", centre, drain_y, VIA)
+        c.box("m2", source_lane - 0.15, source_y - 0.15, sources[-1] + 0.15, source_y + 0.15)
+        c.box("m2", min(drains[0] - 0.15, drains[-1] - 0.35), drain_y - 0.15, drains[-1] + 0.15, drain_y + 0.15)
+
+        # gate bar over the finger ends
+        bar_y0 = y + height + 0.18
+        c.box("poly", polys[0][0] - 0.1, bar_y0 - 0.05, polys[-1][1] + 0.1, bar_y0 + 0.3)
+        for left, right in polys:
+            c.square("cont", (left + right) / 2, bar_y0 + 0.15, 0.16)
+        gate_y = bar_y0 + 0.15
+        c.box("m1", (polys[0][0] + polys[0][1]) / 2 - 0.13, gate_y - 0.13, gate_lane + 0.15, gate_y + 0.13)
+        c.box("m1", gate_lane - 0.15, gate_y - 0.15, gate_lane + 0.15, gate_y + 0.15)
+        c.square("via1", gate_lane, gate_y, VIA)
+        c.box("m2", gate_lane - 0.15, gate_y - 0.15, gate_lane + 0.15, gate_y + 0.35)
+
+        # connectors start on Metal2
+        for net, lane_x, lane_y in ((unit.nets["s"], source_lane, source_y),
+                                    (unit.nets["d"], drains[-1], drain_y),
+                                    (unit.nets["g"], gate_lane, gate_y)):
+            c.square("via2", lane_x, lane_y, VIA)
+            self.connectors.append((net, lane_x, lane_y, row))
+        top = gate_y + 0.15
+        return (source_lane - 0.15, y - 0.31, gate_lane + 0.15, top)
+
+    def resistor(self, unit, x, y, row):
+        c = self.canvas
+        params = dict(unit.params, b="0")
+        cell = c.pcell("rppd", params)
+        heads = sorted(c.shapes_of(cell, "m1"), key=lambda b: b[1])
+        ox, oy = snap(x), snap(y + 0.43)
+        c.place(cell, ox, oy)
+        width = value(unit.params["w"])
+        ends = ((unit.nets["a"], x + 0.17, oy + (heads[0][1] + heads[0][3]) / 2),
+                (unit.nets["b"], x + width - 0.17, oy + (heads[-1][1] + heads[-1][3]) / 2))
+        for net, end_x, end_y in ends:
+            c.square("via1", end_x, end_y, VIA)
+            c.box("m2", end_x - 0.15, end_y - 0.15, end_x + 0.15, end_y + 0.35)
+            c.square("via2", end_x, end_y, VIA)
+            self.connectors.append((net, end_x, end_y, row))
+        bbox = cell.dbbox()
+        return (x + bbox.left, oy + bbox.bottom, x + bbox.right, oy + bbox.top)
+
+    def capacitor(self, unit, x, y, row):
+        c = self.canvas
+        cell = c.pcell("cmim", unit.params)
+        plate = c.shapes_of(cell, "m5")[0]
+        top = c.shapes_of(cell, "tm1")[0]
+        ox, oy = snap(x - plate[0]), snap(y - plate[1])
+        c.place(cell, ox, oy)
+        x0, y0, x1, y1 = plate[0] + ox, plate[1] + oy, plate[2] + ox, plate[3] + oy
+        # The bottom plate leaves on Metal5 at the left. The top plate leaves on TopMetal1
+        # at its full width, because any narrower lead makes a notch under the 1.64 um rule.
+        self.stubs.append((unit.nets["bottom"], "m5", x0, x0 + 0.6, y1, row))
+        self.stubs.append((unit.nets["top"], "tm1", top[0] + ox, top[2] + ox, top[3] + oy - 0.5, row))
+        return (x0, y0, x1, y1)
+
+
+def draw_row(drawer, kind, units, y, row):
+    """Place a row centred on the cell axis; return its device extent."""
+    widths = []
+    c = drawer.canvas
+    for unit in units:
+        if unit.kind in ("nmos", "pmos"):
+            cell = c.pcell(unit.kind, unit.params)
+            active = max(c.shapes_of(cell, "activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+            widths.append(active[2] - active[0] + UNIT_GAP)
+        elif unit.kind == "rppd":
+            widths.append(value(unit.params["w"]) + RESISTOR_GAP)
+        else:
+            widths.append(value(unit.params["w"]) + 1.2 + UNIT_GAP)
+    x = snap(-sum(widths) / 2 + UNIT_GAP / 2)
+    extent = [1e9, 1e9, -1e9, -1e9]
+    for unit, width in zip(units, widths):
+        if unit.kind in ("nmos", "pmos"):
+            box = drawer.mos(unit, x, y, row)
+        elif unit.kind == "rppd":
+            box = drawer.resistor(unit, x, y, row)
+        else:
+            box = drawer.capacitor(unit, x + 0.6, y, row)
+        extent = [min(extent[0], box[0]), min(extent[1], box[1]), max(extent[2], box[2]), max(extent[3], box[3])]
+        x = snap(x + width)
+    return extent
+
+
+def draw_ring(canvas, kind, x0, y0, x1, y1):
+    """Tap ring whose inner edge is (x0, y0, x1, y1); return the points for its supply vias."""
+    w = RING_WIDTH
+    outer = (x0 - w, y0 - w, x1 + w, y1 + w)
+    for layer, grow in (("activ", 0.0), ("m1", 0.0)):
+        canvas.box(layer, outer[0] - grow, outer[1] - grow, x0 + grow, outer[3] + grow)
+        canvas.box(layer, x1 - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
+        canvas.box(layer, x0, outer[1] - grow, x1, y0 + grow)
+        canvas.box(layer, x0, y1 - grow, x1, outer[3] + grow)
+    if kind == "ptap":
+        canvas.box("psd", outer[0] - 0.1, outer[1] - 0.1, x0 + 0.1, outer[3] + 0.1)
+        canvas.box("psd", x1 - 0.1, outer[1] - 0.1, outer[2] + 0.1, outer[3] + 0.1)
+        canvas.box("psd", x0, outer[1] - 0.1, x1, y0 + 0.1)
+        canvas.box("psd", x0, y1 - 0.1, x1, outer[3] + 0.1)
+
+    # contacts along the centre line, every 0.5 um
+    pitch = 0.5
+    for ya in (y0 - w / 2, y1 + w / 2):
+        count = int((x1 - x0 + w) / pitch)
+        start = (x0 + x1) / 2 - (count - 1) * pitch / 2
+        for n in range(count):
+            canvas.square("cont", start + n * pitch, ya, 0.16)
+    for xa in (x0 - w / 2, x1 + w / 2):
+        count = int((y1 - y0 - w) / pitch)
+        start = (y0 + y1) / 2 - (count - 1) * pitch / 2
+        for n in range(count):
+            canvas.square("cont", xa, start + n * pitch, 0.16)
+    return [(x0 - w / 2, y1 + w / 2), (x1 + w / 2, y1 + w / 2)]
+
+
+def main():
+    devices = read_devices(SCHEMATIC)
+    log(f"read {len(devices)} devices from {SCHEMATIC}")
+    canvas = Layout()
+    drawer = Drawer(canvas)
+    rows = floorplan(devices)
+
+    placed = set(unit.device for _, units in rows for unit in units)
+    missing = set(devices) - placed
+    if missing:
+        raise ValueError(f"devices with no place: {sorted(missing)}")
+
+    # rows, rings and bands from the bottom up
+    y = 0.0
+    bands = []
+    for row, (kind, units) in enumerate(rows):
+        start = len(drawer.connectors)
+        extent = draw_row(drawer, kind, units, y + RING_WIDTH + RING_MARGIN, row)
+        x0, y0 = extent[0] - RING_MARGIN, y + RING_WIDTH
+        x1, y1 = extent[2] + RING_MARGIN, extent[3] + RING_MARGIN
+        tap = "ntap" if kind == "pmos" else "ptap"
+        supply = "vdda" if tap == "ntap" else "vssa"
+        for tap_x, tap_y in draw_ring(canvas, tap, x0, y0, x1, y1):
+            drawer.via_stack(tap_x, tap_y, 1, 3)
+            drawer.connectors.append((supply, tap_x, tap_y, row))
+        if kind == "pmos":
+            canvas.box("nwell", x0 - RING_WIDTH - 0.4, y0 - RING_WIDTH - 0.4,
+                       x1 + RING_WIDTH + 0.4, y1 + RING_WIDTH + 0.4)
+        band_y = y1 + RING_WIDTH + BAND_GAP
+        nets = sorted(set(c[0] for c in drawer.connectors if c[3] == row)
+                      | set(s[0] for s in drawer.stubs if s[5] == row),
+                      key=lambda n: (n not in SUPPLIES, n))
+        tracks = {}
+        for net in nets:
+            width = SUPPLY_WIDTH if net in SUPPLIES else TRACK_WIDTH
+            tracks[net] = (band_y + width / 2, width)
+            band_y += width + TRACK_SPACE
+        bands.append({"tracks": tracks, "x0": x0 - RING_WIDTH, "x1": x1 + RING_WIDTH})
+        log(f"row {row} ({kind}): {len(units)} units, {len(tracks)} tracks, {x1 - x0:.1f} um wide")
+        y = band_y + 1.0
+
+    # M3 connectors up to their tracks
+    spans = {}
+    for net, x, y_from, row in drawer.connectors:
+        track_y, _ = bands[row]["tracks"][net]
+        canvas.box("m3", x - CONNECTOR / 2, y_from - 0.15, x + CONNECTOR / 2, track_y + 0.15)
+        canvas.square("via3", x, track_y, VIA)
+        spans.setdefault((row, net), []).append(x)
+
+    # Metal5 and TopMetal1 leads of the capacitor
+    for net, layer, lx0, lx1, y_from, row in drawer.stubs:
+        track_y, width = bands[row]["tracks"][net]
+        centre = (lx0 + lx1) / 2
+        if layer == "m5":
+            canvas.box("m5", lx0, y_from - 0.1, lx1, track_y + 0.3)
+            canvas.square("via4", centre, track_y, VIA)
+        else:
+            canvas.box("tm1", lx0, y_from, lx1, track_y + 1.0)
+            canvas.square("topvia1", centre, track_y, 0.42)
+            canvas.square("m5", centre, track_y, 1.0)
+            for dx in (-0.25, 0.25):
+                canvas.square("via4", centre + dx, track_y, VIA)
+                spans.setdefault((row, net), []).append(centre + dx)
+        spans.setdefault((row, net), []).append(centre)
+
+    # trunks on Metal5 for nets in more than one band
+    rows_of = {}
+    for row, net in spans:
+        rows_of.setdefault(net, []).append(row)
+    left = min(b["x0"] for b in bands) - 1.5
+    right = max(b["x1"] for b in bands) + 1.5
+    trunks = {}
+    sides = {"left": 0, "right": 0}
+    for net in sorted(rows_of, key=lambda n: (n not in SUPPLIES, n)):
+        if len(rows_of[net]) < 2:
+            continue
+        xs = [x for (row, name), values in spans.items() if name == net for x in values]
+        side = "left" if sum(xs) / len(xs) < 0 else "right"
+        offset = sides[side] * TRUNK_PITCH
+        sides[side] += 1
+        trunks[net] = left - offset if side == "left" else right + offset
+    for net, x in trunks.items():
+        ys = [bands[row]["tracks"][net][0] for row in rows_of[net]]
+        canvas.box("m5", x - TRUNK_WIDTH / 2, min(ys) - 0.3, x + TRUNK_WIDTH / 2, max(ys) + 0.3)
+        for track_y in ys:
+            canvas.square("via4", x, track_y, VIA)
+
+    # tracks on Metal4
+    labelled = set()
+    for (row, net), xs in sorted(spans.items()):
+        track_y, width = bands[row]["tracks"][net]
+        x0, x1 = min(xs) - 0.3, max(xs) + 0.3
+        if net in trunks:
+            x0, x1 = min(x0, trunks[net] - 0.3), max(x1, trunks[net] + 0.3)
+        canvas.box("m4", x0, track_y - width / 2, x1, track_y + width / 2)
+        if net not in labelled:
+            labelled.add(net)
+            label_x = snap((x0 + x1) / 2)
+            canvas.box("m4pin", label_x - 0.2, track_y - width / 2, label_x + 0.2, track_y + width / 2)
+            for layer in ("m4pin", "m4text"):
+                canvas.top.shapes(canvas.index[layer]).insert(db.DText(net, db.DTrans(label_x, track_y)))
+
+    ports = "inp inn outp outn fbp fbn firstp firstn gmfp gmfn cmout cmgate range nbias pbias vdda vssa".split()
+    unlabelled = [port for port in ports if port not in labelled]
+    if unlabelled:
+        raise ValueError(f"ports with no track: {unlabelled}")
+
+    box = canvas.top.dbbox()
+    log(f"cell {box.width():.1f} um x {box.height():.1f} um, {len(trunks)} trunks")
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    canvas.layout.write(OUTPUT)
+    log(f"wrote {OUTPUT}")
+
+
+try:
+    main()
+except (ValueError, RuntimeError, OSError, KeyError) as error:
+    print(f"tia layout: error: {error}", file=sys.stderr, flush=True)
+    sys.exit(1)
