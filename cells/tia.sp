@@ -74,8 +74,4 @@ XSslownp slown rangeb inp vdda sg13_lv_pmos w=32u l=0.13u ng=4 as=6.8p ad=6.8p p
 * range complement
 XMip rangeb range vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives about 70 fF of switch gates
 XMin rangeb range vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives about 70 fF of switch gates
-
-* wire loads
-XCop outp vssa cparasitic c=10f
-XCon outn vssa cparasitic c=10f
 .ends
