@@ -25,9 +25,9 @@ RING_WIDTH = 0.5
 BAND_GAP = 1.0         # ring to first track
 TRACK_WIDTH = 0.4
 SUPPLY_WIDTH = 1.2
-TRACK_SPACE = 0.4
+TRACK_SPACE = 0.8
 TRUNK_WIDTH = 0.6
-TRUNK_PITCH = 1.6
+TRUNK_PITCH = 3.0
 CONNECTOR = 0.3
 VIA = 0.19
 SUPPLIES = ("vssa", "vdda")
@@ -188,6 +188,9 @@ def halves(devices, name):
     """Two equal halves of a device for both ends of a row (one if ng is odd)."""
     device = devices[name]
     width = finger_width(device)
+    half_width = device["w"] / 2
+    if device["ng"] == 1 and half_width >= 1.0 and abs(half_width * 100 - round(half_width * 100)) < 1e-6:
+        return [mos_unit(name, device, 1, half_width)], [mos_unit(name, device, 1, half_width)]
     if device["ng"] % 2:
         return [mos_unit(name, device, device["ng"], width)], []
     half = device["ng"] // 2
@@ -253,16 +256,18 @@ def floorplan(devices):
     loads_p = whole(devices, "P1p") + whole(devices, "M5p")
     resistors = (whole(devices, "Rslowp") + whole(devices, "Rfastp") + whole(devices, "R1p")
                  + whole(devices, "R2p") + whole(devices, "Rsp"))
+    gmf_left, gmf_right = halves(devices, "Mft")
+
+    # Rows follow the signal so that each net spans few bands.
     return [
         ("nmos", tail1_left + common_centroid(devices, "M1p", "M1n", "vssa") + tail1_right),
-        ("nmos", switches_n + tail2_left + interdigitated(devices, "M2p", "M2n") + tail2_right
-         + mirrored(devices, switches_n)),
-        ("nmos", whole(devices, "Min") + whole(devices, "Mft") + interdigitated(devices, "Mfp", "Mfn")
-         + whole(devices, "Ccm") + interdigitated(devices, "M3a", "M3b") + whole(devices, "M3t")
-         + whole(devices, "Mrn")),
+        ("nmos", whole(devices, "Min") + switches_n + tail2_left + gmf_left + interdigitated(devices, "Mfp", "Mfn")
+         + interdigitated(devices, "M2p", "M2n") + gmf_right + tail2_right + mirrored(devices, switches_n)),
+        ("pmos", switches_p + whole(devices, "Mip") + mirrored(devices, switches_p)),
         ("rppd", resistors + whole(devices, "Rr") + mirrored(devices, resistors)),
-        ("pmos", loads_p + interdigitated(devices, "M4a", "M4b") + mirrored(devices, loads_p)),
-        ("pmos", switches_p + whole(devices, "Mip") + whole(devices, "Mrp") + mirrored(devices, switches_p)),
+        ("pmos", loads_p + whole(devices, "Mrp") + interdigitated(devices, "M4a", "M4b") + mirrored(devices, loads_p)),
+        ("nmos", whole(devices, "Ccm") + interdigitated(devices, "M3a", "M3b") + whole(devices, "M3t")
+         + whole(devices, "Mrn")),
     ]
 
 
