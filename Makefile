@@ -60,3 +60,7 @@ clean:
 layout:
 	mkdir -p build/gds
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia.py
+
+# picture of the drawn core for the documents
+layout-png: layout
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
