@@ -155,18 +155,16 @@ class Layout:
 class Unit:
     """One PCell instance with its terminals, as placed in a row."""
 
-    def __init__(self, device, kind, params, nets, label):
+    def __init__(self, device, kind, params, nets):
         self.device = device
         self.kind = kind
         self.params = params
         self.nets = nets
-        self.label = label
-        self.x = 0.0
 
 
 def mos_unit(name, device, fingers, finger_width, nets=None):
     params = {"w": microns(finger_width * fingers), "l": microns(device["l"]), "ng": str(fingers)}
-    return Unit(name, device["kind"], params, nets or device["nets"], name)
+    return Unit(name, device["kind"], params, nets or device["nets"])
 
 
 def whole(devices, name):
@@ -174,7 +172,7 @@ def whole(devices, name):
     if device["kind"] in ("nmos", "pmos"):
         return [mos_unit(name, device, device["ng"], device["w"] / device["ng"])]
     return [Unit(name, device["kind"], {"w": microns(device["w"]), "l": microns(device["l"])},
-                 device["nets"], name)]
+                 device["nets"])]
 
 
 def finger_width(device):
@@ -232,7 +230,6 @@ def common_centroid(devices, first, second, tie):
     width = value(units[0].params["w"]) / fingers
     left = mos_unit(first, device, fingers, width, dummy_nets)
     right = mos_unit(first, device, fingers, width, dummy_nets)
-    left.label = right.label = "dummy"
     return [left] + units + [right]
 
 
@@ -303,7 +300,7 @@ class Drawer:
         sources = [(s[0] + s[1]) / 2 for s in strips[0::2]]
         drains = [(s[0] + s[1]) / 2 for s in strips[1::2]]
 
-        # straps across the fingers
+        # strap the sources and drains
         source_y, drain_y = y + 0.2, y + height - 0.2
         source_lane, gate_lane = x0 - LANE, x1 + LANE
         for centre in sources:
@@ -315,7 +312,7 @@ class Drawer:
         c.box("m2", source_lane - 0.15, source_y - 0.15, sources[-1] + 0.15, source_y + 0.15)
         c.box("m2", min(drains[0] - 0.15, drains[-1] - 0.35), drain_y - 0.15, drains[-1] + 0.15, drain_y + 0.15)
 
-        # gate bar over the finger ends
+        # join the gates over the finger ends
         bar_y0 = y + height + 0.18
         c.box("poly", polys[0][0] - 0.1, bar_y0 - 0.05, polys[-1][1] + 0.1, bar_y0 + 0.3)
         for left, right in polys:
@@ -326,7 +323,7 @@ class Drawer:
         c.square("via1", gate_lane, gate_y, VIA)
         c.box("m2", gate_lane - 0.15, gate_y - 0.15, gate_lane + 0.15, gate_y + 0.35)
 
-        # connectors start on Metal2
+        # start the connectors on Metal2
         for net, lane_x, lane_y in ((unit.nets["s"], source_lane, source_y),
                                     (unit.nets["d"], drains[-1], drain_y),
                                     (unit.nets["g"], gate_lane, gate_y)):
@@ -368,7 +365,7 @@ class Drawer:
         return (x0, y0, x1, y1)
 
 
-def draw_row(drawer, kind, units, y, row):
+def draw_row(drawer, units, y, row):
     """Place a row centred on the cell axis; return its device extent."""
     widths = []
     c = drawer.canvas
@@ -410,7 +407,7 @@ def draw_ring(canvas, kind, x0, y0, x1, y1):
         canvas.box("psd", x0, outer[1] - 0.1, x1, y0 + 0.1)
         canvas.box("psd", x0, y1 - 0.1, x1, outer[3] + 0.1)
 
-    # contacts along the centre line, every 0.5 um
+    # contact the ring every 0.5 um
     pitch = 0.5
     for ya in (y0 - w / 2, y1 + w / 2):
         count = int((x1 - x0 + w) / pitch)
@@ -437,12 +434,12 @@ def main():
     if missing:
         raise ValueError(f"devices with no place: {sorted(missing)}")
 
-    # rows, rings and bands from the bottom up
+    # place rows, rings and bands from the bottom up
     y = 0.0
     bands = []
     for row, (kind, units) in enumerate(rows):
         start = len(drawer.connectors)
-        extent = draw_row(drawer, kind, units, y + RING_WIDTH + RING_MARGIN, row)
+        extent = draw_row(drawer, units, y + RING_WIDTH + RING_MARGIN, row)
         x0, y0 = extent[0] - RING_MARGIN, y + RING_WIDTH
         x1, y1 = extent[2] + RING_MARGIN, extent[3] + RING_MARGIN
         tap = "ntap" if kind == "pmos" else "ptap"
@@ -466,7 +463,7 @@ def main():
         log(f"row {row} ({kind}): {len(units)} units, {len(tracks)} tracks, {x1 - x0:.1f} um wide")
         y = band_y + 1.0
 
-    # M3 connectors up to their tracks
+    # run the Metal3 connectors up to their tracks
     spans = {}
     for net, x, y_from, row in drawer.connectors:
         track_y, _ = bands[row]["tracks"][net]
@@ -474,7 +471,7 @@ def main():
         canvas.square("via3", x, track_y, VIA)
         spans.setdefault((row, net), []).append(x)
 
-    # Metal5 and TopMetal1 leads of the capacitor
+    # lead the capacitor plates to their tracks
     for net, layer, lx0, lx1, y_from, row in drawer.stubs:
         track_y, width = bands[row]["tracks"][net]
         centre = (lx0 + lx1) / 2
@@ -490,7 +487,7 @@ def main():
                 spans.setdefault((row, net), []).append(centre + dx)
         spans.setdefault((row, net), []).append(centre)
 
-    # trunks on Metal5 for nets in more than one band
+    # join the bands of a net with a Metal5 trunk
     rows_of = {}
     for row, net in spans:
         rows_of.setdefault(net, []).append(row)
@@ -512,7 +509,7 @@ def main():
         for track_y in ys:
             canvas.square("via4", x, track_y, VIA)
 
-    # tracks on Metal4
+    # draw and label the Metal4 tracks
     labelled = set()
     for (row, net), xs in sorted(spans.items()):
         track_y, width = bands[row]["tracks"][net]
