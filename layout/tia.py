@@ -438,7 +438,6 @@ def main():
     y = 0.0
     bands = []
     for row, (kind, units) in enumerate(rows):
-        start = len(drawer.connectors)
         extent = draw_row(drawer, units, y + RING_WIDTH + RING_MARGIN, row)
         x0, y0 = extent[0] - RING_MARGIN, y + RING_WIDTH
         x1, y1 = extent[2] + RING_MARGIN, extent[3] + RING_MARGIN
