@@ -1,6 +1,6 @@
 # Drawn TIA core
 
-The TIA core is drawn by layout/tia.py, a klayout.db script that places the kit's PCells (nmos, pmos, rppd, cmim) and writes straight metal between them. `make layout` writes build/gds/tia.gds, which is never committed, and `make layout-png` renders doc/tia_layout.png from it. The script reads the name, nets, w, l and ng of every device from cells/tia.sp when it runs, and takes the position of each finger, gate and terminal from the PCell it has just made, so a resized schematic is drawn again with no edit to the script. It stops with an error on a finger under 0.3 um or off the 10 nm grid, on a finger too short for its two straps, and on a pair whose halves differ in size.
+The TIA core is drawn by layout/tia.py, a klayout.db script that places the kit's PCells (nmos, pmos, rppd, cmim) and writes straight metal between them. Run `make layout` to write build/gds/tia.gds, which is never committed, and `make layout-png` to render doc/tia_layout.png from it. The script reads the name, nets, w, l and ng of every device from cells/tia.sp when it runs, and takes the position of each finger, gate and terminal from the PCell it has just made, so a resized schematic is drawn again with no edit to the script. It stops with an error on a finger under 0.3 um or off the 10 nm grid, on a finger too short for its two straps, and on a pair whose halves differ in size.
 
 ![TIA core](../tia_layout.png)
 
@@ -58,4 +58,4 @@ Whole channel with the extracted core and every other block as schematic, from `
 | Bandwidth (MHz) | 389.04 | 301.55 | 378.96 | 363.34 |
 | Midband transimpedance (kOhm) | 24.73 | 23.34 | 24.13 | 25.15 |
 
-The same configuration gave a slow-range transimpedance of 74.05 kOhm at tt and 70.09 kOhm at ss_hot (ac_slow), and a lowest phase margin of 66.6 degrees at tt (stability).
+The same configuration gave a slow-range transimpedance of 74.05 kOhm at tt and 70.09 kOhm at ss_hot (ac_slow). The stability bench gave a lowest phase margin of 66.6 degrees at tt and 61.3 degrees at ff_cold, where the lowest is the bias loop's and the TIA loops keep 67.9 degrees or more. The other corners of ac_slow and stability were not run on the extracted core.
