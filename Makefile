@@ -6,7 +6,7 @@ BENCHES := ac_fast ac_slow noise_fast stability walk function startup calibratio
 
 .PHONY: all typical check test signoff pending dac-step cal-on-level clean
 
-all: build/calibration.vvp
+all: build/calibration.vvp layout
 
 # compile the logic for d_cosim
 build/calibration.vvp: rtl/calibration.sv
