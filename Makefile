@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac_fast ac_slow noise_fast stability walk function startup calibration jitter
 
-.PHONY: all typical check test signoff pending dac-step cal-on-level clean
+.PHONY: all typical check test signoff pending dac-step cal-on-level mismatch clean
 
 all: build/calibration.vvp
 
@@ -44,6 +44,17 @@ cal-on-level: all
 	mkdir -p doc/results
 	signoff sim benches/sweeps.toml cal_on_level --corner tt | tee build/cal_on_level.log
 	$(PYTHON) -m measure.record "Search with the offset on a DAC level" "make cal-on-level" cal_on_level build/cal_on_level.log doc/results/cal_on_level.md
+
+# offset spread over 100 seeds at tt and ss_hot, calibration over 30 seeds at tt
+MISMATCH_RUNS := build/mismatch
+mismatch: all
+	mkdir -p doc/results $(MISMATCH_RUNS)
+	signoff sim -j 2 benches/mismatch.toml offset --corner tt --samples 100 --seed 1 --out $(MISMATCH_RUNS)/offset_tt | tee $(MISMATCH_RUNS)/offset_tt.log
+	signoff sim -j 2 benches/mismatch.toml offset --corner ss_hot --samples 100 --seed 1 --out $(MISMATCH_RUNS)/offset_ss_hot | tee $(MISMATCH_RUNS)/offset_ss_hot.log
+	signoff sim -j 2 benches/mismatch.toml calibration --corner tt --samples 30 --seed 1 --out $(MISMATCH_RUNS)/calibration_tt | tee $(MISMATCH_RUNS)/calibration_tt.log
+	$(PYTHON) -m measure.mismatch doc/results/mismatch.md \
+	  --offset $(MISMATCH_RUNS)/offset_tt $(MISMATCH_RUNS)/offset_ss_hot \
+	  --calibration $(MISMATCH_RUNS)/calibration_tt
 
 pending:
 	@echo "== signoff/pending"

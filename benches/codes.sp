@@ -4,6 +4,7 @@
 * restart Icarus within one ngspice process. Here each DAC input is held at
 * the code that the logic gives with a calibration code of zero: the
 * threshold code with bit 6 inverted, and cal_busy low.
+.param busy_held=0
 .param dac_lo_u = {thr_lo_code + 64}
 .param dac_hi_u = {thr_hi_code + 64}
 Vdlo0 dlo0_pin 0 {vddd*(floor(dac_lo_u/1) - 2*floor(dac_lo_u/2))}
@@ -20,7 +21,7 @@ Vdhi3 dhi3_pin 0 {vddd*(floor(dac_hi_u/8) - 2*floor(dac_hi_u/16))}
 Vdhi4 dhi4_pin 0 {vddd*(floor(dac_hi_u/16) - 2*floor(dac_hi_u/32))}
 Vdhi5 dhi5_pin 0 {vddd*(floor(dac_hi_u/32) - 2*floor(dac_hi_u/64))}
 Vdhi6 dhi6_pin 0 {vddd*(floor(dac_hi_u/64) - 2*floor(dac_hi_u/128))}
-Vbusy busy_pin 0 0
+Vbusy busy_pin 0 {busy_held*vddd}
 Rdlo0 dlo0_pin dlo0 200
 Rdlo1 dlo1_pin dlo1 200
 Rdlo2 dlo2_pin dlo2 200

@@ -1,4 +1,17 @@
 * threshold DAC
+
+* switch driver of one DAC input
+.subckt dacdrive d on off von vddd vssd
+XM1 inv d vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
+XM2 inv d vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
+XM3 buf inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
+XM4 buf inv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
+XM5 on inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
+XM6 on inv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
+XM7 off buf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
+XM8 off buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
+.ends dacdrive
+
 .subckt dac d0 d1 d2 d3 d4 d5 d6 busy outp outn ndac vddd vssd vssa
 
 * switch-on level
@@ -13,85 +26,15 @@ XMr4 von von replica vssa sg13_lv_nmos w=0.6u l=0.25u ng=4 as=0.153p ad=0.102p p
 XMr5 replica replica vssa vssa sg13_lv_nmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ four unit sources as a diode, so the cells sit at the reference's drain voltage
 XC1 von vssa cap_cmim w=30u l=30u $ 1.4 pF holds von while the drivers switch
 
-* d0 drivers
-XMd01 d0inv d0 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
-XMd02 d0inv d0 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
-XMd03 d0buf d0inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
-XMd04 d0buf d0inv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
-XMd05 d0on d0inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
-XMd06 d0on d0inv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
-XMd07 d0off d0buf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
-XMd08 d0off d0buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
-
-* d1 drivers
-XMd11 d1inv d1 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
-XMd12 d1inv d1 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
-XMd13 d1buf d1inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
-XMd14 d1buf d1inv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
-XMd15 d1on d1inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
-XMd16 d1on d1inv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
-XMd17 d1off d1buf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
-XMd18 d1off d1buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
-
-* d2 drivers
-XMd21 d2inv d2 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
-XMd22 d2inv d2 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
-XMd23 d2buf d2inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
-XMd24 d2buf d2inv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
-XMd25 d2on d2inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
-XMd26 d2on d2inv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
-XMd27 d2off d2buf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
-XMd28 d2off d2buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
-
-* d3 drivers
-XMd31 d3inv d3 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
-XMd32 d3inv d3 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
-XMd33 d3buf d3inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
-XMd34 d3buf d3inv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
-XMd35 d3on d3inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
-XMd36 d3on d3inv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
-XMd37 d3off d3buf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
-XMd38 d3off d3buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
-
-* d4 drivers
-XMd41 d4inv d4 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
-XMd42 d4inv d4 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
-XMd43 d4buf d4inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
-XMd44 d4buf d4inv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
-XMd45 d4on d4inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
-XMd46 d4on d4inv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
-XMd47 d4off d4buf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
-XMd48 d4off d4buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
-
-* d5 drivers
-XMd51 d5inv d5 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
-XMd52 d5inv d5 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
-XMd53 d5buf d5inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
-XMd54 d5buf d5inv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
-XMd55 d5on d5inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
-XMd56 d5on d5inv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
-XMd57 d5off d5buf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
-XMd58 d5off d5buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
-
-* d6 drivers
-XMd61 d6inv d6 vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
-XMd62 d6inv d6 vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
-XMd63 d6buf d6inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
-XMd64 d6buf d6inv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
-XMd65 d6on d6inv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
-XMd66 d6on d6inv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
-XMd67 d6off d6buf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
-XMd68 d6off d6buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
-
-* busy drivers
-XMbusy1 busyinv busy vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ input inverter
-XMbusy2 busyinv busy vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ input inverter
-XMbusy3 busybuf busyinv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ second inverter
-XMbusy4 busybuf busyinv vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ second inverter
-XMbusy5 busyon busyinv vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outp switch
-XMbusy6 busyon busyinv von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outp switch, pulls up to von only
-XMbusy7 busyoff busybuf vssd vssd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ driver of the outn switch
-XMbusy8 busyoff busybuf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ driver of the outn switch, pulls up to von only
+* input drivers, one per bit and one for busy
+Xdrive0 d0 d0on d0off von vddd vssd dacdrive
+Xdrive1 d1 d1on d1off von vddd vssd dacdrive
+Xdrive2 d2 d2on d2off von vddd vssd dacdrive
+Xdrive3 d3 d3on d3off von vddd vssd dacdrive
+Xdrive4 d4 d4on d4off von vddd vssd dacdrive
+Xdrive5 d5 d5on d5off von vddd vssd dacdrive
+Xdrive6 d6 d6on d6off von vddd vssd dacdrive
+Xdrivebusy busy busyon busyoff von vddd vssd dacdrive
 
 * Each current source has its own switch pair, both held in saturation at vdda - 0.40 V.
 * cell 0

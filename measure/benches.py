@@ -32,8 +32,11 @@ FUNCTION_PULSES = (
 
 # Calibration bench (benches/calibration.sp)
 CALIBRATION_CODES = {"lo": 27, "hi": 40}
-CALIBRATION_ZERO_S = (1.55e-6, 1.60e-6)
-CALIBRATION_RAMP_S = (1.61e-6, 2.26e-6)
+CALIBRATION_ZERO_S = (1.94e-6, 1.99e-6)
+CALIBRATION_RAMP_S = (2.01e-6, 2.66e-6)
+
+# Offset bench (benches/offset.sp): gains are fitted within this input current of zero
+OFFSET_GAIN_SPAN_A = 0.8e-6
 
 # DAC step sweep (benches/dac_step.sp)
 DAC_STEP_HOLD_S = 40e-9
@@ -346,6 +349,76 @@ def bench_cal_on_level(folder):
     report("unknown_bits", 0)
 
 
+def sweep_scale(table, path):
+    """The swept current of a DC record."""
+    for name in ("i-sweep", "ioffset"):
+        if name in table:
+            return table[name]
+    raise DataError(f"{path}: no sweep scale (has {', '.join(table)})")
+
+
+def trip_level(current, signal, output, level, path):
+    """Signal at the one point where a comparator output crosses level in a DC sweep."""
+    rises = crossings(current, output, level, 1)
+    falls = crossings(current, output, level, -1)
+    if len(rises) + len(falls) != 1:
+        raise DataError(f"{path}: {len(rises)} rising and {len(falls)} falling trips, expected one")
+    where = rises[0] if len(rises) else falls[0]
+    return value_at(current, signal, where)
+
+
+def gain_near_zero(current, x, y):
+    """Slope of y against x over the points of a sweep near zero input current."""
+    inside = np.abs(current) <= OFFSET_GAIN_SPAN_A
+    if np.count_nonzero(inside) < 3:
+        raise DataError("fewer than three sweep points near zero input")
+    return float(np.polyfit(x[inside], y[inside], 1)[0])
+
+
+def bench_offset(folder):
+    path = folder / "offset_coarse.txt"
+    table = read_table(path)
+    current = sweep_scale(table, path)
+    if current[0] > 0 or current[-1] < 0:
+        raise DataError(f"{path}: the sweep does not pass through zero input")
+    tia = column(table, "tia", path)
+    mid = column(table, "mid", path)
+
+    # zero-input levels and small-signal gains around them
+    tia_zero = float(np.interp(0.0, current, tia))
+    mid_zero = float(np.interp(0.0, current, mid))
+    first_gain = gain_near_zero(current, tia, mid)
+    report("tia_out_mv", tia_zero * 1e3)
+    report("stage_one_gain", first_gain)
+
+    for side, branch in (("lo", "branch_a"), ("hi", "branch_b")):
+        signal = column(table, branch, path)
+        zero = float(np.interp(0.0, current, signal))
+        second_gain = gain_near_zero(current, mid, signal)
+
+        # trip point from the fine sweep
+        fine_path = folder / f"offset_{side}.txt"
+        fine = read_table(fine_path)
+        trip = trip_level(
+            sweep_scale(fine, fine_path),
+            column(fine, branch, fine_path),
+            column(fine, f"v(mark_{side})", fine_path),
+            logic_level(fine, fine_path),
+            fine_path,
+        )
+
+        # The offset carries the sign of the calibration code that nulls it.
+        tia_part = second_gain * first_gain * tia_zero
+        stage_one_part = second_gain * (mid_zero - first_gain * tia_zero)
+        branch_part = zero - second_gain * mid_zero
+        report(f"post_gain_{side}", second_gain * first_gain)
+        report(f"offset_{side}_mv", (zero - trip) * 1e3)
+        report(f"tia_{side}_mv", tia_part * 1e3)
+        report(f"stage_one_{side}_mv", stage_one_part * 1e3)
+        report(f"branch_{side}_mv", branch_part * 1e3)
+        report(f"comparator_{side}_mv", -trip * 1e3)
+
+
 def bench_jitter(folder):
     output_rms, midband = input_noise(folder, "jitter_ac.txt", "jitter_noise.txt")
     path = folder / "jitter_pulse.txt"
@@ -380,6 +453,7 @@ BENCHES = {
     "jitter": bench_jitter,
     "dac_step": bench_dac_step,
     "cal_on_level": bench_cal_on_level,
+    "offset": bench_offset,
 }
 
 

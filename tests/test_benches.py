@@ -34,8 +34,10 @@ def code_bits(code):
 
 
 def calibration_record(path, error_lo_mv, error_hi_mv, code_lo, code_hi, busy_until=1.0e-6):
-    time = np.arange(0, 2.28e-6, 0.5e-9)
-    ramp = np.interp(time, [0, 1.60e-6, 1.61e-6, 1.935e-6, 2.26e-6, 2.27e-6, 3e-6], [0, 0, 25e-3, 95e-3, 25e-3, 0, 0])
+    start, stop = benches.CALIBRATION_RAMP_S
+    middle = (start + stop) / 2
+    time = np.arange(0, stop + 10e-9, 0.5e-9)
+    ramp = np.interp(time, [0, start - 10e-9, start, middle, stop, stop + 10e-9], [0, 0, 25e-3, 95e-3, 25e-3, 0])
     columns = {"time": time}
     for side, branch, code, error, zero in (
         ("lo", "branch_a", 27, error_lo_mv, 2e-3),
@@ -71,7 +73,7 @@ def test_untrimmed_offset_takes_larger_code(tmp_path, capsys, code_lo, code_hi, 
 
 
 def test_calibration_still_busy_fails(tmp_path):
-    calibration_record(tmp_path, 0.0, 0.0, 0, 0, busy_until=1.58e-6)
+    calibration_record(tmp_path, 0.0, 0.0, 0, 0, busy_until=benches.CALIBRATION_ZERO_S[0] + 10e-9)
     with pytest.raises(DataError, match="not finished"):
         benches.bench_calibration(tmp_path)
 
