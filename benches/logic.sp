@@ -5,16 +5,11 @@
 .param rst_release=10n cal_start=1
 
 * control pins
+Vclk clk_free 0 pulse(0 {vddd} {clk_start} 100p 100p 2.4n 5n {clk_cycles})
 
-* Clock of smooth 100 ps edges with no breakpoints, rising at clk_start and
-* every 5 ns after. A bench may stop it once cal_busy has fallen, as the chip's
-* clock stops after the search, so that the solver can take long steps.
-.param clk_period=5n clk_edge=100p
-.param clk_sharpness={2.2 * clk_period / (2 * 3.14159265 * clk_edge)}
-.param clk_first={clk_start + clk_edge / 2 - clk_period / 4}
-Bclk clk_source 0 v = (time > clk_first) * (time < clk_first + clk_cycles * clk_period)
-+ * ((clk_stop_after_search == 0) + (time < cal_start + 40n) + (v(busy) > vddd / 2) > 0)
-+ * vddd / 2 * (1 + tanh(clk_sharpness * sin(2 * 3.14159265 * (time - clk_start - clk_edge / 2) / clk_period)))
+* A bench may stop the clock once cal_busy has fallen, as the chip's clock
+* stops after the search, so that the solver can take long steps.
+Bclk clk_source 0 v = v(clk_free) * ((clk_stop_after_search == 0) + (time < cal_start + 40n) + (v(busy) > vddd / 2) > 0)
 Rclk clk_source clk 50
 
 * The reset pin falls at 2 ns, because Icarus resets the flops on the falling

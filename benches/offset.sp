@@ -24,20 +24,20 @@ meas dc coarse_lo when v(mark_lo)=$&level cross=1
 meas dc coarse_hi when v(mark_hi)=$&level cross=1
 
 * Keep the fine limits in variables, because each sweep opens a new plot.
-let start = coarse_lo - 30n
-let stop = coarse_lo + 30n
+let start = coarse_lo - 25n
+let stop = coarse_lo + 25n
 set lo_start = $&start
 set lo_stop = $&stop
-let start = coarse_hi - 30n
-let stop = coarse_hi + 30n
+let start = coarse_hi - 25n
+let stop = coarse_hi + 25n
 set hi_start = $&start
 set hi_stop = $&stop
 
-* fine sweeps of 60 nA around each trip
-dc ioffset $lo_start $lo_stop 0.25n
+* fine sweeps of 50 nA around each trip
+dc ioffset $lo_start $lo_stop 0.5n
 let branch_a = v(xdut.outap) - v(xdut.outan)
 wrdata offset_lo.txt branch_a v(mark_lo) v(vddd)
-dc ioffset $hi_start $hi_stop 0.25n
+dc ioffset $hi_start $hi_stop 0.5n
 let branch_b = v(xdut.outbp) - v(xdut.outbn)
 wrdata offset_hi.txt branch_b v(mark_hi) v(vddd)
 .endc
