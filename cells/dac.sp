@@ -17,14 +17,21 @@ XM8 off buf von vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.8
 * switch-on level
 * The switch gates swing between vssd and von, which a replica of one cell sets so that
 * every current source sees the drain voltage of the ndac diode (0.5 percent per 10 mV).
-* XR1 drops the replica sink to near the cell drain voltage, so the replica carries close to four units.
+* The replica current comes from four unit sources cascoded by four unit switches on von,
+* so it is four cells' current at the cells' own drain voltage at every corner.
 XMr1 sink ndac vssa vssa sg13_lv_nmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ 4 units, 2.5 uA replica current
-XR1 mirror sink vssa rppd w=0.5u l=292u b=0 $ 150 kOhm, puts XMr1 within 0.12 V of the cell drain voltage at every corner
+XMr6 mirror von sink vssa sg13_lv_nmos w=0.6u l=0.25u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u $ four unit switches, hold XMr1 at the cell drain voltage
 XMr2 mirror mirror vddd vddd sg13_lv_pmos w=16u l=2u ng=2 as=4.08p ad=2.72p ps=24.72u pd=16.68u $ weak inversion and l=2u, so the copy holds with 0.15 V across XMr3 at ss_cold
-XMr3 von mirror vddd vddd sg13_lv_pmos w=16u l=2u ng=2 as=4.08p ad=2.72p ps=24.72u pd=16.68u $ matched to XMr2, 57 mV out of triode at ss_cold
+XMr3 von mirror vddd vddd sg13_lv_pmos w=16u l=2u ng=2 as=4.08p ad=2.72p ps=24.72u pd=16.68u $ matched to XMr2
 XMr4 von von replica vssa sg13_lv_nmos w=0.6u l=0.25u ng=4 as=0.153p ad=0.102p ps=2.94u pd=1.96u $ four unit switches, same current density as every cell switch
 XMr5 replica replica vssa vssa sg13_lv_nmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=8.04u pd=5.36u $ four unit sources as a diode, so the cells sit at the reference's drain voltage
 XC1 von vssa cap_cmim w=30u l=30u $ 1.4 pF holds von while the drivers switch
+
+* start-up
+* The replica loop also rests with von at 0 V and no current. XMs1 then conducts from the
+* mirror node and lifts von until XMr6 takes over. Once running, von lies above the mirror
+* node or within a threshold of it, so XMs1 is off.
+XMs1 von von mirror vddd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long and narrow, so its leakage is a few nA at ff_cold
 
 * input drivers, one per bit and one for busy
 Xdrive0 d0 d0on d0off von vddd vssd dacdrive

@@ -3,12 +3,12 @@
 
 * Both stages are source-degenerated between split tails, so each gain leans on a ratio of rppd
 * units and the constant-gm reference's gm error (about 11% per stage at ss_hot and ff_cold) is
-* roughly halved. The degeneration units are copies of the branch load (w=2u l=9u), so the ratio
+* roughly halved. The degeneration units are rppd of w=2u l=9u like the branch load, so the ratio
 * also holds at the resistor corners.
 
 * stage one
-XM1 midn inp tail1p vssa sg13_lv_nmos w=56u l=0.2u ng=14 as=10.88p ad=9.52p ps=69.44u pd=60.76u $ 165 uA near weak inversion, gm 3 mS at tt; the low Vgs leaves the tail 96 mV at ss_cold
-XM2 midp inn tail1n vssa sg13_lv_nmos w=56u l=0.2u ng=14 as=10.88p ad=9.52p ps=69.44u pd=60.76u $ matched to XM1
+XM1 midn inp tail1p vssa sg13_lv_nmos w=112u l=0.4u ng=28 as=20.4p ad=19.04p ps=130.2u pd=121.52u $ 165 uA near weak inversion; l=0.4u and four times the area of l=0.2u cut the offset that 2 nm of length and the threshold give
+XM2 midp inn tail1n vssa sg13_lv_nmos w=112u l=0.4u ng=28 as=20.4p ad=19.04p ps=130.2u pd=121.52u $ matched to XM1
 XM3 tail1p nbias vssa vssa sg13_lv_nmos w=35u l=0.5u ng=7 as=8.5p ad=5.1p ps=53.4u pd=32.04u $ 7 units, 175 uA at tt
 XM4 tail1n nbias vssa vssa sg13_lv_nmos w=35u l=0.5u ng=7 as=8.5p ad=5.1p ps=53.4u pd=32.04u $ 7 units, separate from XM3 for independent mismatch
 XR5 tail1p tail1n vssa rppd w=2u l=9.0u b=0 $ three load units in parallel, 400 Ohm, gm times 200 Ohm near 0.6
@@ -33,8 +33,8 @@ XMa5 tailap nbias vssa vssa sg13_lv_nmos w=45u l=0.5u ng=9 as=10.2p ad=6.8p ps=6
 XMa6 tailan nbias vssa vssa sg13_lv_nmos w=45u l=0.5u ng=9 as=10.2p ad=6.8p ps=64.08u pd=42.72u $ 9 units, matched to XMa5
 XRa3 tailap tailan vssa rppd w=2u l=9.0u b=0 $ two load units in parallel, 600 Ohm, the load ratio sets the gain
 XRa4 tailap tailan vssa rppd w=2u l=9.0u b=0 $ degeneration unit
-XRa1 vdda outap vssa rppd w=2u l=9.0u b=0 $ 1.2 kOhm, sets the DAC step with the 30 kOhm reference of the same width
-XRa2 vdda outan vssa rppd w=2u l=9.0u b=0 $ matched load
+XRa1 vdda outap vssa rppd w=2u l=9.12u b=0 $ 1.22 kOhm, 1.3 percent above a 25th of the DAC reference to make up the DAC current that the branch output resistance takes
+XRa2 vdda outan vssa rppd w=2u l=9.12u b=0 $ matched load
 XCa1 outap vssa cparasitic c=10f $ wire to comparator and DAC
 XCa2 outan vssa cparasitic c=10f $ wire to comparator and DAC
 
@@ -47,8 +47,8 @@ XMb5 tailbp nbias vssa vssa sg13_lv_nmos w=45u l=0.5u ng=9 as=10.2p ad=6.8p ps=6
 XMb6 tailbn nbias vssa vssa sg13_lv_nmos w=45u l=0.5u ng=9 as=10.2p ad=6.8p ps=64.08u pd=42.72u $ 9 units, matched to XMb5
 XRb3 tailbp tailbn vssa rppd w=2u l=9.0u b=0 $ two load units in parallel, 600 Ohm, the load ratio sets the gain
 XRb4 tailbp tailbn vssa rppd w=2u l=9.0u b=0 $ degeneration unit
-XRb1 vdda outbp vssa rppd w=2u l=9.0u b=0 $ 1.2 kOhm, sets the DAC step with the 30 kOhm reference of the same width
-XRb2 vdda outbn vssa rppd w=2u l=9.0u b=0 $ matched load
+XRb1 vdda outbp vssa rppd w=2u l=9.12u b=0 $ 1.22 kOhm, 1.3 percent above a 25th of the DAC reference to make up the DAC current that the branch output resistance takes
+XRb2 vdda outbn vssa rppd w=2u l=9.12u b=0 $ matched load
 XCb1 outbp vssa cparasitic c=10f $ wire to comparator and DAC
 XCb2 outbn vssa cparasitic c=10f $ wire to comparator and DAC
 .ends

@@ -5,7 +5,7 @@
 
 .control
 set num_threads=1
-save v(xdut.outap) v(xdut.outan) v(xdut.outbp) v(xdut.outbn) v(xdut.xdaclo.cell6) v(xdut.ndac)
+save v(xdut.outap) v(xdut.outan) v(xdut.outbp) v(xdut.outbn) v(xdut.xdaclo.cell6) v(xdut.ndac) @n.xdut.xbias.xmp5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp6.nsg13_lv_pmos[ids] @n.xdut.xbias.xmn7.nsg13_lv_nmos[ids] @n.xdut.xdaclo.xm6s.nsg13_lv_nmos[ids] @n.xdut.xdaclo.xmr5.nsg13_lv_nmos[ids] @n.xdut.xdaclo.xmr1.nsg13_lv_nmos[ids] v(xdut.xdaclo.replica) v(xdut.xdaclo.von) v(xdut.xdaclo.kick)
 
 * branch levels at the codes that the calibration bench uses
 alterparam thr_lo_code = -40
@@ -73,6 +73,19 @@ let drain = (v(xdut.xdaclo.cell6) - v(xdut.ndac)) * 1e3
 set a63 = "$&a"
 set b63 = "$&b"
 echo "code 63: branch a $&a mV, branch b $&b mV, cell 6 drain above ndac $&drain mV"
+
+* reference chain at code 63, with the instance names of --schematic
+let ref = @n.xdut.xbias.xmp5.nsg13_lv_pmos[ids]
+let copy = @n.xdut.xbias.xmp6.nsg13_lv_pmos[ids]
+let diode = @n.xdut.xbias.xmn7.nsg13_lv_nmos[ids] / 32
+let unit = @n.xdut.xdaclo.xm6s.nsg13_lv_nmos[ids] / 64
+let ratio = unit / diode
+echo "reference $&ref A, copy $&copy A, diode unit $&diode A, cell 6 unit $&unit A, unit over diode $&ratio"
+let replica = @n.xdut.xdaclo.xmr5.nsg13_lv_nmos[ids] / 4
+let sink = @n.xdut.xdaclo.xmr1.nsg13_lv_nmos[ids] / 4
+let above = (v(xdut.xdaclo.replica) - v(xdut.ndac)) * 1e3
+let cell = (v(xdut.xdaclo.cell6) - v(xdut.xdaclo.replica)) * 1e3
+echo "replica unit $&replica A, sink unit $&sink A, replica above ndac $&above mV, cell 6 above replica $&cell mV"
 
 * half-cell step at code 0
 alterparam thr_lo_code = 0
