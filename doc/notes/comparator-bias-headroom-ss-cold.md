@@ -39,3 +39,5 @@ At ss_hot the two comparator tails sit at the edge of saturation (XM9 at -1 mV, 
 vdda - 0.40 V, from the same deck), because the constant-gm reference keeps 25 uA per unit while
 mobility falls, so Vdsat rises to 0.19 V. Gain and delay still meet at ss_hot. This corner is not
 part of the headroom row but is recorded here as open.
+
+The deck headroom.sp was not kept, so the figures above come from a run that cannot be repeated from the repository.

@@ -10,3 +10,5 @@ and the wider mirror added drain capacitance, so this slew took 0.21 ns of the t
 
 The second-stage tail is now 16 units and the mirror is 0.2u long. The falling delay at 500 mV is
 0.37 ns at ss_cold and the rising delay 0.27 ns. The mirror keeps 55 mV of headroom on XM3.
+
+The deck comp_tran_final.sp and its script final.sh were not kept, so these delays come from runs that cannot be repeated from the repository.

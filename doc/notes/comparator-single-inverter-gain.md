@@ -18,3 +18,5 @@ swapped to keep the polarity, and the first inverter supplies the missing gain. 
 the gain at the trip point is 8400 to 16000 over the four corners and both ends of the input
 common-mode range, and the output is within 10% of a rail at 0.07 mV of overdrive or less
 (comp_dc_final.sp through final.sh at each corner).
+
+The decks comp_dc.sp, comp_tran.sp and comp_dc_final.sp and the script final.sh were not kept, so these figures come from runs that cannot be repeated from the repository.

@@ -5,3 +5,5 @@ A transient at tt stepped branch A from code 63 to 64 at 2 ns and back at 12 ns,
 The code change reverses every switch gate by about 0.75 V, and the gate-drain overlap of the switches (about 4 fF per side for cell 6 and as much again for cells 0 to 5) couples that step into outputs of about 70 fF. Cell 6 and cells 0 to 5 move in opposite directions, so the coupled charge cancels only as far as their edges coincide. A first change, weaker pull-down devices in the switch drivers so that a switch turns off after its partner turns on, raised the peak from 59 to 63 mV and was dropped.
 
 Not fixed. The search waits four clock cycles (20 ns) after each trial code, so the glitch settles well inside the settling time, but a comparator may toggle during it.
+
+The deck glitch_tt.sp was not kept, so these figures come from a run that cannot be repeated from the repository.

@@ -17,3 +17,5 @@ The margin is Vds less the larger of the model's saturation voltage (vdss) and V
 | XMr5 | replica source | 0.369 | 0.105 | 265 | 345 |
 
 Every device is at least 50 mV out of triode by both measures, and the least margin is XMr3 at 57 mV. Its current is 2.06 uA against 2.15 uA in XMr2, which puts the cell drains 16 mV below the ndac diode (about 0.8% of the unit current). XMh1 is the lower half of the stacked half-unit source and runs in triode by design.
+
+The decks dachr_ss_cold_127.sp and dachr_ss_cold_0.sp were not kept, so the table comes from runs that cannot be repeated from the repository. XR1 has since been removed and the replica sink is cascoded by XMr6 (see the note on the DAC step over corners), so the replica rows no longer describe the circuit.

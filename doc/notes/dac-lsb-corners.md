@@ -12,3 +12,34 @@ The DAC sweep steps branch A through codes 0 to 127 at DC (`dacsweep_<corner>_0.
 ss_hot and ff_cold miss the 1% limit. With the previous replica (no XR1), stepping branch B through all codes with branch A at code 64 gave the same steps as branch A at tt and ss_hot and left branch A unmoved.
 
 At ss_hot the branch resistance is only 62 times the load (see the post-amplifier output resistance note), which alone takes 1.6% from the step. At ff_cold the replica sets the cell drains 18 mV above the ndac diode (+0.9%), and the load resistor, whose contact resistance does not follow the sheet-resistance corner, is 0.7% high against the 30 kOhm reference. Not fixed. Raising the branch resistance would cover ss_hot, and a replica sink held at the cell drain voltage without a second stable state would cover ff_cold.
+
+The decks `dacsweep_<corner>_0.sp` of this first table were not kept, so its figures come from runs that cannot be repeated from the repository. The DAC step jig below replaces them.
+
+## Third cut
+
+The threshold residuals of release 0.1 had a mean that moved with the corner (-1.17 mV at ss_hot, +0.27 mV at ff_cold over the locked samples). The residual of threshold code c is c times the error of the LSB, plus the rounding, so the DAC step jig (benches/jigs/dac_step.sp, `signoff sim --schematic benches/sweeps.toml jig_dac_step --corner C`, 2026-12-20, schematic) was run on the release 0.1 netlist with the DAC reference chain printed at code 63.
+
+| Corner | LSB | Error | 30 kOhm and load ratio | Bias copy XMP6 / XMP5 | DAC unit / ndac diode unit | Branch output resistance |
+|---|---|---|---|---|---|---|
+| tt | 1.4789 mV | -1.41% | -0.44% | -0.09% | +0.47% | -1.34% |
+| ss_hot | 1.4598 mV | -2.68% | -1.0% | -0.08% | -0.05% | -1.47% |
+| ss_cold | 1.4579 mV | -2.81% | -0.8% | -0.72% | -0.70% | -0.64% |
+| ff_cold | 1.4989 mV | -0.07% | +0.1% | -0.06% | +1.07% | -1.04% |
+
+The ratio column compares the load rppd with the 30 kOhm reference, whose current the jig prints, against the nominal 1/25. The reference is drawn at w=1u and the loads at w=2u, so the contact resistance, which has its own temperature coefficient and does not follow the sheet corner, takes a different share of each. The branch output resistance column is what is left once the other columns are taken from the measured step.
+
+Two of the causes lie in the DAC and the post-amplifier:
+
+- The replica sink XMr1 ran at a drain voltage set by XR1 from the PMOS mirror, which follows vddd, so it copied 11% too much at ff_cold and 7% too little at ss_cold. The replica then set the cells 19 mV above the ndac diode at ff_cold and 11 mV below it at ss_cold. XMr1 is now cascoded by four unit switches on von, like every cell, and XR1 is gone. The sink copies the diode within 0.5% at every corner, and the DAC unit sits within +0.5% and -0.4% of the diode unit. The PMOS mirror and the drain voltage of the replica switch, which differs from that of a cell switch, still move the cells by 1.5 to 8 mV.
+- The branch output resistance takes 0.6 to 1.5% of the DAC current. Cascodes of l=0.5u instead of l=0.3u (w=60u) raised the step by only 0.13% at tt, because the pair and the cascode run within 60 to 130 mV of saturation and have little headroom to give at ss_hot, so they were not kept. The branch load is now 1.3% longer (l=9.12u) to make up the mean loss.
+
+The jig then gives:
+
+| Corner | LSB | Error | Half-cell step |
+|---|---|---|---|
+| tt | 1.4940 mV | -0.40% | 0.727 mV |
+| ss_hot | 1.4783 mV | -1.45% | 0.726 mV |
+| ss_cold | 1.4810 mV | -1.27% | 0.699 mV |
+| ff_cold | 1.5100 mV | +0.67% | 0.730 mV |
+
+The corner spread that remains (2.1%) is mostly the reference chain of the bias block, the resistor ratio (1.1%) and the copy of XMP6 at ss_cold (0.7%). A reference resistor made of 25 branch load units in series, and a copy device held at the drain voltage of XMP5, would remove both. The half cell steps by 0.47 to 0.49 of an LSB.

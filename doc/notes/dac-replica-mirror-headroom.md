@@ -19,3 +19,5 @@ The DAC sweep at ff_cold (`dacsweep_ff_cold_0.sp`) then gave a mean LSB of 1.530
 A cascode of four unit switches with its gate on von was tried first to hold XMr1 at the cell drain voltage. It closes a loop through von that also has a state with no current, and the code sweeps at ss_cold and ff_cold (`dacsweep_ss_cold_0.sp`, `dacsweep_ff_cold_0.sp`) fell into it at some codes (steps of up to 91 mV, not monotonic). It was removed.
 
 XR1 (150 kOhm of rppd) now drops the sink's drain to within 0.12 V of the cell drain voltage at every corner, and the PMOS mirror moved to w=16u l=2u to reduce its own copy error. The operating points (`dachr_<corner>_127.sp`) put the cell drains 18 mV above the diode at ff_cold, 8 mV above at tt and 16 mV below at ss_cold, where XMr3 is 57 mV out of triode.
+
+The decks dachr_<corner>_127.sp, dacsweep_ss_cold.sp, dacsweep_ss_cold_0.sp and dacsweep_ff_cold_0.sp were not kept, so these figures come from runs that cannot be repeated from the repository. The DAC step jig (benches/jigs/dac_step.sp) now prints the replica and sink currents and the cell drain voltage at any corner. XR1 was later replaced by the cascode XMr6 (see the notes on the DAC step over corners and on the start-up of the replica loop).

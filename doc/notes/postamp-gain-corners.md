@@ -24,3 +24,5 @@ The gain, operating point and output resistance come from copies of the ac_fast 
 | ff_cold | 4.92 | +14.9% | 2.54 | vdda - 0.319 V | 105 | 25.13 | 413 | 75.17 |
 
 Over the four corners ac_fast gives at least 23.3 kOhm and 335 MHz and ac_slow at least 69.9 kOhm, and the stability bench still gives pm_min_deg of 61.3 degrees or more. At ss_cold every stacked device is at least 76 mV out of triode by the model's saturation voltage (the stage-two pairs are the least), with the TIA's output common mode of 0.68 V and the DAC at code 0. Other input common modes and DAC codes were not run for this cut. The gain still spreads by more than 10% from tt, which the note postamp-gain-spread explains.
+
+The copies of the ac_fast deck were not kept, so the gain and resistance columns come from runs that cannot be repeated from the repository. The pole jig (benches/jigs/postamp_poles.sp) prints the gain of each stage at any corner.

@@ -20,3 +20,5 @@ Every device is at least 50 mV out of triode by the model, and the least margin 
 ## Second cut
 
 The degenerated second cut was checked at the operating point of the whole channel at ss_cold, where the TIA sets the input common mode to 0.68 V. Every stacked device is at least 76 mV out of triode, and the stage-two pairs have the least. At ss_hot the stage-two tails have 40 mV, which the ss_cold rule does not cover.
+
+The deck hr_ss_cold.sp was not kept, so the table comes from runs that cannot be repeated from the repository. The pole jig (benches/jigs/postamp_poles.sp, with --schematic) prints the margin of each stacked device of the post-amplifier in the whole channel at any corner.

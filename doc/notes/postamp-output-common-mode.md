@@ -7,3 +7,5 @@ The load drop is the constant-gm tail current times rppd, which is 0.68 times it
 ## Second cut
 
 The degenerated second cut gives each branch two tails of 9 units, and the larger drop brings ss_cold back inside the window. The operating point of the whole channel (the ac_fast netlist of signoff sim, DAC at code 64) puts the branch outputs at vdda - 0.314 V at tt, vdda - 0.314 V at ss_hot, vdda - 0.209 V at ss_cold and vdda - 0.319 V at ff_cold.
+
+The decks ac_<corner>.sp of the first paragraph were not kept, so those figures come from runs that cannot be repeated from the repository. The pole jig (benches/jigs/postamp_poles.sp) prints the branch output common mode at any corner.

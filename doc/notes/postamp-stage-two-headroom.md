@@ -11,3 +11,5 @@ At l=0.13u the kit's NMOS threshold rises by about 60 mV over l=0.2u (reverse sh
 ## Fix
 
 The pairs moved to l=0.2u, stage one to weak inversion (36u at 90 uA per side), and the stage-one load is now a string of XR4 (vdda to the cascode gate), XR3 (cascode gate to the load top) and XR1/XR2. XR3 sets the stage-two pair drain voltage apart from the stage-one gain. The margins were balanced over the four corners with the input common mode at 0.65 and 0.75 V (`hr_*.sp`). ss_hot is the tightest corner: the stage-two tail keeps 43 mV and the cascode 49 mV at an input common mode of 0.75 V with code 127, while every device at tt, ss_cold and ff_cold keeps at least 52 mV.
+
+The decks hr_ss_cold.sp and hr_<corner>.sp were not kept, so these figures come from runs that cannot be repeated from the repository. The pole jig (benches/jigs/postamp_poles.sp, with --schematic) prints the same margins in the whole channel at any corner.
