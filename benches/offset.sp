@@ -3,6 +3,10 @@
 .include $ROOT/benches/harness.sp
 .include $ROOT/benches/codes.sp
 
+* Start the operating point with each DAC's switch level near its value. Without
+* it, some mismatch samples at ss_cold end gmin and source stepping in nan.
+.nodeset v(xdut.xdaclo.von)=0.9 v(xdut.xdachi.von)=0.9
+
 * DC input current, swept to find where each comparator trips
 Ioffset 0 inp dc 0
 
