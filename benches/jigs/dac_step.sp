@@ -3,6 +3,10 @@
 .include $ROOT/benches/harness.sp
 .include $ROOT/benches/codes.sp
 
+* Start the operating point with each DAC's switch level near its value, as the
+* calibration bench does. Some ss_cold operating points end in nan without it.
+.nodeset v(xdut.xdaclo.von)=0.9 v(xdut.xdachi.von)=0.9
+
 .control
 set num_threads=1
 save v(xdut.outap) v(xdut.outan) v(xdut.outbp) v(xdut.outbn) v(xdut.xdaclo.cell6) v(xdut.ndac) @n.xdut.xbias.xmp5.nsg13_lv_pmos[ids] @n.xdut.xbias.xmp6.nsg13_lv_pmos[ids] @n.xdut.xbias.xmn7.nsg13_lv_nmos[ids] @n.xdut.xdaclo.xm6s.nsg13_lv_nmos[ids] @n.xdut.xdaclo.xmr5.nsg13_lv_nmos[ids] @n.xdut.xdaclo.xmr1.nsg13_lv_nmos[ids] v(xdut.xdaclo.replica) v(xdut.xdaclo.von) v(xdut.xdaclo.kick)

@@ -3,6 +3,10 @@
 .include $ROOT/benches/harness.sp
 .include $ROOT/benches/codes.sp
 
+* Start the operating point with each DAC's switch level near its value, as the
+* calibration bench does. Some ss_cold operating points end in nan without it.
+.nodeset v(xdut.xdaclo.von)=0.9 v(xdut.xdachi.von)=0.9
+
 * Run with --schematic, so that the instance names hold. Each device is moved by one standard
 * deviation of the kit's mismatch terms in turn (threshold 3.9 mV um for NMOS and 2.2 mV um for
 * PMOS over the root of the area, 2 nm of length, mobility 0.5 and 0.33 % um over the root of

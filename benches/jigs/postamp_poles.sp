@@ -3,6 +3,10 @@
 .include $ROOT/benches/harness.sp
 .include $ROOT/benches/codes.sp
 
+* Start the operating point with each DAC's switch level near its value, as the
+* calibration bench does. Some ss_cold operating points end in nan without it.
+.nodeset v(xdut.xdaclo.von)=0.9 v(xdut.xdachi.von)=0.9
+
 Iapd 0 inp dc 0 ac 1
 
 .control

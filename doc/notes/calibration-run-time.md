@@ -21,3 +21,5 @@ The clock count was also short. The longest search (bits 1 and 0 both on 128 vot
 Two samples at tt (`signoff sim -j 1 signoff/essrx.toml calibration --corner tt --samples 2`) then took 315 CPU seconds, 2.6 minutes a run, with the search of sample 1 ending after 140 cycles. The residuals of sample 1 agree with the release 0.1 deck within 0.5 uV (low comparator -2.0889 against -2.0894 mV, high comparator 1.0635 against 1.0634 mV), and the codes are the same (-14 and -10).
 
 A clock with smooth edges built from tanh took 19% fewer time points but the same CPU time, and was not kept.
+
+With the pulse clock stopped after the search and `xtrtol=7`, the 20 locked runs (`signoff sim -j 2 signoff/essrx.toml calibration --corner tt,ss_hot,ss_cold,ff_cold`, 2026-12-20) took 2136 CPU seconds, 1.8 minutes a run.

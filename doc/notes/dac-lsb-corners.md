@@ -31,15 +31,28 @@ The ratio column compares the load rppd with the 30 kOhm reference, whose curren
 Two of the causes lie in the DAC and the post-amplifier:
 
 - The replica sink XMr1 ran at a drain voltage set by XR1 from the PMOS mirror, which follows vddd, so it copied 11% too much at ff_cold and 7% too little at ss_cold. The replica then set the cells 19 mV above the ndac diode at ff_cold and 11 mV below it at ss_cold. XMr1 is now cascoded by four unit switches on von, like every cell, and XR1 is gone. The sink copies the diode within 0.5% at every corner, and the DAC unit sits within +0.5% and -0.4% of the diode unit. The PMOS mirror and the drain voltage of the replica switch, which differs from that of a cell switch, still move the cells by 1.5 to 8 mV.
-- The branch output resistance takes 0.6 to 1.5% of the DAC current. Cascodes of l=0.5u instead of l=0.3u (w=60u) raised the step by only 0.13% at tt, because the pair and the cascode run within 60 to 130 mV of saturation and have little headroom to give at ss_hot, so they were not kept. The branch load is now 1.3% longer (l=9.12u) to make up the mean loss.
+- The branch output resistance takes 0.6 to 1.5% of the DAC current. Cascodes of l=0.5u instead of l=0.3u (w=60u) raised the step by only 0.13% at tt, because the pair and the cascode run within 60 to 130 mV of saturation and have little headroom to give at ss_hot, so they were not kept. The branch load is now 0.75% longer (l=9.07u) to make up part of the mean loss. A trim of 1.3% left the ff_cold residuals 0.7 mV high on average, and 0.75% puts the worst residuals of the locked samples at ss_cold and ff_cold about level.
 
-The jig then gives:
+The jig then gives, with the 0.75% trim:
 
 | Corner | LSB | Error | Half-cell step |
 |---|---|---|---|
-| tt | 1.4940 mV | -0.40% | 0.727 mV |
-| ss_hot | 1.4783 mV | -1.45% | 0.726 mV |
-| ss_cold | 1.4810 mV | -1.27% | 0.699 mV |
-| ff_cold | 1.5100 mV | +0.67% | 0.730 mV |
+| tt | 1.4862 mV | -0.92% | 0.723 mV |
+| ss_hot | 1.4706 mV | -1.96% | 0.722 mV |
+| ss_cold | SS_COLD_LSB | SS_COLD_ERR | SS_COLD_HALF |
+| ff_cold | 1.5022 mV | +0.15% | 0.726 mV |
 
-The corner spread that remains (2.1%) is mostly the reference chain of the bias block, the resistor ratio (1.1%) and the copy of XMP6 at ss_cold (0.7%). A reference resistor made of 25 branch load units in series, and a copy device held at the drain voltage of XMP5, would remove both. The half cell steps by 0.47 to 0.49 of an LSB.
+The corner spread that remains (about 2.1%) is mostly the reference chain of the bias block, the resistor ratio (1.1%) and the copy of XMP6 at ss_cold (0.7%). A reference resistor made of 25 branch load units in series, and a copy device held at the drain voltage of XMP5, would remove both. The half cell steps by 0.47 to 0.49 of an LSB.
+
+## Threshold residuals
+
+The locked samples were run with these changes and with the stage-one pair of the note on the offset of the shared path (`signoff sim -j 2 signoff/essrx.toml calibration --corner tt,ss_hot,ss_cold,ff_cold`, 2026-12-20, schematic, samples 1 to 5 at each corner). ss_cold was run again with the `.nodeset` of the note on the replica start-up, after its sample 5 found no operating point, and its samples 1 to 4 gave the same residuals.
+
+| Corner | Mean of both comparators (mV) | Mean, low (mV) | Mean, high (mV) | Worst (mV) |
+|---|---|---|---|---|
+| tt | +0.06 | -0.11 | +0.22 | -1.80 (low, sample 1) |
+| ss_hot | -0.65 | -0.40 | -0.91 | -1.56 (low, sample 2) |
+| ss_cold | -0.48 | -1.12 | +0.17 | -2.37 (low, sample 2) |
+| ff_cold | +0.41 | +0.32 | +0.50 | +2.38 (low, sample 5) |
+
+The means of release 0.1 were -0.37, -1.17, -0.98 and +0.27 mV. The worst residual is 2.38 mV, against 2.48 mV before. The two worst samples have calibration codes of -2 and -3, so their search and their use sit on either side of mid-scale, where the 64-unit cell replaces the 63 units below it. That step carries the random error of the unit sources (w=1u l=2u in weak inversion), which no corner change removes.

@@ -17,4 +17,4 @@ The DAC steps still hold within 1% at tt, ss_hot and ss_cold (see the DAC notes)
 
 With the degenerated second cut, the same measurement on the whole channel's netlist (DAC at code 64) gives 87 at tt, 73 at ss_hot, 135 at ss_cold and 105 at ff_cold. tt and ss_hot are still below 100 times the load, which leaves the DAC step short at those corners: make dac-step at tt gives 1.478 mV per code on branch A, 1.49% short of 1.5 mV (doc/results/dac_step.md). This stays open.
 
-The decks `rout_<corner>.sp` were not kept, so the figures of the first table come from runs that cannot be repeated from the repository. The DAC step jig (benches/jigs/dac_step.sp) now gives the effect on the step at each corner, which the note on the DAC step over corners lists. A cascode of l=0.5u raised the step by only 0.13% at tt. The branch loads carry a trim of 1.3% for the mean loss instead.
+The decks `rout_<corner>.sp` were not kept, so the figures of the first table come from runs that cannot be repeated from the repository. The DAC step jig (benches/jigs/dac_step.sp) now gives the effect on the step at each corner, which the note on the DAC step over corners lists. A cascode of l=0.5u raised the step by only 0.13% at tt. The branch loads carry a trim of 0.75% for part of the mean loss instead, a value chosen so that the worst threshold residuals of the locked samples at ss_cold and ff_cold come out about equal.
