@@ -39,10 +39,10 @@ The jig then gives, with the 0.75% trim:
 |---|---|---|---|
 | tt | 1.4862 mV | -0.92% | 0.723 mV |
 | ss_hot | 1.4706 mV | -1.96% | 0.722 mV |
-| ss_cold | SS_COLD_LSB | SS_COLD_ERR | SS_COLD_HALF |
+| ss_cold | 1.4732 mV | -1.79% | 0.696 mV |
 | ff_cold | 1.5022 mV | +0.15% | 0.726 mV |
 
-The corner spread that remains (about 2.1%) is mostly the reference chain of the bias block, the resistor ratio (1.1%) and the copy of XMP6 at ss_cold (0.7%). A reference resistor made of 25 branch load units in series, and a copy device held at the drain voltage of XMP5, would remove both. The half cell steps by 0.47 to 0.49 of an LSB.
+The corner spread that remains (1.9%) is mostly the reference chain of the bias block, the resistor ratio (1.1%) and the copy of XMP6 at ss_cold (0.7%). A reference resistor made of 25 branch load units in series, and a copy device held at the drain voltage of XMP5, would remove both. The half cell steps by 0.47 to 0.49 of an LSB.
 
 ## Threshold residuals
 
