@@ -42,4 +42,4 @@ The branch pairs were tried at 72u by 0.3u as well. That halved the stage-one po
 
 The TIA input pair is the largest part left. At 192u by 0.3u, the same current density with 2.25 times the area, its share at the TIA output would fall from about 1.6 to about 0.8 mV sigma, which brings the TIA's output offset to about 0.9 mV. This estimate scales the jig's threshold term by the area and its length term by the fall that stage one showed, and has not been run.
 
-The spread over 100 seeds at tt and ss_hot is in the mismatch record that `make mismatch` writes.
+Over 100 seeds (10001 to 10100) of the final netlist, with the branch loads trimmed as the note on the DAC step describes, the offset bench gives a sigma of 11.8 mV (low) and 13.0 mV (high) at tt and 10.3 and 11.3 mV at ss_hot, against the aim of 8.6 mV. At tt the TIA gives 7.1 mV of it (1.52 mV at the TIA output), stage one 5.9 mV, the branches 4.8 and 5.1 mV and the comparators 3.1 and 3.5 mV. The mismatch record that `make mismatch` writes holds these figures. With the TIA at 1.1 mV at its output the offset would still be near 10 mV sigma, so the branch pairs and the stage-one tails, which the stage-one pole and the headroom at ss_cold hold at their size, stay open.
