@@ -17,11 +17,27 @@ Rgndd vssd 0 0.5
 Vvref vref_source 0 0.6
 Rvref vref_source vref 1k
 
-* APD and pad on inp, matching dummy on inn
+* APD on inp, matching dummy on inn
 Capd inp 0 0.5p
-xpad_p inp 0 cparasitic c=0.2p
 Cdummy inn 0 0.5p
-xpad_n inn 0 cparasitic c=0.2p
+
+* input pads: the kit's analog pad cell with its clamps on a 3.3 V iovdd
+* The TIA sits on the cell's pad node, because padres lies behind the secondary
+* protection's series rppd, which would put a pole near 230 MHz. The cell's rppd
+* bodies are on the kit's global substrate node.
+.global sub!
+Vsub sub! 0 0
+Viovdd iovdd 0 3.3
+xpadcell_p 0 vdda 0 iovdd inp padres_p sg13g2_IOPadAnalog
+xpadcell_n 0 vdda 0 iovdd inn padres_n sg13g2_IOPadAnalog
+Rpadres_p padres_p 0 1g
+Rpadres_n padres_n 0 1g
+
+* bond pads, 80 um of TopMetal2 over substrate
+* The kit's bondpad model carries no capacitance, so 3.23 aF/um2 and 31.2 aF/um
+* from the kit's extraction rules give about 31 fF each.
+xbond_p inp 0 cparasitic c=31f
+xbond_n inn 0 cparasitic c=31f
 
 * APD photocurrent: Gaussian of the given FWHM, sampled every half sigma
 .subckt apd_pulse node params: peak=20u tpk=10n fwhm=300p
