@@ -9,6 +9,7 @@ Iapd 0 inp dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save xdut.outap xdut.outan
 ac dec 40 1e6 10e9
 let zt = v(xdut.outap) - v(xdut.outan)
 wrdata ac_fast.txt zt

@@ -16,6 +16,7 @@ xslow inp apd_pulse peak=4u tpk=1.95u fwhm=3n
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save tdc_lo tdc_hi busy vdda vddd i(vsupa) i(vsupd)
 tran 50p 1.99u
 let supply_a = -i(vsupa)
 let supply_d = -i(vsupd)

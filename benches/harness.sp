@@ -84,6 +84,11 @@ Vprobe_innerp firstp gmfp 0
 Vprobe_innern firstn gmfn 0
 Vprobe_cm cmgate cmout 0
 
+* Start the operating-point search near the bias point. At ss, -40 C and 1.08 V with bcs
+* passives, Newton's iterations from zero found no fast-range point although the slow-range
+* point, which is the same, was found; any nodeset of the bias lines leads to it.
+.nodeset v(xdut.nbias)=0.45 v(xdut.pbias)=0.6
+
 * TDC inputs: the kit's buffer and 50 fF
 Vsuptdc suptdc 0 {vddd}
 xtdc_lo tdc_lo mark_lo suptdc 0 sg13g2_buf_1

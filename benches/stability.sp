@@ -16,6 +16,7 @@ Iinj_bias 0 xdut.xbias.gate dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save tiap tian fbp fbn gmfp gmfn firstp firstn cmout cmgate i(vprobe_outerp) i(vprobe_outern) i(vprobe_innerp) i(vprobe_innern) i(vprobe_cm) xdut.xbias.amp xdut.xbias.gate i(v.xdut.xbias.vprobe_opamp)
 
 * fast range
 alterparam range_start = 0

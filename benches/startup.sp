@@ -9,6 +9,7 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save vdda xdut.nbias xdut.pbias xdut.ndac tiap tian tdc_lo tdc_hi
 op
 print v(xdut.nbias) v(xdut.pbias) v(xdut.ndac) > startup_op.txt
 alterparam supply_v0=0

@@ -12,6 +12,7 @@ xapd inp apd_pulse peak={peak} tpk=10n fwhm=300p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save tdc_lo vddd inp inn
 tran 5p 30n
 let cm = (v(inp) + v(inn)) / 2
 wrdata walk_20ua.txt v(tdc_lo) v(vddd) cm

@@ -19,18 +19,18 @@ XR1p vdda firstp vssa rppd w=4u l=10.16u b=0 $ 670 Ohm, 0.31 mA, sets the stage 
 XR1n vdda firstn vssa rppd w=4u l=10.16u b=0 $ 670 Ohm, 0.31 mA, sets the stage one common mode
 
 * second stage
-XM2p outn firstp tail2 vssa sg13_lv_nmos w=64u l=0.2u ng=8 as=12.24p ad=12.24p ps=75.06u pd=75.06u $ 0.8 mA each, wide for low vgs, l for gds
-XM2n outp firstn tail2 vssa sg13_lv_nmos w=64u l=0.2u ng=8 as=12.24p ad=12.24p ps=75.06u pd=75.06u $ 0.8 mA each, wide for low vgs, l for gds
-XM2t tail2 nbias vssa vssa sg13_lv_nmos w=280u l=0.5u ng=28 as=49.3p ad=49.3p ps=299.9u pd=299.9u $ 56 units, 1.4 mA
+XM2p outn firstp tail2 vssa sg13_lv_nmos w=96u l=0.2u ng=12 as=17.68p ad=17.68p ps=108.4u pd=108.4u $ 1 mA each, 8 um fingers for a low vgs
+XM2n outp firstn tail2 vssa sg13_lv_nmos w=96u l=0.2u ng=12 as=17.68p ad=17.68p ps=108.4u pd=108.4u $ 1 mA each, 8 um fingers for a low vgs
+XM2t tail2 nbias vssa vssa sg13_lv_nmos w=400u l=0.5u ng=40 as=69.7p ad=69.7p ps=423.9u pd=423.9u $ 80 units, 2 mA for stage-two gm
 XR2p vdda outp vssa rppd w=2u l=7.51u b=0 $ 1 kOhm, 0.45 mA at tt
 XR2n vdda outn vssa rppd w=2u l=7.51u b=0 $ 1 kOhm, 0.45 mA at tt
 
 * gmf feedback pair
-* A stronger gmf lowered the gain to 10 and the bandwidth to 300 MHz, so the
-* inner loop is kept light and only trims the amplifier gain to about 18.
-XMfp gmfp outp tailf vssa sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 12 uA each, 0.2 mS
-XMfn gmfn outn tailf vssa sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 12 uA each, 0.2 mS
-XMft tailf nbias vssa vssa sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 1 unit, 25 uA
+* The outer loop is limited by the core gain, which the gmf pair lowers, so the pair is
+* kept light. Its current was chosen from a sweep at tt (doc/notes/tia-gmf-sweep.md).
+XMfp gmfp outp tailf vssa sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 6 uA each, 0.14 mS
+XMfn gmfn outn tailf vssa sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 6 uA each, 0.14 mS
+XMft tailf nbias vssa vssa sg13_lv_nmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u $ half a unit, 12 uA, the point of most margin in the gmf sweep
 
 * common-mode sense and reference
 * The reference is an input-pair replica over 0.25 V, so the input tail keeps its headroom
@@ -50,26 +50,27 @@ XM4b cmout cmdiode vdda vdda sg13_lv_pmos w=8u l=0.2u ng=1 as=2.72p ad=2.72p ps=
 XCcm vdda cmgate cap_cmim w=12u l=12u $ 218 fF, common-mode loop dominant pole
 
 * common-mode current sources
-XM5p outp cmgate vdda vdda sg13_lv_pmos w=160u l=0.2u ng=20 as=28.56p ad=28.56p ps=175.1u pd=175.1u $ 20 mirror units, up to 0.6 mA at ss_cold within the amplifier's swing
-XM5n outn cmgate vdda vdda sg13_lv_pmos w=160u l=0.2u ng=20 as=28.56p ad=28.56p ps=175.1u pd=175.1u $ 20 mirror units, up to 0.6 mA at ss_cold within the amplifier's swing
+XM5p outp cmgate vdda vdda sg13_lv_pmos w=240u l=0.2u ng=30 as=42.16p ad=42.16p ps=258.5u pd=258.5u $ carries the stage-two current that the load resistors leave, up to 0.75 mA at ss_cold
+XM5n outn cmgate vdda vdda sg13_lv_pmos w=240u l=0.2u ng=30 as=42.16p ad=42.16p ps=258.5u pd=258.5u $ carries the stage-two current that the load resistors leave, up to 0.75 mA at ss_cold
 
 * fast shunt set
+* The sets are sized for the least transimpedance, with slow transistors and bcs rppd.
 * The switches sit at the input end, where the swing is least. At a 0.73 V common mode
 * the nmos has under 0.5 V of drive, so the pmos carries the switch.
-XRfastp fbp fastp vssa rppd w=1u l=23.07u b=0 $ 6 kOhm
-XRfastn fbn fastn vssa rppd w=1u l=23.07u b=0 $ 6 kOhm
+XRfastp fbp fastp vssa rppd w=1u l=26.96u b=0 $ 7 kOhm
+XRfastn fbn fastn vssa rppd w=1u l=26.96u b=0 $ 7 kOhm
 XSfastpn fastp rangeb inn vssa sg13_lv_nmos w=16u l=0.13u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u $ little help at 0.75 V, kept for lower common modes
-XSfastpp fastp range inn vdda sg13_lv_pmos w=64u l=0.13u ng=8 as=12.24p ad=12.24p ps=75.06u pd=75.06u $ 103 Ohm with the nmos at tt, 1.7% of 6 kOhm
+XSfastpp fastp range inn vdda sg13_lv_pmos w=64u l=0.13u ng=8 as=12.24p ad=12.24p ps=75.06u pd=75.06u $ 103 Ohm with the nmos at tt, 1.5% of 7 kOhm
 XSfastnn fastn rangeb inp vssa sg13_lv_nmos w=16u l=0.13u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u $ little help at 0.75 V, kept for lower common modes
-XSfastnp fastn range inp vdda sg13_lv_pmos w=64u l=0.13u ng=8 as=12.24p ad=12.24p ps=75.06u pd=75.06u $ 103 Ohm with the nmos at tt, 1.7% of 6 kOhm
+XSfastnp fastn range inp vdda sg13_lv_pmos w=64u l=0.13u ng=8 as=12.24p ad=12.24p ps=75.06u pd=75.06u $ 103 Ohm with the nmos at tt, 1.5% of 7 kOhm
 
 * slow shunt set
-XRslowp fbp slowp vssa rppd w=1u l=69.77u b=0 $ 18 kOhm
-XRslown fbn slown vssa rppd w=1u l=69.77u b=0 $ 18 kOhm
+XRslowp fbp slowp vssa rppd w=1u l=79.49u b=0 $ 20.5 kOhm
+XRslown fbn slown vssa rppd w=1u l=79.49u b=0 $ 20.5 kOhm
 XSslowpn slowp range inn vssa sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ little help at 0.75 V, kept for lower common modes
-XSslowpp slowp rangeb inn vdda sg13_lv_pmos w=32u l=0.13u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ 211 Ohm with the nmos at tt, 1.2% of 18 kOhm
+XSslowpp slowp rangeb inn vdda sg13_lv_pmos w=32u l=0.13u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ 211 Ohm with the nmos at tt, 1.0% of 20.5 kOhm
 XSslownn slown range inp vssa sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ little help at 0.75 V, kept for lower common modes
-XSslownp slown rangeb inp vdda sg13_lv_pmos w=32u l=0.13u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ 211 Ohm with the nmos at tt, 1.2% of 18 kOhm
+XSslownp slown rangeb inp vdda sg13_lv_pmos w=32u l=0.13u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ 211 Ohm with the nmos at tt, 1.0% of 20.5 kOhm
 
 * range complement
 XMip rangeb range vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives about 70 fF of switch gates

@@ -179,6 +179,7 @@ def bench_stability(folder):
             column(current_run, "into_drive", current_path),
             injected,
         )
+        report(f"{name}_dc_db", float(20 * np.log10(np.abs(gain[0]))))
         peak_db = float(20 * np.log10(np.abs(gain).max()))
         if peak_db < 0:
             # A loop that never reaches unity gain has no crossover to judge.

@@ -205,6 +205,8 @@ def test_stability_takes_lowest_margin(tmp_path, capsys, weak):
     assert values["pm_min_deg"] == pytest.approx(values[f"pm_{weak}_deg"])
     assert values["inner_fast_peak_db"] == pytest.approx(20 * np.log10(0.3), abs=0.1)
     assert "pm_inner_fast_deg" not in values
+    assert values["outer_slow_dc_db"] == pytest.approx(60, abs=0.1)
+    assert values["inner_slow_dc_db"] == pytest.approx(20 * np.log10(0.3), abs=0.1)
 
 
 def test_stability_missing_run_fails(tmp_path):
