@@ -10,3 +10,5 @@ The opamp loads now run at the pass device's current density, and a 16 kOhm rppd
 with the diode brings the drain of XMP6 to within 10 mV of `force` at tt. The run now gives
 `force` at 0.6001 V and 20.007 uA in the diode against 20.000 uA in the pass device. At ss_cold,
 where the diode needs 0.34 V, the copy is 0.4% below the pass device.
+
+The deck bias_op.sp of these figures is not kept, so they come from a run that cannot be repeated as it was.

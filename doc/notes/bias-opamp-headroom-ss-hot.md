@@ -9,3 +9,5 @@ At 105 C and 1.08 V the PMOS pass device needs 0.72 V of gate-source voltage for
 size. The pass and copy devices are now w=24u l=2u, so the opamp output sits at 0.529 V at ss_hot
 and `force` is 0.5991 V. The opamp loads XMP3 and XMP4 were resized to the same current density as
 the pass device (w=3u l=2u), which removes the systematic offset at the opamp output.
+
+The deck bias_op.sp of these figures is not kept, so they come from a run that cannot be repeated as it was.

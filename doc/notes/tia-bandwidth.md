@@ -14,3 +14,5 @@ The gmf tail was cut to one nbias unit (25 uA). The amplifier gain rose to 17.8 
 gain), the crossover moved to 334 MHz with 69 degrees of margin, and the bandwidth rose to 591 MHz at
 tt and 436 MHz at ss_hot with no peaking. The inner gmf loop now only trims the gain. Its loop gain,
 measured with the outer loop closed, stays below -5 dB at every corner.
+
+The AC jig and the Tian deck of these figures are not kept. The figures can be repeated in part with benches/jigs/tia_ac.sp and the stability bench, on the current sizes.

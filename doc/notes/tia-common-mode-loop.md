@@ -14,3 +14,5 @@ triode with 10 um inputs, whose lower Vgs lifted the tail. The inputs became 2 u
 that the tail sits lower, and the current sources 160 um, so that the output needs less swing. The
 margin is now 66 mV at ss_cold. The loop has 81 and 83 degrees at tt and at least 79 degrees at
 every corner.
+
+The Tian deck of these figures is not kept. The stability bench measures the same loop on the whole channel.

@@ -31,3 +31,5 @@ their stage one node sits at 0.977 V there. This does not fail the ss_cold check
 device to watch when the bias block's real currents replace the ideal references. The constant-gm
 bias lowers the current at -40 C, which helps, and raises it at 105 C, which lowers the first stage
 node. The ss_hot operating point was not checked for headroom.
+
+The block jig of this run, with its ideal references, is not kept, and the figures above are for the release 0.1 sizes. The committed jig benches/jigs/tia_small_signal.sp prints the same margins on the whole channel (`signoff sim benches/jigs/tia_jigs.toml tia_small_signal --corner ss_cold`).

@@ -16,3 +16,5 @@ second-stage tail had only 23 mV of margin, and with 0.12 V less supply and a hi
 ss_cold it could not stay in saturation. Cutting the drop to 0.25 V restored the margin but left a
 stage one gain (gm times load) of only about 3.6. Stage one now takes most of its current from pmos sources mirrored from
 pbias, and the resistors drop about 0.2 V. The check at ss_cold is in tia-headroom-ss-cold.md.
+
+The AC jig of these figures is not kept. benches/jigs/tia_small_signal.sp prints the input tail margin on the current sizes.

@@ -14,3 +14,5 @@ integrated up to 1 GHz above a bandwidth of 590 MHz.
 Remedies not yet tried are more input-pair current within the 7 mA budget (the TIA draws 4.2 mA),
 a smaller share of stage one current in the pmos sources, and less input capacitance from the input
 pair's Miller term.
+
+The noise jig of these figures is not kept. The noise_fast bench gives the same figure on the whole channel.

@@ -9,3 +9,5 @@ The pmos was widened to 64 um for the fast set and 32 um for the slow set. The n
 the gates for lower common modes. The on-resistance is 103 Ohm (1.7%) in the fast range and
 211 Ohm (1.2%) in the slow range at tt, and the worst of the four corners is 109 Ohm (1.8%) in the
 fast range at ss_hot.
+
+The AC jig of these figures is not kept.

@@ -1,0 +1,27 @@
+# No operating point at ss, -40 C, 1.08 V with bcs passives
+
+At ss, -40 C, 1.08 V with bcs passives, ac_fast found no operating point. Gmin stepping, source
+stepping and ngspice's transient operating point all failed, and every node ended as nan, while
+ac_slow at the same corner ran.
+
+The circuit has a single state there, so the failure is a trap of the solver and not a second
+state of a loop or of the bias. Three runs show it, each at that corner on the release 0.1 sizes
+with the kit's pad (2026-12-20, schematic):
+- benches/jigs/tia_range_switch.sp starts from the slow-range operating point and switches the
+  range to fast. The channel stays at the slow-range point (input and output common mode 0.703 V,
+  stage one 0.927 V), because no DC current flows in the shunt sets.
+- The operating point of benches/jigs/tia_op.sp converges to the same voltages, to 1 uV, with a
+  nodeset of the two bias lines alone, with a nodeset of the four input and output nodes alone,
+  with `rshunt=1e12` or with reltol 1e-3.
+- benches/jigs/tia_power_up.sp ramps the supplies from zero with no operating point first and ends
+  at the same point.
+
+The harness now holds a nodeset of nbias and pbias, which guides only the first Newton iterations.
+With it the fast range converges at every locked corner and every crossing of the crossings
+configuration, which keeps this corner.
+
+The trap is sensitive to sizes that have nothing to do with it. With stage two at 2.8 mA, no
+operating point was found at ss_cold or at this corner, with or without nodesets, while the power-up
+jig reached a normal point (stage one 0.93 V, stage-two tail 0.356 V). The same deck converged with
+both comparators and the TDC buffers taken out, so the comparators take part in the trap. Stage two
+was kept at 2 mA, where every corner converges.
