@@ -11,7 +11,7 @@ xapd inp apd_pulse peak=2u tpk=5n fwhm=300p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.outap xdut.outan
+* No save line: with one, ngspice 45 keeps no data for .noise and aborts it.
 ac dec 20 1e4 1e9
 let zt = v(xdut.outap) - v(xdut.outan)
 wrdata jitter_ac.txt zt

@@ -10,7 +10,7 @@ Iapd 0 inp dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xdut.outap xdut.outan
+* No save line: with one, ngspice 45 keeps no data for .noise and aborts it.
 ac dec 20 1e4 1e9
 let zt = v(xdut.outap) - v(xdut.outan)
 wrdata noise_ac.txt zt
