@@ -27,7 +27,8 @@ Cdummy inn 0 0.5p
 * bodies are on the kit's global substrate node.
 .global sub!
 Vsub sub! 0 0
-Viovdd iovdd 0 3.3
+* iovdd ramps with the core supplies, as the supply ramp parameters give
+Viovdd iovdd 0 pwl(0 {3.3*supply_v0/vdd} {supply_ramp} 3.3)
 xpadcell_p 0 vdda 0 iovdd inp padres_p sg13g2_IOPadAnalog
 xpadcell_n 0 vdda 0 iovdd inn padres_n sg13g2_IOPadAnalog
 Rpadres_p padres_p 0 1g
