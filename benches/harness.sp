@@ -17,11 +17,28 @@ Rgndd vssd 0 0.5
 Vvref vref_source 0 0.6
 Rvref vref_source vref 1k
 
-* APD and pad on inp, matching dummy on inn
+* APD on inp, matching dummy on inn
 Capd inp 0 0.5p
-xpad_p inp 0 cparasitic c=0.2p
 Cdummy inn 0 0.5p
-xpad_n inn 0 cparasitic c=0.2p
+
+* input pads: the kit's analog pad cell with its clamps on a 3.3 V iovdd
+* The TIA sits on the cell's pad node, because padres lies behind the secondary
+* protection's series rppd, which would put a pole near 230 MHz. The cell's rppd
+* bodies are on the kit's global substrate node.
+.global sub!
+Vsub sub! 0 0
+* iovdd ramps with the core supplies, as the supply ramp parameters give
+Viovdd iovdd 0 pwl(0 {3.3*supply_v0/vdd} {supply_ramp} 3.3)
+xpadcell_p 0 vdda 0 iovdd inp padres_p sg13g2_IOPadAnalog
+xpadcell_n 0 vdda 0 iovdd inn padres_n sg13g2_IOPadAnalog
+Rpadres_p padres_p 0 1g
+Rpadres_n padres_n 0 1g
+
+* bond pads, 80 um of TopMetal2 over substrate
+* The kit's bondpad model carries no capacitance, so 3.23 aF/um2 and 31.2 aF/um
+* from the kit's extraction rules give about 31 fF each.
+xbond_p inp 0 cparasitic c=31f
+xbond_n inn 0 cparasitic c=31f
 
 * APD photocurrent: Gaussian of the given FWHM, sampled every half sigma
 .subckt apd_pulse node params: peak=20u tpk=10n fwhm=300p
@@ -67,6 +84,11 @@ Vprobe_outern fbn tian 0
 Vprobe_innerp firstp gmfp 0
 Vprobe_innern firstn gmfn 0
 Vprobe_cm cmgate cmout 0
+
+* Start the operating-point search near the bias point. At ss, -40 C and 1.08 V with bcs
+* passives, Newton's iterations from zero found no fast-range point although the slow-range
+* point, which is the same, was found; any nodeset of the bias lines leads to it.
+.nodeset v(xdut.nbias)=0.45 v(xdut.pbias)=0.6
 
 * TDC inputs: the kit's buffer and 50 fF
 Vsuptdc suptdc 0 {vddd}
