@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work started, by working concrete cases through it by hand. Each finding below was a fault that could be shown with a failing case. The fix was made in the plan, and the last column names the test or run that covers it now, or the release that will bring that test. A second review of the plan found cases S-1 to S-3.
+The architecture was reviewed before design work started, by working concrete cases through it by hand. Each finding below was a fault that could be shown with a failing case. The fix was made in the plan, and the last column names the test or run that covers it now, or the release that will bring that test. A second review of the plan found cases S-1 to S-3. Release 0.1 was then reviewed on its netlists and by runs at corners beyond the locked set (R-1 to R-8), and the updated plan by reading (P-1 to P-6).
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The architecture was reviewed before design work started, by working concrete ca
      - A layout fault cannot fail a configuration of kind models, which runs no DRC or LVS.
      - high
      - The drawn TIA gets a configuration of kind analog of its own, which holds the layout fault.
-     - Comes with the TIA layout in release 0.2.
+     - signoff/tia.toml (kind analog) runs DRC, LVS and extraction on the drawn core and holds the planted input-pair finger fault, which LVS catches.
    * - DR-10
      - A fault in top-level wiring cannot move a model fitted from block simulations.
      - medium
@@ -82,5 +82,75 @@ The architecture was reviewed before design work started, by working concrete ca
      - medium
      - Outside a search the DAC codes and cal_sat follow the threshold pins and the stored calibration codes combinationally.
      - The Icarus bench of the logic changes both threshold codes with the clock stopped.
+   * - R-1
+     - Slow transistors with low-resistance passives (ss, bcs rppd, 1.08 V, 105 C) gave 18.3 kOhm fast and 54.8 kOhm slow, and 55.9 kOhm slow at -40 C. The locked ss corners carry high-resistance passives, which raise the transimpedance and hide this.
+     - high
+     - The shunt sets and the TIA's core gain were raised so that the channel carries the 27% spread of rppd as margin.
+     - The ac_fast and ac_slow rows of signoff/crossings.toml at ss with bcs passives, hot and cold, and at ff, 105 C, 1.08 V with bcs passives.
+   * - R-2
+     - The harness loaded each input with a 0.2 pF estimate that comes from no part.
+     - high
+     - The harness puts the kit's analog pad cell on both inputs, with the TIA on the pad node and not on padres, and a bond pad estimate beside it.
+     - Every fast-range row, with the pad cell in benches/harness.sp.
+   * - R-3
+     - At ss, -40 C, 1.08 V with bcs passives, ac_fast found no operating point.
+     - high
+     - See the note on the operating point at that crossing in doc/notes.
+     - The ss_bcs_cold corner of signoff/crossings.toml.
+   * - R-4
+     - The worst threshold residual was 2.48 mV of 3 mV, and the residuals moved with the corner (mean -1.17 mV at ss_hot to +0.27 mV at ff_cold).
+     - high
+     - The corner-dependent part of the DAC step was traced to its cause and removed (doc/notes).
+     - The threshold_error row at the four locked corners with five samples each, and the calibration runs of make mismatch.
+   * - R-5
+     - The untrimmed offset spread 13 to 17 mV sigma, 15 mV of it shared by both comparators, against 34.5 mV of trim for the high comparator.
+     - medium
+     - The offset bench split the offset by block and by device, and the dominant pairs were given more area and length.
+     - make mismatch (benches/offset.sp over 100 seeds at tt and ss_hot), doc/results/mismatch.md.
+   * - R-6
+     - The gmf loop's peak loop gain was -8 to -10 dB at every corner, so the nested loop barely acted.
+     - medium
+     - A sweep of the gmf current at tt chose the operating point, recorded in doc/notes.
+     - The gmf sweep note, and the stability bench, which prints the inner loop's margin or its peak gain.
+   * - R-7
+     - A whole CI run took 22 minutes, 78% of it in 20 calibration runs of 6.5 CPU minutes each.
+     - medium
+     - The calibration deck takes 2 ns steps where nothing switches, stops the clock after the search and starts its ramps after the longest search.
+     - make check prints the wall time of each signoff run.
+   * - R-8
+     - The notes cited block jigs that were not in the repository, and the benches kept every vector.
+     - low
+     - The jigs that later work used are in benches/jigs, the notes whose jig was not kept say so, and every bench saves only what it writes.
+     - The notes' citations, and the save line of each bench.
+   * - P-1
+     - A 29 kOhm channel over a post-amplifier gain of 4.6 needs 6.3 kOhm from a TIA whose ceiling with 6 kOhm shunt sets is about 6.1 kOhm.
+     - high
+     - The shunt sets were lengthened.
+     - ac_fast and ac_slow at every locked corner and crossing.
+   * - P-2
+     - Release 0.1 kept 67% of its tt bandwidth at ff, -40 C, 1.32 V with high-resistance passives, which a 400 MHz target would leave at about 246 MHz extracted.
+     - high
+     - The fast bandwidth is sized against the worst crossing.
+     - The ac_fast row of signoff/crossings.toml, with the TIA extracted.
+   * - P-3
+     - Forcing the gmf loop to 0 dB lowers the core gain and costs bandwidth.
+     - high
+     - The 0 dB aim was dropped, and the sweep chooses the point.
+     - The gmf sweep note, and the fast bandwidth rows.
+   * - P-4
+     - The CPU budget left out the crossings.
+     - medium
+     - The plan's CPU table counts them, with the crossings on the short benches.
+     - make check prints the wall time of each signoff run.
+   * - P-5
+     - The supply budget's items did not add up to its total.
+     - low
+     - One set of numbers, 13.1 mA and 15.7 mW.
+     - function.supply_mw at tt.
+   * - P-6
+     - The pad cell's padres pin sits behind about 0.6 kOhm, a pole near 230 MHz with the TIA's input capacitance.
+     - low
+     - The TIA connects to the pad node.
+     - ac_fast with the pad cell in the harness.
 
 Headroom at the ss_cold corner was not shown in the review. The block notes in doc/notes record the threshold voltages at ss and -40 C and the headroom of every stacked device.
