@@ -6,6 +6,8 @@
 .param peak=20u
 .options method=gear
 
+* The record stops 5 ns after the peak, because only the leading edge is timed,
+* and the step may grow to 20 ps away from the edges.
 xapd inp apd_pulse peak={peak} tpk=10n fwhm=300p
 
 .control
@@ -13,22 +15,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save tdc_lo vddd inp inn
-tran 5p 30n
+tran 5p 15n 0 20p
 let cm = (v(inp) + v(inn)) / 2
 wrdata walk_20ua.txt v(tdc_lo) v(vddd) cm
 alterparam peak=50u
 reset
-tran 5p 30n
+tran 5p 15n 0 20p
 let cm = (v(inp) + v(inn)) / 2
 wrdata walk_50ua.txt v(tdc_lo) v(vddd) cm
 alterparam peak=100u
 reset
-tran 5p 30n
+tran 5p 15n 0 20p
 let cm = (v(inp) + v(inn)) / 2
 wrdata walk_100ua.txt v(tdc_lo) v(vddd) cm
 alterparam peak=250u
 reset
-tran 5p 30n
+tran 5p 15n 0 20p
 let cm = (v(inp) + v(inn)) / 2
 wrdata walk_250ua.txt v(tdc_lo) v(vddd) cm
 .endc
