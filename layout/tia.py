@@ -19,7 +19,7 @@ LAYERS = {
 # Lanes and spacings in um
 LANE = 0.6             # source and gate connectors sit this far outside the active
 UNIT_GAP = 1.8         # active to active between units in a row
-RESISTOR_GAP = 1.6
+RESISTOR_GAP = 3.2      # room for the lower end to leave beside the body
 RING_MARGIN = 1.2      # ring inner edge to the nearest device shape
 RING_WIDTH = 0.5
 BAND_GAP = 1.0         # ring to first track
@@ -28,9 +28,15 @@ SUPPLY_WIDTH = 1.2
 TRACK_SPACE = 0.8
 TRUNK_WIDTH = 0.6
 TRUNK_PITCH = 3.0
+SIGNAL_SPACE = 2.0     # between two signal tracks, to keep Miller and cross coupling low
+SIGNAL_PITCH = 6.0     # between two signal trunks
 CONNECTOR = 0.3
 VIA = 0.19
 SUPPLIES = ("vssa", "vdda")
+# Signal nets by stage, input side first
+SIGNALS = {"inp": 0, "inn": 0, "fastp": 0, "fastn": 0, "slowp": 0, "slown": 0,
+           "firstp": 1, "firstn": 1, "gmfp": 1, "gmfn": 1,
+           "outp": 2, "outn": 2, "fbp": 2, "fbn": 2}
 
 TWINS = [
     ("M1p", "M1n"), ("P1p", "P1n"), ("R1p", "R1n"), ("M2p", "M2n"), ("R2p", "R2n"),
@@ -340,15 +346,18 @@ class Drawer:
         ox, oy = snap(x), snap(y + 0.43)
         c.place(cell, ox, oy)
         width = value(unit.params["w"])
-        ends = ((unit.nets["a"], x + 0.17, oy + (heads[0][1] + heads[0][3]) / 2),
-                (unit.nets["b"], x + width - 0.17, oy + (heads[-1][1] + heads[-1][3]) / 2))
-        for net, end_x, end_y in ends:
+        # The lower end jogs out on Metal2 before it rises. A connector over the body
+        # would couple both ends and put a capacitor across the shunt resistor.
+        aside = x - RESISTOR_GAP / 2
+        ends = ((unit.nets["a"], x + 0.17, aside, oy + (heads[0][1] + heads[0][3]) / 2),
+                (unit.nets["b"], x + width - 0.17, x + width - 0.17, oy + (heads[-1][1] + heads[-1][3]) / 2))
+        for net, end_x, lane_x, end_y in ends:
             c.square("via1", end_x, end_y, VIA)
-            c.box("m2", end_x - 0.15, end_y - 0.15, end_x + 0.15, end_y + 0.35)
-            c.square("via2", end_x, end_y, VIA)
-            self.connectors.append((net, end_x, end_y, row))
+            c.box("m2", min(end_x, lane_x) - 0.15, end_y - 0.15, max(end_x, lane_x) + 0.15, end_y + 0.35)
+            c.square("via2", lane_x, end_y, VIA)
+            self.connectors.append((net, lane_x, end_y, row))
         bbox = cell.dbbox()
-        return (x + bbox.left, oy + bbox.bottom, x + bbox.right, oy + bbox.top)
+        return (min(x + bbox.left, aside - 0.15), oy + bbox.bottom, x + bbox.right, oy + bbox.top)
 
     def capacitor(self, unit, x, y, row):
         c = self.canvas
@@ -422,6 +431,32 @@ def draw_ring(canvas, kind, x0, y0, x1, y1):
     return [(x0 - w / 2, y1 + w / 2), (x1 + w / 2, y1 + w / 2)]
 
 
+def spread(nets, shields=()):
+    """Supplies first, then signal nets in stage order, with quiet nets and the shields
+    placed between stages before they go between nets of one stage."""
+    supplies = [net for net in nets if net in SUPPLIES and net not in shields]
+    signals = sorted((net for net in nets if net in SIGNALS), key=lambda net: (SIGNALS[net], net))
+    quiet = sorted(net for net in nets if net not in supplies and net not in SIGNALS)
+
+    # rank the gaps between signals, stage boundaries first
+    gaps = sorted(range(len(signals) - 1),
+                  key=lambda i: (SIGNALS[signals[i]] == SIGNALS[signals[i + 1]], i))
+    between = {}
+    for index, net in zip(gaps, quiet):
+        between[index] = net
+    order = list(supplies)
+    for index, net in enumerate(signals):
+        order.append(net)
+        if index in between:
+            order.append(between[index])
+    order.extend(quiet[len(between):])
+    return order
+
+
+def gap(previous, net, normal, wide):
+    return wide if previous in SIGNALS and net in SIGNALS else normal
+
+
 def main():
     devices = read_devices(SCHEMATIC)
     log(f"read {len(devices)} devices from {SCHEMATIC}")
@@ -450,14 +485,18 @@ def main():
             canvas.box("nwell", x0 - RING_WIDTH - 0.4, y0 - RING_WIDTH - 0.4,
                        x1 + RING_WIDTH + 0.4, y1 + RING_WIDTH + 0.4)
         band_y = y1 + RING_WIDTH + BAND_GAP
-        nets = sorted(set(c[0] for c in drawer.connectors if c[3] == row)
-                      | set(s[0] for s in drawer.stubs if s[5] == row),
-                      key=lambda n: (n not in SUPPLIES, n))
+        nets = spread(set(c[0] for c in drawer.connectors if c[3] == row)
+                      | set(s[0] for s in drawer.stubs if s[5] == row))
         tracks = {}
+        previous = None
         for net in nets:
             width = SUPPLY_WIDTH if net in SUPPLIES else TRACK_WIDTH
+            if previous is not None:
+                band_y += gap(previous, net, TRACK_SPACE, SIGNAL_SPACE)
             tracks[net] = (band_y + width / 2, width)
-            band_y += width + TRACK_SPACE
+            band_y += width
+            previous = net
+        band_y += TRACK_SPACE
         bands.append({"tracks": tracks, "x0": x0 - RING_WIDTH, "x1": x1 + RING_WIDTH})
         log(f"row {row} ({kind}): {len(units)} units, {len(tracks)} tracks, {x1 - x0:.1f} um wide")
         y = band_y + 1.0
@@ -493,15 +532,20 @@ def main():
     left = min(b["x0"] for b in bands) - 1.5
     right = max(b["x1"] for b in bands) + 1.5
     trunks = {}
-    sides = {"left": 0, "right": 0}
-    for net in sorted(rows_of, key=lambda n: (n not in SUPPLIES, n)):
+    sides = {"left": [], "right": []}
+    for net in sorted(rows_of):
         if len(rows_of[net]) < 2:
             continue
         xs = [x for (row, name), values in spans.items() if name == net for x in values]
-        side = "left" if sum(xs) / len(xs) < 0 else "right"
-        offset = sides[side] * TRUNK_PITCH
-        sides[side] += 1
-        trunks[net] = left - offset if side == "left" else right + offset
+        sides["left" if sum(xs) / len(xs) < 0 else "right"].append(net)
+    for side, nets in sides.items():
+        offset = 0.0
+        previous = None
+        for net in spread(nets, shields=SUPPLIES):
+            if previous is not None:
+                offset += gap(previous, net, TRUNK_PITCH, SIGNAL_PITCH)
+            trunks[net] = left - offset if side == "left" else right + offset
+            previous = net
     for net, x in trunks.items():
         ys = [bands[row]["tracks"][net][0] for row in rows_of[net]]
         canvas.box("m5", x - TRUNK_WIDTH / 2, min(ys) - 0.3, x + TRUNK_WIDTH / 2, max(ys) + 0.3)
