@@ -23,39 +23,51 @@ The fast and slow shunt sets and their switches are placed as mirror pairs about
 
 Every MOS unit has a Metal2 source strap and drain strap across its fingers and a poly gate bar with a Metal1 strip over the finger ends. The source leaves in a lane left of the active, the gate in a lane right of it, and the drain above its last drain finger. Each terminal rises on a Metal3 connector to its net's track in the band above its row. A net used in more than one band has a vertical Metal5 trunk outside the rows, on the side where most of its connectors are. The capacitor's bottom plate leaves on Metal5 and its top plate on TopMetal1 at the full plate width.
 
+The signal nets (inputs, shunt nodes, first stage, gmf pins, outputs and feedback pins) are ordered by stage in each band and on each side of the trunks. Quiet nets (bias, tails, range lines, common-mode nets, and the supplies among the trunks) are placed first between two stages and then between two nets of one stage. Two signal tracks that still meet are 2 um apart instead of 0.8 um, and two signal trunks 6 um instead of 3 um. The lower end of every resistor leaves on a Metal2 jog into the gap beside the body before it rises, so no connector runs over a resistor body. A connector over the body couples the two ends and puts a capacitor across the shunt resistor.
+
 Each ring ties the substrate (rows of NMOS and resistors) or the NWell (rows of PMOS) to its supply track. Every port of the tia subcircuit is labelled on its Metal4 track in the top cell. The loop-break pins (outp and fbp, firstp and gmfp, cmout and cmgate) are separate nets in the cell and are joined by the level above.
 
 ## Results
 
-The figures below come from runs on 2026-12-20 of the layout at commit a4569ca.
+Every figure below is from the extracted core (capacitance only, parasitics "c") of the layout at commit e4163ac, which draws cells/tia.sp of release 0.2 (7 and 20.5 kOhm shunt sets, stage two 96 um with a 400 um tail, common-mode sources 240 um, gmf tail 2.5 um). The runs were made on 2026-12-21. Blocks other than the TIA core are simulated from their schematics, and the harness carries the kit's analog pad cell on both inputs.
 
 | Figure | Value | Run |
 |---|---|---|
 | DRC errors in the kit's deck | 0 | `signoff run signoff/tia.toml` |
-| LVS | netlists match uniquely | `signoff run signoff/tia.toml` |
-| Cell size | 172.4 um x 242.6 um (41820 um2) | `signoff run signoff/tia.toml` |
-| Wiring capacitance, every net | 1198 fF | `signoff run signoff/tia.toml --only pex,lvs` |
+| LVS | netlists match | `signoff run signoff/tia.toml` |
+| Planted input-pair finger fault | caught by lvs | `signoff run signoff/tia.toml` |
+| Cell size | 184.0 um x 272.8 um (50175 um2 as signoff reports it) | `make layout`, `signoff run signoff/tia.toml` |
+| Wiring capacitance, every net | 1300 fF | `signoff extract signoff/tia.toml tia` |
 
 Capacitance per net, summed over every extracted capacitor on it, from `signoff extract signoff/tia.toml tia`:
 
 | Net | inp | inn | firstp | firstn | outp | outn | fbp | fbn |
 |---|---|---|---|---|---|---|---|---|
-| fF | 80.7 | 75.0 | 122.6 | 111.5 | 85.6 | 94.7 | 15.7 | 16.9 |
+| fF | 73.2 | 73.0 | 138.0 | 128.4 | 104.3 | 115.3 | 12.8 | 14.4 |
 
-Much of the load on firstp and firstn is the Metal1 of the wide stage-one PMOS loads and input pair, which the schematic does not hold.
+Much of the load on firstp and firstn is the Metal1 of the wide stage-one PMOS loads and input pair, which the schematic does not hold. The largest couplings between signal nets are firstp to outn (10.2 fF), firstp to firstn (9.5 fF) and firstn to outp (7.3 fF). Across the fast shunt resistors, fastp to fbp holds 1.2 fF and fastn to fbn 2.7 fF.
 
-Extracted core, fast range, from `signoff sim signoff/tia.toml ac_tia --corner tt,ss_hot,ss_cold,ff_cold -j 2` (TIA output, post-amplifier input as the load):
-
-| Corner | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| Bandwidth (MHz) | 506.14 | 372.40 | 473.67 | 474.32 |
-| Midband transimpedance (kOhm) | 5.77 | 6.35 | 6.43 | 5.11 |
-
-Whole channel with the extracted core and every other block as schematic, from `signoff sim signoff/essrx.toml ac_fast --corner tt,ss_hot,ss_cold,ff_cold -j 2` with the tia cell's layout key set:
+TIA core alone, fast range, from `signoff run signoff/tia.toml` (TIA output, post-amplifier input as the load):
 
 | Corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Bandwidth (MHz) | 389.04 | 301.55 | 378.96 | 363.34 |
-| Midband transimpedance (kOhm) | 24.73 | 23.34 | 24.13 | 25.15 |
+| Bandwidth (MHz) | 549.94 | 427.79 | 489.07 | 512.26 |
+| Midband transimpedance (kOhm) | 6.82 | 7.53 | 7.59 | 6.02 |
 
-The same configuration gave a slow-range transimpedance of 74.05 kOhm at tt and 70.09 kOhm at ss_hot (ac_slow). The stability bench gave a lowest phase margin of 66.6 degrees at tt and 61.3 degrees at ff_cold, where the lowest is the bias loop's and the TIA loops keep 67.9 degrees or more. The other corners of ac_slow and stability were not run on the extracted core.
+Whole channel with the extracted core, from `signoff sim signoff/essrx.toml ac_fast --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/relayout/acf`:
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Bandwidth (MHz) | 435.45 | 343.50 | 405.40 | 386.97 |
+| Midband transimpedance (kOhm) | 32.04 | 29.65 | 31.65 | 33.53 |
+
+Crossed corners, whole channel with the extracted core, from `signoff sim signoff/crossings.toml ac_fast ac_slow stability --corner ff_cold_wcs,ss_hot_bcs -j 2 --out build/relayout/x`:
+
+| Figure | ff_cold_wcs | ss_hot_bcs |
+|---|---|---|
+| Fast range bandwidth (MHz) | 254.24 | 380.49 |
+| Fast range midband transimpedance (kOhm) | 42.30 | 23.32 |
+| Slow range midband transimpedance (kOhm) | 123.69 | 68.07 |
+| Lowest phase margin (deg) | 62.28 (bias loop) | 61.23 (outer fast loop) |
+
+The fast bandwidth at ff_cold_wcs meets the specification's 250 MHz by only 4.2 MHz. The schematic core gives 272.24 MHz there (`--schematic`, same day). How the wiring was changed to reach this figure is described in "First TIA floorplan cost a fifth of the bandwidth", section Release 0.2.
