@@ -346,9 +346,9 @@ class Drawer:
         ox, oy = snap(x), snap(y + 0.43)
         c.place(cell, ox, oy)
         width = value(unit.params["w"])
-        # The lower end jogs out on Metal2 before it rises. A connector over the body
+        # The lower end jogs away from the axis on Metal2 before it rises. A connector over the body
         # would couple both ends and put a capacitor across the shunt resistor.
-        aside = x - RESISTOR_GAP / 2
+        aside = x - RESISTOR_GAP / 2 if x + width / 2 < 0 else x + width + RESISTOR_GAP / 2
         ends = ((unit.nets["a"], x + 0.17, aside, oy + (heads[0][1] + heads[0][3]) / 2),
                 (unit.nets["b"], x + width - 0.17, x + width - 0.17, oy + (heads[-1][1] + heads[-1][3]) / 2))
         for net, end_x, lane_x, end_y in ends:
@@ -357,7 +357,7 @@ class Drawer:
             c.square("via2", lane_x, end_y, VIA)
             self.connectors.append((net, lane_x, end_y, row))
         bbox = cell.dbbox()
-        return (min(x + bbox.left, aside - 0.15), oy + bbox.bottom, x + bbox.right, oy + bbox.top)
+        return (min(x + bbox.left, aside - 0.15), oy + bbox.bottom, max(x + bbox.right, aside + 0.15), oy + bbox.top)
 
     def capacitor(self, unit, x, y, row):
         c = self.canvas
