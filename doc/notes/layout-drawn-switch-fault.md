@@ -14,11 +14,13 @@ At tt the NMOS of each fast switch still closes the loop well enough to hold the
 
 ## Release 0.2
 
-The patch was regenerated against the resized cells/tia.sp, and the fault was checked again on the layout at commit e4163ac on 2026-12-21. In a copy of the project with the patch applied and `make layout` run, LVS still matched (`signoff run signoff/tia.toml --only lvs`), and `signoff sim signoff/essrx.toml ac_fast --corner ss_hot` (then `--corner ss_cold`) gave these figures on the extracted core:
+The patch was regenerated against the resized cells/tia.sp. In a copy of the project with the patch applied and `make layout` run, LVS still matched (`signoff run signoff/tia.toml --only lvs`) on the layouts of commits e4163ac and a307127, and `signoff sim signoff/essrx.toml ac_fast` gave these figures on the extracted core on 2026-12-21:
 
-| Corner | Bandwidth (MHz) | Midband transimpedance (kOhm) |
-|---|---|---|
-| ss_hot | 18.58 | 500.43 |
-| ss_cold | 14.30 | 932.91 |
+| Layout | Corner | Bandwidth (MHz) | Midband transimpedance (kOhm) |
+|---|---|---|---|
+| e4163ac | ss_hot | 18.58 | 500.43 |
+| e4163ac | ss_cold | 14.30 | 932.91 |
+| a307127 | ss_hot | 18.59 | 500.49 |
+| a307127 | ss_cold | no operating point | |
 
-fast_bandwidth fails at both corners, so the fault is still caught. At ss_cold signoff left fast_transimpedance unmeasured, because 932.91 kOhm lies outside the range it accepts as kOhm. tt and ff_cold were not run with this patch.
+fast_bandwidth fails at ss_hot on both layouts, so the fault is caught there. On the final layout (a307127), ngspice stops at ss_cold with "timestep too small" under the fault, as the first schematic form of the fault did. signoff counts a run with no value as an error rather than a caught fault, so the faults check of the whole configuration can fail at ss_cold although the fault is seen at ss_hot. The layout of a307127 differs from e4163ac only in the side to which each resistor's lower end jogs. At e4163ac, signoff also left fast_transimpedance unmeasured at ss_cold, because 932.91 kOhm lies outside the range it accepts as kOhm. tt and ff_cold were not run with this patch.

@@ -23,13 +23,13 @@ The fast and slow shunt sets and their switches are placed as mirror pairs about
 
 Every MOS unit has a Metal2 source strap and drain strap across its fingers and a poly gate bar with a Metal1 strip over the finger ends. The source leaves in a lane left of the active, the gate in a lane right of it, and the drain above its last drain finger. Each terminal rises on a Metal3 connector to its net's track in the band above its row. A net used in more than one band has a vertical Metal5 trunk outside the rows, on the side where most of its connectors are. The capacitor's bottom plate leaves on Metal5 and its top plate on TopMetal1 at the full plate width.
 
-The signal nets (inputs, shunt nodes, first stage, gmf pins, outputs and feedback pins) are ordered by stage in each band and on each side of the trunks. Quiet nets (bias, tails, range lines, common-mode nets, and the supplies among the trunks) are placed first between two stages and then between two nets of one stage. Two signal tracks that still meet are 2 um apart instead of 0.8 um, and two signal trunks 6 um instead of 3 um. The lower end of every resistor leaves on a Metal2 jog into the gap beside the body before it rises, so no connector runs over a resistor body. A connector over the body couples the two ends and puts a capacitor across the shunt resistor.
+The signal nets (inputs, shunt nodes, first stage, gmf pins, outputs and feedback pins) are ordered by stage in each band and on each side of the trunks. Quiet nets (bias, tails, range lines, common-mode nets, and the supplies among the trunks) are placed first between two stages and then between two nets of one stage. Two signal tracks that still meet are 2 um apart instead of 0.8 um, and two signal trunks 6 um instead of 3 um. The lower end of every resistor leaves on a Metal2 jog into the gap beside the body, on the side away from the axis, before it rises, so no connector runs over a resistor body. A connector over the body couples the two ends and puts a capacitor across the shunt resistor.
 
 Each ring ties the substrate (rows of NMOS and resistors) or the NWell (rows of PMOS) to its supply track. Every port of the tia subcircuit is labelled on its Metal4 track in the top cell. The loop-break pins (outp and fbp, firstp and gmfp, cmout and cmgate) are separate nets in the cell and are joined by the level above.
 
 ## Results
 
-Every figure below is from the extracted core (capacitance only, parasitics "c") of the layout at commit e4163ac, which draws cells/tia.sp of release 0.2 (7 and 20.5 kOhm shunt sets, stage two 96 um with a 400 um tail, common-mode sources 240 um, gmf tail 2.5 um). The runs were made on 2026-12-21. Blocks other than the TIA core are simulated from their schematics, and the harness carries the kit's analog pad cell on both inputs.
+Every figure below is from the extracted core (capacitance only, parasitics "c") of the layout at commit a307127, which draws cells/tia.sp of release 0.2 (7 and 20.5 kOhm shunt sets, stage two 96 um with a 400 um tail, common-mode sources 240 um, gmf tail 2.5 um). The runs were made on 2026-12-21. Blocks other than the TIA core are simulated from their schematics, and the harness carries the kit's analog pad cell on both inputs.
 
 | Figure | Value | Run |
 |---|---|---|
@@ -43,31 +43,31 @@ Capacitance per net, summed over every extracted capacitor on it, from `signoff 
 
 | Net | inp | inn | firstp | firstn | outp | outn | fbp | fbn |
 |---|---|---|---|---|---|---|---|---|
-| fF | 73.2 | 73.0 | 138.0 | 128.4 | 104.3 | 115.3 | 12.8 | 14.4 |
+| fF | 73.2 | 73.0 | 138.0 | 128.4 | 104.3 | 113.0 | 12.8 | 13.2 |
 
-Much of the load on firstp and firstn is the Metal1 of the wide stage-one PMOS loads and input pair, which the schematic does not hold. The largest couplings between signal nets are firstp to outn (10.2 fF), firstp to firstn (9.5 fF) and firstn to outp (7.3 fF). Across the fast shunt resistors, fastp to fbp holds 1.2 fF and fastn to fbn 2.7 fF.
+Much of the load on firstp and firstn is the Metal1 of the wide stage-one PMOS loads and input pair, which the schematic does not hold. The largest couplings between signal nets are firstp to outn (10.2 fF), firstp to firstn (9.5 fF) and firstn to outp (7.3 fF). Across the fast shunt resistors, fastp to fbp holds 1.2 fF and fastn to fbn 1.7 fF.
 
 TIA core alone, fast range, from `signoff run signoff/tia.toml` (TIA output, post-amplifier input as the load):
 
 | Corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Bandwidth (MHz) | 549.94 | 427.79 | 489.07 | 512.26 |
+| Bandwidth (MHz) | 550.64 | 428.71 | 489.17 | 513.97 |
 | Midband transimpedance (kOhm) | 6.82 | 7.53 | 7.59 | 6.02 |
 
 Whole channel with the extracted core, from `signoff sim signoff/essrx.toml ac_fast --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out build/relayout/acf`:
 
 | Corner | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Bandwidth (MHz) | 435.45 | 343.50 | 405.40 | 386.97 |
-| Midband transimpedance (kOhm) | 32.04 | 29.65 | 31.65 | 33.53 |
+| Bandwidth (MHz) | 436.74 | 344.60 | 405.86 | 388.92 |
+| Midband transimpedance (kOhm) | 32.04 | 29.64 | 31.64 | 33.53 |
 
 Crossed corners, whole channel with the extracted core, from `signoff sim signoff/crossings.toml ac_fast ac_slow stability --corner ff_cold_wcs,ss_hot_bcs -j 2 --out build/relayout/x`:
 
 | Figure | ff_cold_wcs | ss_hot_bcs |
 |---|---|---|
-| Fast range bandwidth (MHz) | 254.24 | 380.49 |
+| Fast range bandwidth (MHz) | 256.23 | 381.76 |
 | Fast range midband transimpedance (kOhm) | 42.30 | 23.32 |
 | Slow range midband transimpedance (kOhm) | 123.69 | 68.07 |
-| Lowest phase margin (deg) | 62.28 (bias loop) | 61.23 (outer fast loop) |
+| Lowest phase margin (deg) | 62.28 (bias loop) | 60.98 (outer fast loop) |
 
-The fast bandwidth at ff_cold_wcs meets the specification's 250 MHz by only 4.2 MHz. The schematic core gives 272.24 MHz there (`--schematic`, same day). How the wiring was changed to reach this figure is described in "First TIA floorplan cost a fifth of the bandwidth", section Release 0.2.
+The fast bandwidth at ff_cold_wcs meets the specification's 250 MHz by only 6.2 MHz. The schematic core gives 272.24 MHz there (`--schematic`, same day). How the wiring was changed to reach this figure is described in "First TIA floorplan cost a fifth of the bandwidth", section Release 0.2.
