@@ -4,9 +4,16 @@
 .include $ROOT/benches/logic.sp
 .include $ROOT/benches/thresholds.sp
 .param thr_lo_code=27 thr_hi_code=40
-.param rst_release=20n clk_start=30n clk_cycles=300 cal_start=60n
 .param range_start=0 range_end=1 range_switch=1.75u
 .options method=gear
+
+* Stop the clock when cal_busy falls, as the chip's clock stops after the
+* search, so that the solver can take long steps before the pulses.
+.param rst_release=20n clk_start=30n clk_cycles=300 cal_start=60n clk_stop_after_search=1
+
+* Keep the usual truncation tolerance. ngspice cuts it to 1 whenever a digital
+* bridge is present, which triples the steps spent on every clock edge.
+.options xtrtol=7
 
 * pulse times are repeated in the post-processing
 xfast inp apd_pulse peak=20u tpk=1.70u fwhm=300p
@@ -16,8 +23,12 @@ xslow inp apd_pulse peak=4u tpk=1.95u fwhm=3n
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save tdc_lo tdc_hi busy vdda vddd i(vsupa) i(vsupd)
-tran 50p 1.99u
+save v(tdc_lo) v(tdc_hi) v(busy) v(vdda) v(vddd) i(vsupa) i(vsupd)
+
+* Let the step grow to 2 ns: the clock edges, pulse samples and range switch
+* set their own breakpoints, and the comparator edges are caught by the
+* truncation error.
+tran 2n 1.99u 0 2n
 let supply_a = -i(vsupa)
 let supply_d = -i(vsupd)
 wrdata function.txt v(tdc_lo) v(tdc_hi) v(busy) v(vdda) v(vddd) supply_a supply_d

@@ -9,18 +9,29 @@
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdda xdut.nbias xdut.pbias xdut.ndac tiap tian tdc_lo tdc_hi
+save v(vdda) v(xdut.nbias) v(xdut.pbias) v(xdut.ndac) v(tiap) v(tian) v(tdc_lo) v(tdc_hi)
 op
 print v(xdut.nbias) v(xdut.pbias) v(xdut.ndac) > startup_op.txt
+
+* Let the step grow to 10 ns after the 100 ns ramp. The ramp corners are
+* breakpoints, and settling is read to 5 us.
 alterparam supply_v0=0
 alterparam supply_ramp=100n
 reset
-tran 1n 6u
+tran 10n 6u 0 10n
 let cm = (v(tiap) + v(tian)) / 2
 wrdata startup_fast.txt v(vdda) v(xdut.nbias) v(xdut.pbias) v(xdut.ndac) cm v(tdc_lo) v(tdc_hi)
+
+* Start the slow ramp from its operating point at 0.15 V, where every device
+* is far below threshold, and keep the 1 ms span, so it rises a little slower
+* than 1.2 V/ms. From zero, the pad node crosses about 79 mV of reverse bias on
+* the antenna diode of the pad cell's secondary protection, where the kit's
+* model steps from 0.2 to 37 pA, and ngspice stops on it when the node creeps
+* there.
+alterparam supply_v0=0.15
 alterparam supply_ramp=1m
 reset
-tran 100n 1.006m
+tran 500n 1.006m 0 500n
 let cm = (v(tiap) + v(tian)) / 2
 wrdata startup_slow.txt v(vdda) v(xdut.nbias) v(xdut.pbias) v(xdut.ndac) cm v(tdc_lo) v(tdc_hi)
 .endc
