@@ -1,14 +1,40 @@
 # Start-up bench stops on the slow supply ramp
 
-With the kit's pad cells in the harness, the startup bench stops in its 1 ms supply ramp with
-"timestep too small" near 70 us, when the supplies are at about 0.08 V, and ngspice names the
-branch of the inner loop probe (vprobe_innern). It stopped so at tt with the release 0.1 TIA sizes
-(`signoff sim signoff/essrx.toml startup --corner tt`, 2026-12-21, schematic), and at both split
-supplies of the crossings configuration with the final sizes, so the cause lies in the harness
-change and not in the TIA sizes. The same bench passed in release 0.1 with the 0.2 pF estimate.
-The 100 ns ramp of the same runs finished.
+## Symptom
 
-The pad cells held iovdd at 3.3 V while the core supplies ramped from zero. The harness now ramps
-iovdd with the core supplies. No start-up run with that change had finished when this note was
-written, so the row stays open. At tt the 100 ns ramp of the final sizes also ran for more than
-10 CPU minutes.
+With the kit's pad cells in the harness, the startup bench stopped in its 1 ms supply ramp with "timestep too small" near 68 us, when the supplies were at about 0.082 V, naming the branch of the inner loop probe (vprobe_innern). It stopped so at tt with the release 0.1 TIA sizes and at both split supplies of the crossings configuration. The same bench passed in release 0.1 with a 0.2 pF estimate in place of the pad cell. Ramping iovdd with the core supplies did not help: the slow ramp alone, from zero at tt with iovdd ramped, stopped at 68.2 us (ngspice on the deck that `signoff sim signoff/essrx.toml startup --corner tt` wrote, 2026-12-21, extracted TIA).
+
+## Cause
+
+The stop comes from the antenna diode of the pad cell's secondary protection (dantenna, 3.1 um by 0.64 um, from iovss to the padres node). A DC sweep of that diode alone at tt shows its reverse current stepping from 0.23 pA at 78 mV to 37 pA at 80 mV. The step is in the kit's diode model. Its breakdown parameters (nbv of 48.9 on the area diode) probably put the knee of its breakdown branch there, which was not traced further. In the slow ramp the pad node creeps up with vdda, about 4 mV below it, and every run stopped with inp at 78.2 mV, whatever vdda and iovdd were. Newton's iteration cannot settle on a step in the current, and the time step collapses there.
+
+The following runs of the slow ramp at tt, each to 100 us, narrowed it down.
+
+| Pad cell in the run | Result |
+|---|---|
+| Complete, iovdd ramped with the core supplies | stops at 68.2 us |
+| Without the two clamps | stops at 69.1 us |
+| Secondary protection only | stops at 69.2 us |
+| Secondary protection with a plain 600 Ohm resistor in place of its rppd | stops at 69.2 us |
+| Secondary protection with padres tied to the pad through 1 GOhm, not to ground | stops at 67.9 us |
+| Secondary protection without its two diodes | reaches 100 us |
+| Clamps and pad diodes, without the secondary protection | reaches 100 us |
+| 0.26 pF in place of the pad cell | reaches 100 us |
+
+Raising abstol to 0.1 nA, and a 1 nA dark current on each input, did not move the stop.
+
+The 100 ns ramp crosses the step in one time step and finishes.
+
+## Fix
+
+The slow ramp now starts from its operating point at 0.15 V on every supply (iovdd at 0.41 V, in proportion), where every device of the channel is far below threshold and the pad node already lies beyond the step. It keeps the 1 ms span, so it rises at 1.05 V/ms, slower than before. The start-up circuit is still what starts the bias, because the bench solves the operating point at 0.15 V, so the first 0.15 V injects no capacitive current. The 100 ns ramp still starts from zero.
+
+The slow ramp also lets the step grow to 500 ns and the 100 ns ramp to 10 ns, so that settling is read to within 0.5 us and 10 ns.
+
+## Results
+
+| Corner | settle_us (100 ns ramp) | settle_slow_ramp_us | Run |
+|---|---|---|---|
+| tt | 0.523 | 0 | `signoff sim signoff/essrx.toml startup --corner tt`, 2026-12-21, extracted TIA |
+
+The diode's model step is the kit's. It is not a fault of the channel, and it sits in any ngspice bench that ramps a pad of this cell slowly through 79 mV.

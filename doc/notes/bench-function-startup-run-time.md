@@ -1,0 +1,42 @@
+# CPU time of the function and start-up runs
+
+## Symptom
+
+With the kit's pad cells in the harness and the extracted TIA, one function run took about 19.5 CPU minutes at tt (`signoff sim -j 1 signoff/essrx.toml function --corner tt`, 2026-12-21, read from the process's CPU time), against about 5 in release 0.1. The 100 ns supply ramp of the startup bench alone ran for more than 10 CPU minutes at tt. The CI runs each bench at the four locked corners and at the two crossed supplies, on 8 cores in 30 minutes.
+
+## Cause
+
+Both decks held the step to their print step: `tran 50p 1.99u` in the function bench gave at least 39,800 time points of the whole channel, and `tran 1n 6u` in the startup bench at least 6,000. The function bench also ran its clock for 300 cycles whether the search needed them or not, and with its digital bridges ngspice cuts the truncation tolerance to 1. This is the cause found for the calibration bench, and the fix is the same.
+
+## Fix
+
+| Bench | Before | After |
+|---|---|---|
+| function | `tran 50p 1.99u`, free-running clock | `tran 2n 1.99u 0 2n`, `.options xtrtol=7`, clock stopped when cal_busy falls |
+| startup, 100 ns ramp | `tran 1n 6u` | `tran 10n 6u 0 10n` |
+| startup, 1 ms ramp | `tran 100n 1.006m` | `tran 500n 1.006m 0 500n` |
+
+The pulse samples, range switch, clock edges and supply ramp corners are breakpoints of their sources, so they still get short steps, and the comparator edges are caught by the truncation error. Each deck saves only the vectors that it writes.
+
+## Results
+
+Each figure below is from `signoff sim -j 1 signoff/CONFIG.toml BENCH --corner CORNER` on 2026-12-21 with the extracted TIA, and each CPU time is the user time of that command.
+
+| Bench | Corner | CPU before (min) | CPU after (min) |
+|---|---|---|---|
+| function | tt | 19.5 | 4.4 |
+| function | ss_cold | | 4.7 |
+| startup | ff_cold | | 1.5 |
+
+At tt the marks and power are unchanged (8 marks, 9.19 mW), and the edge times agree within 6.1 ps.
+
+| Edge (ns from the pulse peak) | Before | After |
+|---|---|---|
+| fast, low comparator, leading | 0.91885 | 0.91908 |
+| fast, low comparator, trailing | 2.5056 | 2.5087 |
+| fast, high comparator, leading | 0.98449 | 0.9858 |
+| fast, high comparator, trailing | 2.3895 | 2.3935 |
+| slow, low comparator, leading | -0.55069 | -0.5568 |
+| slow, low comparator, trailing | 6.0963 | 6.0923 |
+| slow, high comparator, leading | -0.28089 | -0.28153 |
+| slow, high comparator, trailing | 5.5586 | 5.5551 |
