@@ -8,6 +8,8 @@ With the kit's pad cells in the harness and the extracted TIA, one function run 
 
 Both decks held the step to their print step: `tran 50p 1.99u` in the function bench gave at least 39,800 time points of the whole channel, and `tran 1n 6u` in the startup bench at least 6,000. The function bench also ran its clock for 300 cycles whether the search needed them or not, and with its digital bridges ngspice cuts the truncation tolerance to 1. This is the cause found for the calibration bench, and the fix is the same.
 
+The pad cells add 120 sg13_hv devices and 12 antenna diodes to about 410 sg13_lv devices, but few time points. Over the first 0.2 us of the new function deck at tt (`stat` after `tran 2n 0.2u 0 2n`, ngspice on the deck that signoff wrote, 2026-12-21), the deck with the pad cells took 1835 accepted and 346 rejected time points and 5567 iterations in 50.0 s, and the same deck with 0.26 pF in place of each pad cell took 1838 accepted and 345 rejected time points and 5577 iterations in 40.7 s. The pad cells therefore cost about 20% in device evaluation at each point and nothing in step control. The cost of the old decks lay in the step limit.
+
 ## Fix
 
 | Bench | Before | After |
@@ -26,6 +28,8 @@ Each figure below is from `signoff sim -j 1 signoff/CONFIG.toml BENCH --corner C
 |---|---|---|---|
 | function | tt | 19.5 | 4.4 |
 | function | ss_cold | | 4.7 |
+| function | ff_cold | | 4.8 |
+| function | vddd_low (crossings) | | 5.2 |
 | startup | ff_cold | | 1.5 |
 
 At tt the marks and power are unchanged (8 marks, 9.19 mW), and the edge times agree within 6.1 ps.
@@ -40,3 +44,11 @@ At tt the marks and power are unchanged (8 marks, 9.19 mW), and the edge times a
 | slow, low comparator, trailing | 6.0963 | 6.0923 |
 | slow, high comparator, leading | -0.28089 | -0.28153 |
 | slow, high comparator, trailing | 5.5586 | 5.5551 |
+
+The marks and power at the other corners after the change are below.
+
+| Corner | Marks | supply_mw | Fast leading edges, low and high (ns) | Slow leading edges, low and high (ns) |
+|---|---|---|---|---|
+| ss_cold | 8 | 4.88 | 1.2371, 1.3203 | -0.15353, 0.12178 |
+| ff_cold | 8 | 11.10 | 0.72667, 0.78999 | -0.76857, -0.4913 |
+| vddd_low | 8 | 11.08 | 0.92395, 0.98737 | -0.61314, -0.33826 |
