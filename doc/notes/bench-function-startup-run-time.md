@@ -8,7 +8,7 @@ With the kit's pad cells in the harness and the extracted TIA, one function run 
 
 Both decks held the step to their print step: `tran 50p 1.99u` in the function bench gave at least 39,800 time points of the whole channel, and `tran 1n 6u` in the startup bench at least 6,000. The function bench also ran its clock for 300 cycles whether the search needed them or not, and with its digital bridges ngspice cuts the truncation tolerance to 1. This is the cause found for the calibration bench, and the fix is the same.
 
-The pad cells add 120 sg13_hv devices and 12 antenna diodes to about 410 sg13_lv devices, but few time points. Over the first 0.2 us of the new function deck at tt (`stat` after `tran 2n 0.2u 0 2n`, ngspice on the deck that signoff wrote, 2026-12-21), the deck with the pad cells took 1835 accepted and 346 rejected time points and 5567 iterations in 50.0 s, and the same deck with 0.26 pF in place of each pad cell took 1838 accepted and 345 rejected time points and 5577 iterations in 40.7 s. The pad cells therefore cost about 20% in device evaluation at each point and nothing in step control. The cost of the old decks lay in the step limit.
+The pad cells add 120 sg13_hv devices and 12 antenna diodes to about 410 sg13_lv devices, but few time points. Over the first 0.2 us of the new function deck at tt (`stat` after `tran 2n 0.2u 0 2n`, ngspice on the deck that signoff wrote, 2026-12-21), the deck with the pad cells took 1835 accepted and 346 rejected time points and 5567 iterations in 50.0 s, and the same deck with 0.26 pF in place of each pad cell took 1838 accepted and 345 rejected time points and 5577 iterations in 40.7 s. The pad cells therefore cost about 23% in device evaluation at each point and nothing in step control. The cost of the old decks lay in the step limit.
 
 ## Fix
 
