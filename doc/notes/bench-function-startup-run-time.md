@@ -30,7 +30,10 @@ Each figure below is from `signoff sim -j 1 signoff/CONFIG.toml BENCH --corner C
 | function | ss_cold | | 4.7 |
 | function | ff_cold | | 4.8 |
 | function | vddd_low (crossings) | | 5.2 |
+| function | vdda_low (crossings) | | 4.4 |
+| startup | tt | more than 10 (100 ns ramp alone) | 1.3 |
 | startup | ff_cold | | 1.5 |
+| startup | ss_cold | | 2.3, stopped in the slow ramp at 884 us |
 
 At tt the marks and power are unchanged (8 marks, 9.19 mW), and the edge times agree within 6.1 ps.
 
@@ -52,3 +55,4 @@ The marks and power at the other corners after the change are below.
 | ss_cold | 8 | 4.88 | 1.2371, 1.3203 | -0.15353, 0.12178 |
 | ff_cold | 8 | 11.10 | 0.72667, 0.78999 | -0.76857, -0.4913 |
 | vddd_low | 8 | 11.08 | 0.92395, 0.98737 | -0.61314, -0.33826 |
+| vdda_low | 8 | 7.43 | 0.95447, 1.0299 | -0.44082, -0.15669 |

@@ -39,10 +39,10 @@ Each run is `signoff sim signoff/essrx.toml startup --corner CORNER` on 2026-12-
 
 | Corner | settle_fast_ramp_us | settle_slow_ramp_us |
 |---|---|---|
-| tt | 0.523 | 0 |
+| tt | 0.522 | 0 |
 | ff_cold | 0.225 | 0 |
 | ss_cold | 0.511 (read from the record with the bench's measure code, since the run gave no figure) | stops at 884 us |
 
-At ss_cold the slow ramp still stops, at 884 us with vdda at 0.97 V and the pad nodes at 0.65 V, naming the area diode of the pad cell's large antenna diode. A DC sweep of that diode alone at -40 C shows no step near 0.65 V, so the cause is not yet known, and the startup_slow_ramp row stays open at ss_cold. The tt and ff_cold runs were made before the nodeset was added.
+At ss_cold the slow ramp still stops, at 884 us with vdda at 0.97 V and the pad nodes at 0.65 V, naming the area diode of the pad cell's large antenna diode. A DC sweep of that diode alone at -40 C shows no step near 0.65 V, so the cause is not yet known, and the startup_slow_ramp row stays open at ss_cold. The ff_cold run was made before the nodeset was added (tt gave 0.523 us before it).
 
 The diode's model step is the kit's. It is not a fault of the channel, and it sits in any ngspice bench that ramps a pad of this cell slowly through 79 mV.
