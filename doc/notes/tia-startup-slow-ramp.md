@@ -6,7 +6,7 @@ With the kit's pad cells in the harness, the startup bench stopped in its 1 ms s
 
 ## Cause
 
-The stop comes from the antenna diode of the pad cell's secondary protection (dantenna, 3.1 um by 0.64 um, from iovss to the padres node). A DC sweep of that diode alone at tt shows its reverse current stepping from 0.23 pA at 78 mV to 37 pA at 80 mV. The step lies at three thermal voltages (61 mV at -40 C, 79 mV at 27 C, 99 mV at 105 C) and is the same for the large antenna diodes of the pad. The step is in the kit's diode model. Its breakdown parameters (nbv of 48.9 on the area diode) probably put the knee of its breakdown branch there, which was not traced further. In the slow ramp the pad node creeps up with vdda, about 4 mV below it, and every run stopped with inp at 78.2 mV, whatever vdda and iovdd were. Newton's iteration cannot settle on a step in the current, and the time step collapses there.
+The stop comes from the antenna diode of the pad cell's secondary protection (dantenna, 3.1 um by 0.64 um, from iovss to the padres node). A DC sweep of that diode alone at tt shows its reverse current stepping from 0.23 pA at 78 mV to 37 pA at 80 mV. The step lies at about three thermal voltages (61 mV at -40 C, 79 mV at 27 C, 99 mV at 105 C), which is probably where ngspice's diode hands over from its forward to its reverse equation, and with the kit's breakdown parameters (bv of 11.64 V, nbv up to 48.9) the two do not meet. This was not traced further in the ngspice source. The pad cell's large antenna diode shows the same step in a DC sweep, yet a run without the secondary protection passed, so the solver stops on it only at the padres side. In the slow ramp the pad node creeps up with vdda, about 4 mV below it, and every run stopped with inp at 78.2 mV, whatever vdda and iovdd were. Newton's iteration cannot settle on a step in the current, and the time step collapses there.
 
 The following runs of the slow ramp at tt, each to 100 us, narrowed it down.
 
@@ -43,6 +43,6 @@ Each run is `signoff sim signoff/essrx.toml startup --corner CORNER` on 2026-12-
 | ff_cold | 0.225 | 0 |
 | ss_cold | 0.511 (read from the record with the bench's measure code, since the run gave no figure) | stops at 884 us |
 
-At ss_cold the slow ramp still stops, at 884 us with vdda at 0.97 V and the pad nodes at 0.65 V, naming the area diode of the pad cell's large antenna diode. A DC sweep of that diode alone at -40 C shows no step near 0.65 V, so the cause is not yet known, and the startup_slow_ramp row stays open at ss_cold. The ff_cold run was made before the nodeset was added (tt gave 0.523 us before it).
+At ss_cold the slow ramp still stops, at 884 us with vdda at 0.97 V and the pad nodes at 0.65 V, naming the area diode of the pad cell's large antenna diode. A DC sweep of that diode alone at -40 C shows no step near 0.65 V, so the cause is not yet known, and the startup_slow_ramp row stays open at ss_cold. The slow ramp alone with trapezoidal integration stopped at the same time (ngspice on the ss_cold deck, 2026-12-21). The ff_cold run was made before the nodeset was added (tt gave 0.523 us before it).
 
 The diode's model step is the kit's. It is not a fault of the channel, and it sits in any ngspice bench that ramps a pad of this cell slowly through 79 mV.
