@@ -5,11 +5,6 @@
 .param thr_lo_code=27 thr_hi_code=40
 .options method=gear
 
-* Start the operating point with the pad nodes near the input level. At
-* ss_cold the search from zero fails in gmin and source stepping on the pad
-* diodes.
-.nodeset v(inp)=0.65 v(inn)=0.65
-
 .control
 set num_threads=1
 set wr_singlescale

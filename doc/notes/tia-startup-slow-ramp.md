@@ -31,7 +31,7 @@ The slow ramp now starts from its operating point at 0.15 V on every supply (iov
 
 The slow ramp also lets the step grow to 500 ns and the 100 ns ramp to 10 ns, so that settling is read to within 0.5 us and 10 ns.
 
-At ss_cold the operating point at the full supply found no solution from zero (dynamic gmin, true gmin and source stepping all failed, naming the large antenna diode of the pad cell). The bench now gives the pad nodes a nodeset of 0.65 V, near their level of 0.68 V at ss_cold, and the operating point is then found at ss_cold.
+At ss_cold the operating point at the full supply found no solution from zero (dynamic gmin, true gmin and source stepping all failed, naming the large antenna diode of the pad cell). A nodeset of 0.65 V on the pad nodes, near their level of 0.68 V at ss_cold, let the operating point be found at ss_cold but made it fail at ff_cold, so it was not kept.
 
 ## Results
 
@@ -39,10 +39,10 @@ Each run is `signoff sim signoff/essrx.toml startup --corner CORNER` on 2026-12-
 
 | Corner | settle_fast_ramp_us | settle_slow_ramp_us |
 |---|---|---|
-| tt | 0.522 | 0 |
+| tt | 0.523 | 0 |
 | ff_cold | 0.225 | 0 |
-| ss_cold | 0.511 (read from the record with the bench's measure code, since the run gave no figure) | stops at 884 us |
+| ss_cold | 0.511 (with the nodeset, read from the record with the bench's measure code, since the run gave no figure) | stops at 884 us |
 
-At ss_cold the slow ramp still stops, at 884 us with vdda at 0.97 V and the pad nodes at 0.65 V, naming the area diode of the pad cell's large antenna diode. A DC sweep of that diode alone at -40 C shows no step near 0.65 V, so the cause is not yet known, and the startup_slow_ramp row stays open at ss_cold. The slow ramp alone with trapezoidal integration stopped at the same time (ngspice on the ss_cold deck, 2026-12-21). The ff_cold run was made before the nodeset was added (tt gave 0.523 us before it).
+At ss_cold the slow ramp of the run with the nodeset stops at 884 us with vdda at 0.97 V and the pad nodes at 0.65 V, naming the area diode of the pad cell's large antenna diode. A DC sweep of that diode alone at -40 C shows no step near 0.65 V, so the cause is not yet known, and the startup_slow_ramp row stays open at ss_cold. The slow ramp alone with trapezoidal integration stopped at the same time (ngspice on the ss_cold deck, 2026-12-21).
 
 The diode's model step is the kit's. It is not a fault of the channel, and it sits in any ngspice bench that ramps a pad of this cell slowly through 79 mV.
