@@ -31,7 +31,7 @@ Each figure below is from `signoff sim -j 1 signoff/CONFIG.toml BENCH --corner C
 | function | ff_cold | | 4.8 |
 | function | vddd_low (crossings) | | 5.2 |
 | function | vdda_low (crossings) | | 4.4 |
-| startup | tt | more than 10 (100 ns ramp alone) | 1.3 (with a nodeset of the pad nodes that was not kept) |
+| startup | tt | more than 10 (100 ns ramp alone) | 1.5 |
 | startup | ff_cold | | 1.5 |
 | startup | ss_cold | | 7.0 with no operating point, 2.3 with the nodeset, both stopped in the slow ramp at 884 us |
 
