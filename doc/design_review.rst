@@ -95,17 +95,17 @@ The architecture was reviewed before design work started, by working concrete ca
    * - R-3
      - At ss, -40 C, 1.08 V with bcs passives, ac_fast found no operating point.
      - high
-     - See the note on the operating point at that crossing in doc/notes.
+     - It was a convergence trap, not a second state: switching range from the slow-range point, a power-up from zero and any nodeset all reach the same point. The harness holds a nodeset of the two bias lines.
      - The ss_bcs_cold corner of signoff/crossings.toml.
    * - R-4
      - The worst threshold residual was 2.48 mV of 3 mV, and the residuals moved with the corner (mean -1.17 mV at ss_hot to +0.27 mV at ff_cold).
      - high
-     - The corner-dependent part of the DAC step was traced to its cause and removed (doc/notes).
+     - The DAC replica sink was cascoded and the branch loads trimmed, which took the mean residual at ss_hot from -1.17 to -0.65 mV and the worst of the locked samples to 2.38 mV on the schematic TIA. After the TIA resize and the pad cells the high comparator's residual reached 3.01 mV at ss_cold, sample 1, and the row is listed as missed in signoff/pending.
      - The threshold_error row at the four locked corners with five samples each, and the calibration runs of make mismatch.
    * - R-5
      - The untrimmed offset spread 13 to 17 mV sigma, 15 mV of it shared by both comparators, against 34.5 mV of trim for the high comparator.
      - medium
-     - The offset bench split the offset by block and by device, and the dominant pairs were given more area and length.
+     - The offset bench split the offset by block and by device. The post-amplifier's stage-one pair was made four times larger, which brought the sigma to 11.8 and 13.0 mV at tt. The TIA input pair, the largest part left, was not enlarged, because a larger pair lost the operating point at ss_cold. The aim stays listed in signoff/pending.
      - make mismatch (benches/offset.sp over 100 seeds at tt and ss_hot), doc/results/mismatch.md.
    * - R-6
      - The gmf loop's peak loop gain was -8 to -10 dB at every corner, so the nested loop barely acted.
@@ -115,7 +115,7 @@ The architecture was reviewed before design work started, by working concrete ca
    * - R-7
      - A whole CI run took 22 minutes, 78% of it in 20 calibration runs of 6.5 CPU minutes each.
      - medium
-     - The calibration deck takes 2 ns steps where nothing switches, stops the clock after the search and starts its ramps after the longest search.
+     - The calibration and function decks let the step grow to 2 ns where nothing switches and stop the clock after the search, and the walk bench stops 5 ns after its pulse.
      - make check prints the wall time of each signoff run.
    * - R-8
      - The notes cited block jigs that were not in the repository, and the benches kept every vector.
@@ -125,7 +125,7 @@ The architecture was reviewed before design work started, by working concrete ca
    * - P-1
      - A 29 kOhm channel over a post-amplifier gain of 4.6 needs 6.3 kOhm from a TIA whose ceiling with 6 kOhm shunt sets is about 6.1 kOhm.
      - high
-     - The shunt sets were lengthened.
+     - The shunt sets were lengthened to 7 and 20.5 kOhm.
      - ac_fast and ac_slow at every locked corner and crossing.
    * - P-2
      - Release 0.1 kept 67% of its tt bandwidth at ff, -40 C, 1.32 V with high-resistance passives, which a 400 MHz target would leave at about 246 MHz extracted.

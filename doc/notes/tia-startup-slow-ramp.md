@@ -46,3 +46,7 @@ Each run is `signoff sim signoff/essrx.toml startup --corner CORNER` on 2026-12-
 At ss_cold the slow ramp of the run with the nodeset stops at 884 us with vdda at 0.97 V and the pad nodes at 0.65 V, naming the area diode of the pad cell's large antenna diode. A DC sweep of that diode alone at -40 C shows no step near 0.65 V, so the cause is not yet known, and the startup_slow_ramp row stays open at ss_cold. The slow ramp alone with trapezoidal integration stopped at the same time (ngspice on the ss_cold deck, 2026-12-21).
 
 The diode's model step is the kit's. It is not a fault of the channel, and it sits in any ngspice bench that ramps a pad of this cell slowly through 79 mV.
+
+## ss_cold
+
+At ss_cold the operating point of the full supplies found no solution (gmin and source stepping failed in the pad cell's large antenna diode), and the slow ramp stopped at 884 us with "timestep too small" in the area part of that diode, with vdda at 0.97 V and the pad near 0.65 V. Trapezoidal integration, a larger gmin and a looser reltol stopped at the same point. The bench now shunts every node to ground through 1 TOhm (`.options rshunt=1e12`), which finds the operating point, and holds the slow ramp's step to 100 ns, with which the ramp runs to its end. `signoff sim signoff/essrx.toml startup --corner ss_cold` then gave settle_us of 0.489 us and a slow-ramp settling of 0 (2026-12-21, extracted TIA), and `signoff sim signoff/crossings.toml startup --corner vdda_low,vddd_low` gave 0.362 and 0.880 us.
