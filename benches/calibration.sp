@@ -15,10 +15,6 @@
 * it, some mismatch samples at ss_cold end gmin and source stepping in nan.
 .nodeset v(xdut.xdaclo.von)=0.9 v(xdut.xdachi.von)=0.9
 
-* Shunt every node to ground through 1 TOhm. Without it, one mismatch sample at ss_cold
-* (seed 2) ended gmin and source stepping in nan with the drawn TIA and the pad cells.
-.options rshunt=1e12
-
 * Keep the usual truncation tolerance. ngspice cuts it to 1 whenever a digital
 * bridge is present, which triples the steps spent on every clock edge.
 .options xtrtol=7

@@ -90,6 +90,12 @@ Vprobe_cm cmgate cmout 0
 * point, which is the same, was found; any nodeset of the bias lines leads to it.
 .nodeset v(xdut.nbias)=0.45 v(xdut.pbias)=0.6
 
+* Shunt every node to ground through 1 TOhm, a convergence aid for the operating point:
+* without it, ngspice found none at ss, -40 C with bcs passives in the slow range
+* (gmin and source stepping failed in the pad cell's antenna diode), nor for the
+* startup bench at ss_cold, nor for one mismatch sample of the calibration bench there.
+.options rshunt=1e12
+
 * TDC inputs: the kit's buffer and 50 fF
 Vsuptdc suptdc 0 {vddd}
 xtdc_lo tdc_lo mark_lo suptdc 0 sg13g2_buf_1

@@ -5,10 +5,6 @@
 .param thr_lo_code=27 thr_hi_code=40
 .options method=gear
 
-* Shunt every node to ground through 1 TOhm, a convergence aid for the operating point
-* at ss_cold, where gmin and source stepping failed in the pad cell's antenna diode.
-.options rshunt=1e12
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -17,73 +17,64 @@ essrx is a fully differential receiver channel for pulsed time-of-flight lidar o
             +---------+  tails, DAC refs    +-> comparator hi -> mark_hi -> TDC buffer
 ```
 
-One range pin selects the fast range (300 ps pulses, 6 kOhm shunt resistors per side) or the slow range (3 ns pulses, 18 kOhm per side).
+One range pin selects the fast range (300 ps pulses, 7 kOhm shunt resistors per side) or the slow range (3 ns pulses, 20.5 kOhm per side).
+
+Each input (inp, inn) carries the kit's analog pad cell sg13g2_IOPadAnalog in every bench, with its ESD clamps on a 3.3 V iovdd and about 0.25 pF at its pad node, plus a 31 fF estimate for the bond pad metal, because the kit's bond pad model carries no capacitance. The TIA connects to the cell's pad node, not to padres. The TIA core is drawn (layout/tia.py) and every bench of signoff/essrx.toml and signoff/crossings.toml simulates its extracted netlist. The other blocks are simulated as schematics with estimated wire loads.
 
 ## Results
 
-The table below is spec/table.md of one `make check` run in a clean clone of commit 686b0c8 on 2026-12-20 (`signoff run signoff/essrx.toml`). Every figure comes from the schematic, with estimated wire loads and no extracted layout. Worst is the worst value over the four locked corners (tt, ss_hot, ss_cold, ff_cold) and, for the threshold error, over five fixed-seed mismatch samples at each corner. Where names the corner of the worst value. The rows that are not measured belong to parts that are not built yet (the channel model, the cocotb bench and reset test of the logic, and the OpenROAD flow). They stand in signoff/pending. That run ended SIGNOFF FAIL on its planted-fault check alone, because the first form of the fault gave ngspice no operating point at ss_cold (doc/notes/fault-switch-phase.md). With the fault redrawn, `signoff run signoff/essrx.toml --only faults` passed its faults check on the same day. A run whose failures are all on the pending list ends SIGNOFF OPEN, which is not a sign-off.
+RESULTS_PLACEHOLDER
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Fast range -3 dB bandwidth at the post-amplifier output | at least 250 | 334.68 | MHz | ss_hot | 334.68 | 429.54 | met on the schematic |
-| Fast range midband differential transimpedance at the post-amplifier output | at least 20 | 23.337 | kOhm | ss_hot | 23.337 | 25.135 | met on the schematic |
-| Slow range midband differential transimpedance at the post-amplifier output | at least 60 | 69.938 | kOhm | ss_hot | 69.938 | 75.171 | met on the schematic |
-| Fast range output noise to 1 GHz divided by midband transimpedance (.noise estimate) | at most 250 | 116.74 | nA | tt | 116.74 | 116.74 | met on the schematic |
-| Lowest phase margin of the differential and common-mode loops in both ranges | at least 50 | 61.275 | deg | ff_cold | 61.275 | 70.951 | met on the schematic |
-| Threshold error of both comparators after calibration, at the post-amplifier output | at most 3 | 2.4784 | mV | ss_hot sample 4 | 0.23247 | 2.4784 | met on the schematic |
-| Fast range leading-edge walk from 20 uA to 250 uA peak at a 40 mV threshold | at most 1.5 | 0.37651 | ns | ss_hot | 0.27453 | 0.37651 | met on the schematic |
-| Supply power of both supplies | at most 24 | 8.2924 | mW | tt | 8.2924 | 8.2924 | met on the schematic |
-| Timing marks produced in both ranges at the typical corner (of 8) | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
-| Timing marks produced in both ranges at every corner (of 8) | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
-| Settling after a supply ramp: bias, common-mode loops and both comparators | at most 5 | 0.92567 | us | ss_cold | 0.37254 | 0.92567 | met on the schematic |
-| Verilog-A model against the transistors: midband transimpedance, both ranges | at most 10 |  | % |  |  |  | not measured |
-| Self-checking bench of the calibration logic around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Stock OpenROAD flow of the calibration logic: routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Untrimmed threshold offset at the post-amplifier output, beside the trimmed error | no limit | -21 | mV | tt sample 1 | -21 | 27 | measured on the schematic (stretch) |
-| Jitter at SNR 10, estimated from .noise and slew | at most 110 | 45.805 | ps | tt | 45.805 | 45.805 | met on the schematic (stretch) |
-| Icarus bench of the search: offsets over the span, split votes near the first trial, unknown samples, threshold pins with the clock stopped | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Settling after a 1 ms supply ramp, with every bias line at its operating point | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
+## What changed in release 0.2
 
-Two more records come from make targets outside CI: doc/results/dac_step.md (the DAC step over every threshold code through the logic, at tt) and doc/results/cal_on_level.md (a search whose last trial sits on a comparator's trip point).
+- The channel carries the spread of the kit's rppd as margin. The TIA's shunt sets went from 6 and 18 kOhm per side to 7 and 20.5 kOhm, stage two from 1.4 to 2 mA, and the gmf pair was set at 12 uA by a recorded sweep of its current (note "Strength of the gmf loop" in doc/notes).
+- The harness puts the kit's analog pad cell on both inputs, as described above, and holds a nodeset of the two bias lines. At ss, -40 C, 1.08 V with bcs passives, ac_fast had found no operating point, which was a convergence trap and not a second state.
+- The TIA core is drawn by layout/tia.py from the sizes in cells/tia.sp, around a common-centroid input pair, DRC and LVS clean. Its three loops leave the cell at pin pairs (outp and fbp, firstp and gmfp, cmout and cmgate). The top level cells/essrx.sp joins each pair, and the bench harness joins them through zero-volt probes, so the stability bench can break each loop while the drawn core holds no ideal element.
+- The post-amplifier's stage-one pair was made longer and larger for offset, the DAC replica sink was cascoded, and the DAC drivers became one subcircuit.
+- The calibration and function benches let the step grow where nothing switches and stop the clock after the search, the walk bench stops 5 ns after its pulse, and the startup bench starts its 1 ms ramp at 0.15 V, above a step in the pad cell's diode model.
+- Two configurations are new. signoff/crossings.toml, the project's own, holds the corners that the locked set does not cross, and signoff/tia.toml holds the drawn core against its locked limits. Two records are new: `make crossings` writes doc/results/crossings.md and `make mismatch` writes doc/results/mismatch.md.
 
-## Where the first cut departs from the plan
+## Where the design departs from the plan
 
-Every binding row above is met, but several of the plan's own aims are not yet. Each has a note in doc/notes.
+Several of the plan's own aims are not met yet. Each stands in signoff/pending with its figure and has a note in doc/notes.
 
-| Item | Plan | First cut |
+| Item | Plan | Now |
 |---|---|---|
 | Comparator output stage | one CMOS inverter | two inverters, because the short-channel second stage lacks gain for a full level at 0.75 mV of overdrive |
-| TIA inner gmf loop | closes stage two | a light 25 uA pair that only trims the gain (loop gain below -5 dB at every corner), because a strong pair cut the fast bandwidth to 300 MHz. The stability bench prints its peak loop gain, since it has no crossover |
-| Post-amplifier gain over corners | within 10% of tt | -14% to +15%, with resistively degenerated stages |
-| Branch output resistance | above 100 times the load | 73 to 135 times, so make dac-step gives a step 1.49% short at tt |
+| TIA inner gmf loop | closes stage two | a light 12 uA pair, peaking near -15 dB of loop gain at the locked corners, chosen from the gmf sweep because any stronger pair cost fast bandwidth. The stability bench prints its peak loop gain, since it has no crossover |
+| Untrimmed offset at the post-amplifier output | sigma 8.6 mV | 11.8 and 13.0 mV at tt over 100 seeds, from the TIA input pair and the post-amplifier pairs |
+| Post-amplifier gain over corners | within 10% of tt | about -17% to +21% over the locked corners and crossings |
+| Post-amplifier stage pole | above 1.3 GHz | 0.61 GHz for stage one at tt |
+| DAC step | within 1% | -0.92% at tt to -1.96% at ss_hot |
 | DAC capacitance at a branch output | under 15 fF per side | 19.5 fF on the side whose switches are on |
-| Untrimmed offset at the post-amplifier output | sigma 10 mV | -21 to +27 mV over 20 mismatch samples, which leaves little of the high comparator's +34.5 mV trim range |
-| Comparator tails at ss_hot | saturated | at the edge of saturation (gain and delay still met) |
+| TIA stage-one PMOS loads at ss_cold | 50 mV out of triode | 13 mV |
 | Logic in every bench | through d_cosim | only in the benches of one transient, because d_cosim cannot restart Icarus. The others hold the DAC inputs at the code that the logic gives out of reset |
 
 ## Using the project
 
-You need the tools of the chip machine image: ngspice 45 with d_cosim and Icarus, Icarus Verilog 13, Yosys, the ihp-sg13g2 kit under $PDK_ROOT, and the sign-off command `signoff`. Python packages are listed in requirements.txt.
+You need the tools of the chip machine image: ngspice 45 with d_cosim and Icarus, Icarus Verilog 13, Yosys, KLayout, Magic and Netgen, the ihp-sg13g2 kit under $PDK_ROOT, and the sign-off command `signoff`. Python packages are listed in requirements.txt.
 
 | Command | What it does |
 |---|---|
-| `make typical` | Builds the logic for d_cosim and runs every bench at the typical corner, printing its figures. |
+| `make typical` | Builds the logic for d_cosim and the TIA layout, and runs every bench at the typical corner, printing its figures. |
 | `make check` | The test command: pytest on the measurement code and the logic, then `signoff run` on each configuration in signoff/, with the wall time of each run, then the pending list. |
+| `make layout` | Draws the TIA core into build/gds/tia.gds. `make layout-png` renders doc/tia_layout.png from it. |
+| `make crossings` | Runs the short benches at the crossed corners and writes doc/results/crossings.md. |
+| `make mismatch` | Runs the offset bench over 100 seeds at tt and ss_hot and the calibration bench over 30 seeds at tt, and writes doc/results/mismatch.md. |
+| `make dac-step`, `make cal-on-level` | Long records of release 0.1, outside CI, in doc/results. |
 | `.ci/run` | Installs what CI needs and calls `make check`. |
 
-`signoff` is the project's sign-off tool and the project needs it. It runs the benches at the four locked corners (tt, ss_hot, ss_cold, ff_cold), with fixed-seed mismatch where a row asks for it, and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not yet met with its best figure and every part of the specification not built yet.
+`signoff` is the project's sign-off tool and the project needs it. It runs the benches at the four locked corners (tt, ss_hot, ss_cold, ff_cold), with fixed-seed mismatch where a row asks for it, and holds every figure to the specification. For the drawn TIA it also runs DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not yet met with its best figure and every part of the specification not built yet.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit per block (bias, tia, postamp, dac, comparator) and the top level essrx.sp, which only wires them |
+| layout/ | The klayout.db script that draws the TIA core, and the script of its picture |
 | rtl/ | The calibration logic in SystemVerilog |
-| benches/ | The ngspice benches, the harness (supplies, APD source, TDC buffers), the logic fixture and the held-code fixture |
-| measure/ | Python measurement code that the benches call after each run |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| benches/ | The ngspice benches, the harness (supplies, APD source, pad cells, loop probes, TDC buffers), the logic fixture, the held-code fixture, and block jigs in benches/jigs |
+| measure/ | Python measurement code that the benches and records call |
+| signoff/ | The sign-off configurations (essrx, crossings, tia), the locked limits and the pending list |
 | tests/ | pytest tests, the Icarus bench of the logic and the planted faults |
-| doc/ | The design review table and the notes on each design failure |
+| doc/ | The design review table, the records in doc/results, the layout picture and the notes on each design failure |
