@@ -23,7 +23,38 @@ Each input (inp, inn) carries the kit's analog pad cell sg13g2_IOPadAnalog in ev
 
 ## Results
 
-RESULTS_PLACEHOLDER
+No whole CI run of this state finished yet. One clean-clone `.ci/run` of commit f4c7ea1 (2026-12-21, empty HOME) was stopped after 21 minutes, while its first configuration (crossings) still waited on a stability run at ss_cold_bcs whose operating points failed one after another, so it gives no wall time and no essrx or tia table. The figures below come from single runs, each named. "Drawn A" is the TIA core as layout/tia.py drew it at commit 276c75a, "drawn B" is the final, respaced drawing (commit a307127 of the script, in every later commit). Every figure is from the extracted core with every other block as a schematic, except where it says schematic.
+
+| Row (limit) | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|
+| Fast bandwidth (at least 250 MHz) | 436.7 | 344.6 | 405.9 | 388.9 | ac_fast, drawn B, before the harness's node shunt |
+| Fast transimpedance (at least 20 kOhm) | 32.0 | 29.6 | 31.6 | 33.5 | same run |
+| Slow transimpedance (at least 60 kOhm) | 85.2 | 80.8 | 82.5 | 86.4 | ac_slow, schematic TIA of the final sizes |
+| Phase margin (at least 50 deg) | 58.2 | 63.0 | 51.99 | 61.3 | stability, drawn A |
+| Phase margin on drawn B | | | 46.5, missed | | stability, clean clone of f4c7ea1 |
+| Noise (at most 250 nA, tt) | 106.9 | | | | noise_fast, drawn A |
+| Threshold error (at most 3 mV) | 2.20 (sample 1) | | 3.01 (sample 1), missed; 2.46 (sample 2) | 1.41 (samples 1, 2) | calibration, drawn A |
+| Walk (at most 1.5 ns) | 0.323 | 0.411 | | | walk, drawn A |
+| Supply power (at most 24 mW, tt) | 9.19 | | | | function, drawn A |
+| Marks (8) | 8 | | 8 | 8 | function, drawn A |
+| Start-up settling (at most 5 us) | 0.523 | | 0.489 | 0.225 | startup, drawn A |
+| Jitter, stretch (at most 110 ps) | 55.9 | | | | jitter, drawn A |
+
+Crossed corners, from the clean-clone run of commit f4c7ea1 (drawn B), each bench's own figures read with the project's measurement code from the run folders:
+
+| Corner | Fast bandwidth (MHz) | Fast Zt (kOhm) | Slow Zt (kOhm) | Lowest phase margin (deg) | Marks | Start-up (us) |
+|---|---|---|---|---|---|---|
+| ss_hot_bcs (ss, 105 C, 1.08 V, bcs) | 381.7 | 23.3 | 68.1 | 61.0 | | |
+| ss_cold_bcs (ss, -40 C, 1.08 V, bcs) | 463.3 | 24.9 | no operating point | no operating point | | |
+| ff_hot_low (ff, 105 C, 1.08 V, bcs) | 404.3 | 23.6 | 68.8 | 59.5 | | |
+| ff_cold_wcs (ff, -40 C, 1.32 V, wcs) | 256.2 | 42.3 | 123.7 | 62.3 | | |
+| sf_cold_low (sf, -40 C, 1.08 V, bcs) | 481.8 | 26.2 | 76.4 | 48.8, missed | | |
+| vdda_low (vdda 1.08 V, vddd 1.32 V) | | | | | 8 | 0.362 |
+| vddd_low (vdda 1.32 V, vddd 1.08 V) | | | | | 8 | 0.877 |
+
+The drawn core alone (`signoff run signoff/tia.toml` on drawn B, 2026-12-21) passed: zero DRC errors, LVS match (42 devices, 17 ports), 1300 fF of wiring, 184.0 um by 272.8 um, and ac_tia of 550.6, 428.7, 489.2 and 514.0 MHz at tt, ss_hot, ss_cold and ff_cold, with the input-pair finger fault caught by LVS.
+
+The records: doc/results/mismatch.md (`make mismatch`, 2026-12-20, on the schematic TIA before its resize and before the pad cells) gives an untrimmed offset sigma of 11.8 mV (low comparator) and 13.0 mV (high) at tt and 10.3 and 11.3 mV at ss_hot, over 100 seeds each, with the TIA 30 to 36% of the variance and post-amplifier stage one 20 to 25%. Its 30 calibration seeds were not run to completion. doc/results/crossings.md (`make crossings`) holds the crossings on the schematic TIA, before the core was drawn. The rows missed and the parts not built stand in signoff/pending.
 
 ## What changed in release 0.2
 
@@ -36,7 +67,7 @@ RESULTS_PLACEHOLDER
 
 ## Where the design departs from the plan
 
-Several of the plan's own aims are not met yet. Each stands in signoff/pending with its figure and has a note in doc/notes.
+Two locked rows are missed now, the threshold error at ss_cold and the phase margin at ss_cold on the final drawing, and several of the plan's own aims are not met yet. Each stands in signoff/pending with its figure and has a note in doc/notes.
 
 | Item | Plan | Now |
 |---|---|---|

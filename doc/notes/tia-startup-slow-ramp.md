@@ -49,4 +49,4 @@ The diode's model step is the kit's. It is not a fault of the channel, and it si
 
 ## ss_cold
 
-At ss_cold the operating point of the full supplies found no solution (gmin and source stepping failed in the pad cell's large antenna diode), and the slow ramp stopped at 884 us with "timestep too small" in the area part of that diode, with vdda at 0.97 V and the pad near 0.65 V. Trapezoidal integration, a larger gmin and a looser reltol stopped at the same point. The harness now shunts every node to ground through 1 TOhm (`.options rshunt=1e12`), which finds the operating point, and holds the slow ramp's step to 100 ns, with which the ramp runs to its end. `signoff sim signoff/essrx.toml startup --corner ss_cold` then gave settle_us of 0.489 us and a slow-ramp settling of 0 (2026-12-21, extracted TIA), and `signoff sim signoff/crossings.toml startup --corner vdda_low,vddd_low` gave 0.362 and 0.880 us.
+At ss_cold the operating point of the full supplies found no solution (gmin and source stepping failed in the pad cell's large antenna diode), and the slow ramp stopped at 884 us with "timestep too small" in the area part of that diode, with vdda at 0.97 V and the pad near 0.65 V. Trapezoidal integration, a larger gmin and a looser reltol stopped at the same point. The harness now shunts every node to ground through 1 TOhm (`.options rshunt=1e12`), which finds the operating point, and holds the slow ramp's step to 100 ns, with which the ramp runs to its end. `signoff sim signoff/essrx.toml startup --corner ss_cold` then gave settle_us of 0.489 us and a slow-ramp settling of 0 (2026-12-21, TIA extracted from the drawing of layout/tia.py at commit 276c75a, before its tracks were respaced), and `signoff sim signoff/crossings.toml startup --corner vdda_low,vddd_low` gave 0.362 and 0.880 us.
