@@ -100,7 +100,7 @@ The architecture was reviewed before design work started, by working concrete ca
    * - R-4
      - The worst threshold residual was 2.48 mV of 3 mV, and the residuals moved with the corner (mean -1.17 mV at ss_hot to +0.27 mV at ff_cold).
      - high
-     - The DAC replica sink was cascoded and the branch loads trimmed, which took the mean residual at ss_hot from -1.17 to -0.65 mV and the worst of the locked samples to 2.38 mV on the schematic TIA. After the TIA resize and the pad cells the high comparator's residual reached 3.01 mV at ss_cold, sample 1, and the row is listed as missed in signoff/pending.
+     - The DAC replica sink was cascoded and the branch loads trimmed, which took the mean residual at ss_hot from -1.17 to -0.65 mV and the worst of the locked samples to 2.38 mV on the schematic TIA. After the TIA resize and the pad cells the high comparator's residual reached 3.01 mV at ss_cold, sample 1, on the first drawing of the core and 2.59 mV on the final one, so the 2.4 mV aim is not met.
      - The threshold_error row at the four locked corners with five samples each, and the calibration runs of make mismatch.
    * - R-5
      - The untrimmed offset spread 13 to 17 mV sigma, 15 mV of it shared by both comparators, against 34.5 mV of trim for the high comparator.

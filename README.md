@@ -34,6 +34,7 @@ No whole CI run of this state finished yet. One clean-clone `.ci/run` of commit 
 | Phase margin on drawn B | | | 46.5, missed | | stability, clean clone of f4c7ea1 |
 | Noise (at most 250 nA, tt) | 106.9 | | | | noise_fast, drawn A |
 | Threshold error (at most 3 mV) | 2.20 (sample 1) | | 3.01 (sample 1), missed; 2.46 (sample 2) | 1.41 (samples 1, 2) | calibration, drawn A |
+| Threshold error on drawn B | | | 2.59, worst of samples 1 to 5 | | calibration, clean clone of f4c7ea1 |
 | Walk (at most 1.5 ns) | 0.323 | 0.411 | | | walk, drawn A |
 | Supply power (at most 24 mW, tt) | 9.19 | | | | function, drawn A |
 | Marks (8) | 8 | | 8 | 8 | function, drawn A |
@@ -67,7 +68,7 @@ The records: doc/results/mismatch.md (`make mismatch`, 2026-12-20, on the schema
 
 ## Where the design departs from the plan
 
-Two locked rows are missed now, the threshold error at ss_cold and the phase margin at ss_cold on the final drawing, and several of the plan's own aims are not met yet. Each stands in signoff/pending with its figure and has a note in doc/notes.
+One locked row is missed now, the phase margin at ss_cold on the final drawing, and several of the plan's own aims are not met yet. Each stands in signoff/pending with its figure and has a note in doc/notes.
 
 | Item | Plan | Now |
 |---|---|---|

@@ -12,4 +12,4 @@ Not yet found. The high comparator's residual sits about 1 mV lower than before 
 
 ## Fix
 
-None yet. The row stands in signoff/pending with these figures.
+None was made. On the final, respaced drawing of the core, the five locked samples at ss_cold gave 2.59, 2.53, 2.41, 0.62 and 1.38 mV (`signoff sim signoff/essrx.toml calibration --corner ss_cold --samples 5` in a clean clone of commit f4c7ea1, 2026-12-21), so the row is met there with 0.41 mV to spare, and the R-4 aim of 2.4 mV is not. The other three corners were not run on that drawing.
