@@ -31,7 +31,7 @@ No whole CI run of this state finished yet. One clean-clone `.ci/run` of commit 
 | Fast transimpedance (at least 20 kOhm) | 32.0 | 29.6 | 31.6 | 33.5 | same run |
 | Slow transimpedance (at least 60 kOhm) | 85.2 | 80.8 | 82.5 | 86.4 | ac_slow, schematic TIA of the final sizes |
 | Phase margin (at least 50 deg) | 58.2 | 63.0 | 51.99 | 61.3 | stability, drawn A |
-| Phase margin on drawn B | | | 46.5, missed | | stability, clean clone of f4c7ea1 |
+| Phase margin on drawn B | 52.6 | 58.2 | 46.5, missed | 61.3 | stability, clean clone of f4c7ea1 |
 | Noise (at most 250 nA, tt) | 106.9 | | | | noise_fast, drawn A |
 | Threshold error (at most 3 mV) | 2.20 (sample 1) | | 3.01 (sample 1), missed; 2.46 (sample 2) | 1.41 (samples 1, 2) | calibration, drawn A |
 | Threshold error on drawn B | | | 2.59, worst of samples 1 to 5 | | calibration, clean clone of f4c7ea1 |
