@@ -34,7 +34,7 @@ No whole CI run of this state finished yet. One clean-clone `.ci/run` of commit 
 | Phase margin on drawn B | 52.6 | 58.2 | 46.5, missed | 61.3 | stability, clean clone of f4c7ea1 |
 | Noise (at most 250 nA, tt) | 106.9 | | | | noise_fast, drawn A |
 | Threshold error (at most 3 mV) | 2.20 (sample 1) | | 3.01 (sample 1), missed; 2.46 (sample 2) | 1.41 (samples 1, 2) | calibration, drawn A |
-| Threshold error on drawn B | | | 2.59, worst of samples 1 to 5 | | calibration, clean clone of f4c7ea1 |
+| Threshold error on drawn B | 2.33, worst of samples 1 to 5 | 2.26 (sample 1; samples 2 to 5 not finished) | 2.59, worst of samples 1 to 5 | not run | calibration, clean clone of f4c7ea1 |
 | Walk (at most 1.5 ns) | 0.323 | 0.411 | | | walk, drawn A |
 | Supply power (at most 24 mW, tt) | 9.19 | | | | function, drawn A |
 | Marks (8) | 8 | | 8 | 8 | function, drawn A |
