@@ -90,10 +90,11 @@ Vprobe_cm cmgate cmout 0
 * point, which is the same, was found; any nodeset of the bias lines leads to it.
 .nodeset v(xdut.nbias)=0.45 v(xdut.pbias)=0.6
 
-* Shunt every node to ground through 1 TOhm, a convergence aid for the operating point:
-* without it, ngspice found none at ss, -40 C with bcs passives in the slow range
-* (gmin and source stepping failed in the pad cell's antenna diode), nor for the
-* startup bench at ss_cold, nor for one mismatch sample of the calibration bench there.
+* Shunt every node to ground through 1 TOhm, a convergence aid for the operating point.
+* Without it, ngspice found none for the startup bench at ss_cold, nor for one mismatch
+* sample of the calibration bench there. At ss, -40 C with bcs passives it found the
+* slow-range point on the first drawing of the TIA only; on the final drawing that point
+* is still not found (gmin and source stepping fail in the pad cell's antenna diode).
 .options rshunt=1e12
 
 * TDC inputs: the kit's buffer and 50 fF
