@@ -92,10 +92,14 @@ Vprobe_cm cmgate cmout 0
 
 * Shunt every node to ground through 1 TOhm, a convergence aid for the operating point.
 * Without it, ngspice found none for the startup bench at ss_cold, nor for one mismatch
-* sample of the calibration bench there. At ss, -40 C with bcs passives it found the
-* slow-range point on the first drawing of the TIA only; on the final drawing that point
-* is still not found (gmin and source stepping fail in the pad cell's antenna diode).
+* sample of the calibration bench there.
 .options rshunt=1e12
+
+* Solve with KLU. With the default sparse solver, gmin and source stepping failed at
+* ss, -40 C with bcs passives in the slow range, although a start-up transient settles
+* there in the usual state (stage one at 0.88 V, stage-two tail at 0.31 V); KLU finds
+* that point directly (note "Slow-range operating point at ss, -40 C, bcs").
+.options klu
 
 * TDC inputs: the kit's buffer and 50 fF
 Vsuptdc suptdc 0 {vddd}

@@ -13,8 +13,8 @@ XM1t tail1 nbias vssa vssa sg13_lv_nmos w=400u l=0.5u ng=40 as=69.7p ad=69.7p ps
 * first stage load
 * The pmos sources carry most of the drain current, so the resistors drop only
 * about 0.2 V and stage two keeps its tail out of triode at ss_cold.
-XP1p firstp pbias vdda vdda sg13_lv_pmos w=360u l=0.5u ng=36 as=62.9p ad=62.9p ps=382.6u pd=382.6u $ 36 units, 0.84 mA as mirrored
-XP1n firstn pbias vdda vdda sg13_lv_pmos w=360u l=0.5u ng=36 as=62.9p ad=62.9p ps=382.6u pd=382.6u $ 36 units, 0.84 mA as mirrored
+XP1p firstp pbias vdda vdda sg13_lv_pmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.54u pd=320.54u $ 30 units of the pbias device, 0.67 mA as mirrored at tt; the 0.46 mA left to the resistor keeps stage two out of triode at ff, -40 C, 1.32 V
+XP1n firstn pbias vdda vdda sg13_lv_pmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.54u pd=320.54u $ 30 units of the pbias device, 0.67 mA as mirrored at tt; the 0.46 mA left to the resistor keeps stage two out of triode at ff, -40 C, 1.32 V
 XR1p vdda firstp vssa rppd w=4u l=10.16u b=0 $ 670 Ohm, 0.31 mA, sets the stage one common mode
 XR1n vdda firstn vssa rppd w=4u l=10.16u b=0 $ 670 Ohm, 0.31 mA, sets the stage one common mode
 
@@ -50,8 +50,8 @@ XM4b cmout cmdiode vdda vdda sg13_lv_pmos w=8u l=0.2u ng=1 as=2.72p ad=2.72p ps=
 XCcm vdda cmgate cap_cmim w=12u l=12u $ 218 fF, common-mode loop dominant pole
 
 * common-mode current sources
-XM5p outp cmgate vdda vdda sg13_lv_pmos w=240u l=0.2u ng=30 as=42.16p ad=42.16p ps=258.5u pd=258.5u $ carries the stage-two current that the load resistors leave, up to 0.75 mA at ss_cold
-XM5n outn cmgate vdda vdda sg13_lv_pmos w=240u l=0.2u ng=30 as=42.16p ad=42.16p ps=258.5u pd=258.5u $ carries the stage-two current that the load resistors leave, up to 0.75 mA at ss_cold
+XM5p outp cmgate vdda vdda sg13_lv_pmos w=240u l=0.2u ng=15 as=43.52p ad=43.52p ps=261.44u pd=261.44u $ 16 um fingers, as the loop sets its gate and no mirror needs them equal to a unit; carries the stage-two current that the load resistors leave, up to 0.75 mA at ss_cold
+XM5n outn cmgate vdda vdda sg13_lv_pmos w=240u l=0.2u ng=15 as=43.52p ad=43.52p ps=261.44u pd=261.44u $ 16 um fingers, as the loop sets its gate and no mirror needs them equal to a unit; carries the stage-two current that the load resistors leave, up to 0.75 mA at ss_cold
 
 * fast shunt set
 * The sets are sized for the least transimpedance, with slow transistors and bcs rppd.
@@ -59,18 +59,20 @@ XM5n outn cmgate vdda vdda sg13_lv_pmos w=240u l=0.2u ng=30 as=42.16p ad=42.16p 
 * the nmos has under 0.5 V of drive, so the pmos carries the switch.
 XRfastp fbp fastp vssa rppd w=1u l=26.96u b=0 $ 7 kOhm
 XRfastn fbn fastn vssa rppd w=1u l=26.96u b=0 $ 7 kOhm
+XCfastp fbp fastp cap_cmim w=3u l=2u $ 9.4 fF, a phase-lead zero near 2.4 GHz that holds the outer loop's margin at the cold corners
+XCfastn fbn fastn cap_cmim w=3u l=2u $ 9.4 fF, a phase-lead zero near 2.4 GHz that holds the outer loop's margin at the cold corners
 XSfastpn fastp rangeb inn vssa sg13_lv_nmos w=16u l=0.13u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u $ little help at 0.75 V, kept for lower common modes
-XSfastpp fastp range inn vdda sg13_lv_pmos w=64u l=0.13u ng=8 as=12.24p ad=12.24p ps=75.06u pd=75.06u $ 103 Ohm with the nmos at tt, 1.5% of 7 kOhm
+XSfastpp fastp range inn vdda sg13_lv_pmos w=64u l=0.13u ng=4 as=13.6p ad=13.6p ps=81.7u pd=81.7u $ 103 Ohm with the nmos at tt, 1.5% of 7 kOhm
 XSfastnn fastn rangeb inp vssa sg13_lv_nmos w=16u l=0.13u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u $ little help at 0.75 V, kept for lower common modes
-XSfastnp fastn range inp vdda sg13_lv_pmos w=64u l=0.13u ng=8 as=12.24p ad=12.24p ps=75.06u pd=75.06u $ 103 Ohm with the nmos at tt, 1.5% of 7 kOhm
+XSfastnp fastn range inp vdda sg13_lv_pmos w=64u l=0.13u ng=4 as=13.6p ad=13.6p ps=81.7u pd=81.7u $ 103 Ohm with the nmos at tt, 1.5% of 7 kOhm
 
 * slow shunt set
 XRslowp fbp slowp vssa rppd w=1u l=79.49u b=0 $ 20.5 kOhm
 XRslown fbn slown vssa rppd w=1u l=79.49u b=0 $ 20.5 kOhm
 XSslowpn slowp range inn vssa sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ little help at 0.75 V, kept for lower common modes
-XSslowpp slowp rangeb inn vdda sg13_lv_pmos w=32u l=0.13u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ 211 Ohm with the nmos at tt, 1.0% of 20.5 kOhm
+XSslowpp slowp rangeb inn vdda sg13_lv_pmos w=32u l=0.13u ng=2 as=8.16p ad=8.16p ps=49.02u pd=49.02u $ 211 Ohm with the nmos at tt, 1.0% of 20.5 kOhm
 XSslownn slown range inp vssa sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ little help at 0.75 V, kept for lower common modes
-XSslownp slown rangeb inp vdda sg13_lv_pmos w=32u l=0.13u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ 211 Ohm with the nmos at tt, 1.0% of 20.5 kOhm
+XSslownp slown rangeb inp vdda sg13_lv_pmos w=32u l=0.13u ng=2 as=8.16p ad=8.16p ps=49.02u pd=49.02u $ 211 Ohm with the nmos at tt, 1.0% of 20.5 kOhm
 
 * range complement
 XMip rangeb range vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives about 70 fF of switch gates

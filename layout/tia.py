@@ -41,7 +41,7 @@ SIGNALS = {"inp": 0, "inn": 0, "fastp": 0, "fastn": 0, "slowp": 0, "slown": 0,
 TWINS = [
     ("M1p", "M1n"), ("P1p", "P1n"), ("R1p", "R1n"), ("M2p", "M2n"), ("R2p", "R2n"),
     ("Mfp", "Mfn"), ("Rsp", "Rsn"), ("M3a", "M3b"), ("M4a", "M4b"), ("M5p", "M5n"),
-    ("Rfastp", "Rfastn"), ("Rslowp", "Rslown"), ("Sfastpn", "Sfastnn"),
+    ("Rfastp", "Rfastn"), ("Cfastp", "Cfastn"), ("Rslowp", "Rslown"), ("Sfastpn", "Sfastnn"),
     ("Sfastpp", "Sfastnp"), ("Sslowpn", "Sslownn"), ("Sslowpp", "Sslownp"),
 ]
 
@@ -257,7 +257,7 @@ def floorplan(devices):
     switches_n = whole(devices, "Sslowpn") + whole(devices, "Sfastpn")
     switches_p = whole(devices, "Sslowpp") + whole(devices, "Sfastpp")
     loads_p = whole(devices, "P1p") + whole(devices, "M5p")
-    resistors = (whole(devices, "Rslowp") + whole(devices, "Rfastp") + whole(devices, "R1p")
+    resistors = (whole(devices, "Rslowp") + whole(devices, "Rfastp") + whole(devices, "Cfastp") + whole(devices, "R1p")
                  + whole(devices, "R2p") + whole(devices, "Rsp"))
     gmf_left, gmf_right = halves(devices, "Mft")
 

@@ -24,3 +24,19 @@ The patch was regenerated against the resized cells/tia.sp. In a copy of the pro
 | a307127 | ss_cold | no operating point | |
 
 fast_bandwidth fails at ss_hot on both layouts, so the fault is caught there. On the final layout (a307127), ngspice stops at ss_cold with "timestep too small" under the fault, as the first schematic form of the fault did. signoff counts a run with no value as an error rather than a caught fault, so the faults check of the whole configuration can fail at ss_cold although the fault is seen at ss_hot. The layout of a307127 differs from e4163ac only in the side to which each resistor's lower end jogs. At e4163ac, signoff also left fast_transimpedance unmeasured at ss_cold, because 932.91 kOhm lies outside the range it accepts as kOhm. tt and ff_cold were not run with this patch.
+
+## With the feedback capacitors and the KLU solver
+
+The patch was regenerated once more for the core with the feedback capacitors and 300u stage-one
+loads. In a copy of the project with the patch applied and `make layout` run, `signoff sim
+signoff/essrx.toml ac_fast -j 4` gave, on the extracted core on 2026-12-21:
+
+| Corner | Bandwidth (MHz) | Midband transimpedance (kOhm) |
+|---|---|---|
+| tt | 385.68 | 45.936 |
+| ss_hot | 19.335 | 510.66 |
+| ss_cold | 14.322 | 980.67 |
+| ff_cold | 440.37 | 34.92 |
+
+With the harness on KLU, ss_cold has an operating point again and the fault fails fast_bandwidth
+at ss_hot and ss_cold; tt and ff_cold stay above 250 MHz as before.

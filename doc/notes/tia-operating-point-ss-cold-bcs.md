@@ -25,3 +25,17 @@ operating point was found at ss_cold or at this corner, with or without nodesets
 jig reached a normal point (stage one 0.93 V, stage-two tail 0.356 V). The same deck converged with
 both comparators and the TDC buffers taken out, so the comparators take part in the trap. Stage two
 was kept at 2 mA, where every corner converges.
+
+## Final drawing
+
+On the respaced core the slow-range point at this corner was lost again (crossings run of commit
+f4c7ea1, 2026-12-21): gmin stepping, source stepping and the transient operating point failed, and
+the stability run spent about 18 minutes of a CI run on it. A start-up transient from zero supply
+(a copy of `tia_small_signal` with `tran 1n 3u`, 2026-12-21) settled in the usual state: stage one
+at 0.883 V, stage-two tail at 0.309 V, common mode 0.700 V. Started with `.ic` at that state or at a
+degraded one (stage one 0.62 V, tail 0.09 V), the transient ends at the same point, so there is one
+state. With the stage-one loads at 300u, the default solver still failed with a nodeset of eleven
+nodes, without the pad cells, or with more gmin and source steps, while `.options klu` converged
+at once to stage one 0.882 V. The harness now solves with KLU; the stability run at this corner
+then gave 52.43 deg and took about 100 s (`signoff sim signoff/crossings.toml stability --corner
+ss_cold_bcs`, 2026-12-21, with a 6.3 fF feedback capacitor).
