@@ -33,8 +33,8 @@ XMa5 tailap nbias vssa vssa sg13_lv_nmos w=45u l=0.5u ng=9 as=10.2p ad=6.8p ps=6
 XMa6 tailan nbias vssa vssa sg13_lv_nmos w=45u l=0.5u ng=9 as=10.2p ad=6.8p ps=64.08u pd=42.72u $ 9 units, matched to XMa5
 XRa3 tailap tailan vssa rppd w=2u l=9.0u b=0 $ two load units in parallel, 600 Ohm, the load ratio sets the gain
 XRa4 tailap tailan vssa rppd w=2u l=9.0u b=0 $ degeneration unit
-XRa1 vdda outap vssa rppd w=2u l=9.07u b=0 $ 1.21 kOhm, 0.75 percent above a 25th of the DAC reference to make up the DAC current that the branch output resistance takes
-XRa2 vdda outan vssa rppd w=2u l=9.07u b=0 $ matched load
+XRa1 vdda outap vssa rppd w=2u l=9.14u b=0 $ 1.22 kOhm, 1.3 percent above a 25th of the DAC reference to make up the DAC current that the branch output resistance takes, which centres the DAC step at tt
+XRa2 vdda outan vssa rppd w=2u l=9.14u b=0 $ matched load
 XCa1 outap vssa cparasitic c=10f $ wire to comparator and DAC
 XCa2 outan vssa cparasitic c=10f $ wire to comparator and DAC
 
@@ -47,8 +47,8 @@ XMb5 tailbp nbias vssa vssa sg13_lv_nmos w=45u l=0.5u ng=9 as=10.2p ad=6.8p ps=6
 XMb6 tailbn nbias vssa vssa sg13_lv_nmos w=45u l=0.5u ng=9 as=10.2p ad=6.8p ps=64.08u pd=42.72u $ 9 units, matched to XMb5
 XRb3 tailbp tailbn vssa rppd w=2u l=9.0u b=0 $ two load units in parallel, 600 Ohm, the load ratio sets the gain
 XRb4 tailbp tailbn vssa rppd w=2u l=9.0u b=0 $ degeneration unit
-XRb1 vdda outbp vssa rppd w=2u l=9.07u b=0 $ 1.21 kOhm, 0.75 percent above a 25th of the DAC reference to make up the DAC current that the branch output resistance takes
-XRb2 vdda outbn vssa rppd w=2u l=9.07u b=0 $ matched load
+XRb1 vdda outbp vssa rppd w=2u l=9.14u b=0 $ 1.22 kOhm, 1.3 percent above a 25th of the DAC reference to make up the DAC current that the branch output resistance takes, which centres the DAC step at tt
+XRb2 vdda outbn vssa rppd w=2u l=9.14u b=0 $ matched load
 XCb1 outbp vssa cparasitic c=10f $ wire to comparator and DAC
 XCb2 outbn vssa cparasitic c=10f $ wire to comparator and DAC
 .ends

@@ -56,3 +56,30 @@ The locked samples were run with these changes and with the stage-one pair of th
 | ff_cold | +0.41 | +0.32 | +0.50 | +2.38 (low, sample 5) |
 
 The means of release 0.1 were -0.37, -1.17, -0.98 and +0.27 mV. The worst residual is 2.38 mV, against 2.48 mV before. The two worst samples have calibration codes of -2 and -3, so their search and their use sit on either side of mid-scale, where the 64-unit cell replaces the 63 units below it. That step carries the random error of the unit sources (w=1u l=2u in weak inversion), which no corner change removes.
+
+## With the final TIA core (release 0.2)
+
+On the final core, with the feedback capacitors and 300u stage-one loads, the locked samples gave a
+worst threshold error of 2.57 mV at ss_hot, sample 4 (high comparator), and the ss_hot residuals
+still had a mean near -0.9 mV (`signoff run signoff/essrx.toml` of commit 5a782ea, 2026-12-21,
+extracted core). The DAC step jig (`signoff sim --schematic benches/sweeps.toml jig_dac_step`,
+2026-12-21, with the KLU solver of the harness) gave the LSB of branch A for three forms of the
+reference chain and the branch loads:
+
+| Form | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Reference w=1u l=116.5u, loads l=9.07u (commit 5a782ea) | -0.97% | -2.01% | -1.82% | |
+| Reference as 25 units w=2u l=9u in series, loads l=9.14u | -0.09% | -0.70% | four of seven points without an operating point | +0.47% |
+| Reference w=1u l=116.5u, loads l=9.14u (kept) | -0.25% | -1.29% | one of seven points without an operating point | +0.81% |
+
+The 25-unit reference took the ratio error of the two resistor shapes out of the spread (1.17%
+against 2.1%), but the jig found no operating point at ss_cold for four of its seven points with the
+KLU solver, while the default solver converged on all of them (a copy of the run folder without
+`.options klu`). A single reference resistor of the
+load's width (w=2u l=231.5u) still lost one point. It was not kept, because the essrx benches at
+ss_cold then had no shown operating point. The branch loads were lengthened from l=9.07u to
+l=9.14u instead, which centres the tt step and moves every corner up by 0.75%. In the jig at ss_cold
+the operating point of one of its seven codes is still not found with this form; the transient
+fallback stops on a singular matrix at an internal node of the fast shunt resistor, next to the
+55 mOhm series resistor of the kit's MIM model in the new feedback capacitor. The jig is outside CI;
+the calibration bench of the locked corners ran at ss_cold (see the README).
