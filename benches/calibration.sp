@@ -11,10 +11,6 @@
 .param rst_release=20n clk_start=30n clk_cycles=380 cal_start=60n clk_stop_after_search=1
 .options method=gear
 
-* Start the operating point with each DAC's switch level near its value. Without
-* it, some mismatch samples at ss_cold end gmin and source stepping in nan.
-.nodeset v(xdut.xdaclo.von)=0.9 v(xdut.xdachi.von)=0.9
-
 * Keep the usual truncation tolerance. ngspice cuts it to 1 whenever a digital
 * bridge is present, which triples the steps spent on every clock edge.
 .options xtrtol=7

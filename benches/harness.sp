@@ -90,6 +90,13 @@ Vprobe_cm cmgate cmout 0
 * point, which is the same, was found; any nodeset of the bias lines leads to it.
 .nodeset v(xdut.nbias)=0.45 v(xdut.pbias)=0.6
 
+* Start each DAC's switch level near its value, so that the replica loop of each DAC leaves
+* its state with no current. Without it, the calibration and offset benches found no point
+* for some mismatch samples at ss_cold, and the function bench none at ss_cold once the
+* branch loads were lengthened (gmin and source stepping failed, and the transient fallback
+* ran for over 20 minutes); with it, gmin stepping completes.
+.nodeset v(xdut.xdaclo.von)=0.9 v(xdut.xdachi.von)=0.9
+
 * Shunt every node to ground through 1 TOhm, a convergence aid for the operating point.
 * Without it, ngspice found none for the startup bench at ss_cold, nor for one mismatch
 * sample of the calibration bench there.

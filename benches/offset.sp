@@ -3,10 +3,6 @@
 .include $ROOT/benches/harness.sp
 .include $ROOT/benches/codes.sp
 
-* Start the operating point with each DAC's switch level near its value. Without
-* it, some mismatch samples at ss_cold end gmin and source stepping in nan.
-.nodeset v(xdut.xdaclo.von)=0.9 v(xdut.xdachi.von)=0.9
-
 * DC input current, swept to find where each comparator trips
 Ioffset 0 inp dc 0
 
@@ -14,11 +10,11 @@ Ioffset 0 inp dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.tiap) v(xdut.tian) v(xdut.xpost.midp) v(xdut.xpost.midn) v(xdut.outap) v(xdut.outan) v(xdut.outbp) v(xdut.outbn) v(mark_lo) v(mark_hi) v(vddd)
+save v(tiap) v(tian) v(xdut.xpost.midp) v(xdut.xpost.midn) v(xdut.outap) v(xdut.outan) v(xdut.outbp) v(xdut.outbn) v(mark_lo) v(mark_hi) v(vddd)
 
 * coarse sweep over the whole trim span
 dc ioffset -4u 4u 40n
-let tia = v(xdut.tiap) - v(xdut.tian)
+let tia = v(tiap) - v(tian)
 let mid = v(xdut.xpost.midp) - v(xdut.xpost.midn)
 let branch_a = v(xdut.outap) - v(xdut.outan)
 let branch_b = v(xdut.outbp) - v(xdut.outbn)

@@ -95,12 +95,12 @@ The architecture was reviewed before design work started, by working concrete ca
    * - R-3
      - At ss, -40 C, 1.08 V with bcs passives, ac_fast found no operating point.
      - high
-     - It was a convergence trap, not a second state: switching range from the slow-range point, a power-up from zero and any nodeset all reach the same point. The harness holds a nodeset of the two bias lines.
+     - It was a convergence trap, not a second state: switching range from the slow-range point, a power-up from zero and any nodeset all reach the same point. The harness holds a nodeset of the two bias lines. On the final core the default solver lost the slow-range point there again, while a start-up transient from either a normal or a degraded start settles in the same state; the harness now solves with KLU, which finds it (note "No operating point at ss, -40 C, 1.08 V with bcs passives"). The nodeset of each DAC's switch level, which leaves the replica loop's state with no current, moved from two benches into the harness.
      - The ss_bcs_cold corner of signoff/crossings.toml.
    * - R-4
      - The worst threshold residual was 2.48 mV of 3 mV, and the residuals moved with the corner (mean -1.17 mV at ss_hot to +0.27 mV at ff_cold).
      - high
-     - The DAC replica sink was cascoded and the branch loads trimmed, which took the mean residual at ss_hot from -1.17 to -0.65 mV and the worst of the locked samples to 2.38 mV on the schematic TIA. After the TIA resize and the pad cells the high comparator's residual reached 3.01 mV at ss_cold, sample 1, on the first drawing of the core and 2.59 mV on the final one, so the 2.4 mV aim is not met.
+     - The DAC replica sink was cascoded and the branch loads trimmed, which took the mean residual at ss_hot from -1.17 to -0.65 mV and the worst of the locked samples to 2.38 mV on the schematic TIA. After the TIA resize and the pad cells the high comparator's residual reached 3.01 mV at ss_cold, sample 1, on the first drawing of the core, and 2.57 mV at ss_hot, sample 4, on the final core. The branch loads were then lengthened from l=9.07u to l=9.14u, which centres the DAC step at tt (-0.25%) and moves ss_hot from -2.01% to -1.29% (DAC step jig). The worst of the 20 locked samples fell to 2.17 mV (ss_hot, sample 4); the figure of the final CI run is in the README. A reference resistor of 25 load units, which would remove the ratio error over corners, lost operating points at ss_cold and was not kept (note "DAC step over corners").
      - The threshold_error row at the four locked corners with five samples each, and the calibration runs of make mismatch.
    * - R-5
      - The untrimmed offset spread 13 to 17 mV sigma, 15 mV of it shared by both comparators, against 34.5 mV of trim for the high comparator.
@@ -115,8 +115,8 @@ The architecture was reviewed before design work started, by working concrete ca
    * - R-7
      - A whole CI run took 22 minutes, 78% of it in 20 calibration runs of 6.5 CPU minutes each.
      - medium
-     - The calibration and function decks let the step grow to 2 ns where nothing switches and stop the clock after the search, and the walk bench stops 5 ns after its pulse.
-     - make check prints the wall time of each signoff run.
+     - The calibration and function decks let the step grow to 2 ns where nothing switches and stop the clock after the search, and the walk bench stops 5 ns after its pulse. A calibration run takes about 2.5 CPU minutes on an idle machine and 4 to 5 with all cores busy. The three configurations run side by side in make check, so that the crossings and the drawn core fill the cores that the essrx benches leave idle. The crossings' stability run at ss_cold_bcs, which spent many minutes on failed operating points, converges at once with KLU.
+     - make check prints the wall time of each signoff run; the README gives the wall time of the final CI run.
    * - R-8
      - The notes cited block jigs that were not in the repository, and the benches kept every vector.
      - low
@@ -130,7 +130,7 @@ The architecture was reviewed before design work started, by working concrete ca
    * - P-2
      - Release 0.1 kept 67% of its tt bandwidth at ff, -40 C, 1.32 V with high-resistance passives, which a 400 MHz target would leave at about 246 MHz extracted.
      - high
-     - The fast bandwidth is sized against the worst crossing.
+     - The fast bandwidth is sized against the worst crossing. That crossing (ff, -40 C, 1.32 V, wcs) also showed the TIA's stage-two pair in triode, because stage one hangs from vdda while the CMFB holds the output common mode; the stage-one loads were cut from 360u to 300u, which took the bandwidth there from 256 to 328 MHz with the feedback capacitors in place (note "Stage two of the TIA in triode at ff, -40 C, 1.32 V").
      - The ac_fast row of signoff/crossings.toml, with the TIA extracted.
    * - P-3
      - Forcing the gmf loop to 0 dB lowers the core gain and costs bandwidth.

@@ -15,10 +15,10 @@
 
 .control
 set num_threads=1
-save v(xdut.tiap) v(xdut.tian) v(xdut.outap) v(xdut.outan)
+save v(tiap) v(tian) v(xdut.outap) v(xdut.outan)
 op
 let base_a = v(xdut.outap) - v(xdut.outan)
-let base_t = v(xdut.tiap) - v(xdut.tian)
+let base_t = v(tiap) - v(tian)
 set base_a = "$&base_a"
 set base_t = "$&base_t"
 
@@ -37,21 +37,21 @@ foreach dev xtia.xm1p xtia.xm1n xtia.xm1t xtia.xm2p xtia.xm2n xtia.xm2t xtia.xmf
   alter @n.xdut.{$dev}.nsg13_lv_nmos[delvto] = $svt
   op
   let change = v(xdut.outap) - v(xdut.outan) - $base_a
-  let tia = v(xdut.tiap) - v(xdut.tian) - $base_t
+  let tia = v(tiap) - v(tian) - $base_t
   set dvt = "$&change"
   set tvt = "$&tia"
   alter @n.xdut.{$dev}.nsg13_lv_nmos[delvto] = 0
   alter @n.xdut.{$dev}.nsg13_lv_nmos[factuo] = $su
   op
   let change = v(xdut.outap) - v(xdut.outan) - $base_a
-  let tia = v(xdut.tiap) - v(xdut.tian) - $base_t
+  let tia = v(tiap) - v(tian) - $base_t
   set du = "$&change"
   set tu = "$&tia"
   alter @n.xdut.{$dev}.nsg13_lv_nmos[factuo] = 1
   alter @n.xdut.{$dev}.nsg13_lv_nmos[l] = $longer
   op
   let change = v(xdut.outap) - v(xdut.outan) - $base_a
-  let tia = v(xdut.tiap) - v(xdut.tian) - $base_t
+  let tia = v(tiap) - v(tian) - $base_t
   set dl = "$&change"
   set tl = "$&tia"
   alter @n.xdut.{$dev}.nsg13_lv_nmos[l] = $l
@@ -75,21 +75,21 @@ foreach dev xtia.xp1p xtia.xp1n xtia.xmrp xtia.xm4a xtia.xm4b xtia.xm5p xtia.xm5
   alter @n.xdut.{$dev}.nsg13_lv_pmos[delvto] = $svt
   op
   let change = v(xdut.outap) - v(xdut.outan) - $base_a
-  let tia = v(xdut.tiap) - v(xdut.tian) - $base_t
+  let tia = v(tiap) - v(tian) - $base_t
   set dvt = "$&change"
   set tvt = "$&tia"
   alter @n.xdut.{$dev}.nsg13_lv_pmos[delvto] = 0
   alter @n.xdut.{$dev}.nsg13_lv_pmos[factuo] = $su
   op
   let change = v(xdut.outap) - v(xdut.outan) - $base_a
-  let tia = v(xdut.tiap) - v(xdut.tian) - $base_t
+  let tia = v(tiap) - v(tian) - $base_t
   set du = "$&change"
   set tu = "$&tia"
   alter @n.xdut.{$dev}.nsg13_lv_pmos[factuo] = 1
   alter @n.xdut.{$dev}.nsg13_lv_pmos[l] = $longer
   op
   let change = v(xdut.outap) - v(xdut.outan) - $base_a
-  let tia = v(xdut.tiap) - v(xdut.tian) - $base_t
+  let tia = v(tiap) - v(tian) - $base_t
   set dl = "$&change"
   set tl = "$&tia"
   alter @n.xdut.{$dev}.nsg13_lv_pmos[l] = $l
@@ -108,7 +108,7 @@ foreach dev xtia.xr1p xtia.xr1n xtia.xr2p xtia.xr2n xtia.xrsp xtia.xrsn xtia.xrr
   alter @n.xdut.{$dev}.nr1[l] = $longer
   op
   let change = (v(xdut.outap) - v(xdut.outan) - $base_a) * 1e3
-  let tia = (v(xdut.tiap) - v(xdut.tian) - $base_t) * 1e3
+  let tia = (v(tiap) - v(tian) - $base_t) * 1e3
   alter @n.xdut.{$dev}.nr1[l] = $l
   echo "device $dev: branch a $&change mV, tia output $&tia mV"
 end

@@ -11,7 +11,7 @@ Iapd 0 inp dc 0 ac 1
 
 .control
 set num_threads=1
-save v(vdda) v(xdut.tiap) v(xdut.tian) v(xdut.xpost.midp) v(xdut.xpost.midn) v(xdut.outap) v(xdut.outan)
+save v(vdda) v(tiap) v(tian) v(xdut.xpost.midp) v(xdut.xpost.midn) v(xdut.outap) v(xdut.outan)
 
 * margins of the stacked devices, with the instance names of --schematic
 op
@@ -24,7 +24,7 @@ echo "branch output $&drop mV below vdda"
 
 * gain of each stage and the frequency where it falls 3 dB below 10 MHz
 ac dec 40 10e6 20e9
-let first = mag((v(xdut.xpost.midp) - v(xdut.xpost.midn)) / (v(xdut.tiap) - v(xdut.tian)))
+let first = mag((v(xdut.xpost.midp) - v(xdut.xpost.midn)) / (v(tiap) - v(tian)))
 let second = mag((v(xdut.outap) - v(xdut.outan)) / (v(xdut.xpost.midp) - v(xdut.xpost.midn)))
 let first_gain = first[0]
 let second_gain = second[0]
