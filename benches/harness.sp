@@ -102,11 +102,9 @@ Vprobe_cm cmgate cmout 0
 * sample of the calibration bench there.
 .options rshunt=1e12
 
-* Solve with KLU. With the default sparse solver, gmin and source stepping failed at
-* ss, -40 C with bcs passives in the slow range, although a start-up transient settles
-* there in the usual state (stage one at 0.88 V, stage-two tail at 0.31 V); KLU finds
-* that point directly (note "Slow-range operating point at ss, -40 C, bcs").
-.options klu
+* The matrix solver is chosen by each configuration's [spice] options (KLU or the default
+* sparse solver), because neither finds every operating point at the cold slow corners
+* (note "No operating point at ss, -40 C, 1.08 V with bcs passives").
 
 * TDC inputs: the kit's buffer and 50 fF
 Vsuptdc suptdc 0 {vddd}

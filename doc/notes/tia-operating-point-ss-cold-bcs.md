@@ -39,3 +39,25 @@ nodes, without the pad cells, or with more gmin and source steps, while `.option
 at once to stage one 0.882 V. The harness now solves with KLU; the stability run at this corner
 then gave 52.43 deg and took about 100 s (`signoff sim signoff/crossings.toml stability --corner
 ss_cold_bcs`, 2026-12-21, with a 6.3 fF feedback capacitor).
+
+## One solver does not find every point
+
+With KLU in the harness, the essrx benches and the crossings converged at commit 5a782ea. Two later
+changes each cost an operating point somewhere else, although neither moves the circuit's state:
+
+- Lengthening the post-amplifier's branch loads by 0.75% (commit be0bab7) lost the point of
+  ac_fast at ss_cold and of the function bench at ss_cold (`signoff run signoff/essrx.toml`,
+  2026-12-21). The DAC switch-level nodeset, until then held only by the calibration and offset
+  benches, brought both back, and moved into the harness.
+- With that nodeset, KLU lost the fast-range point at ss_cold_bcs (ac_fast and stability in the
+  CI run of commit b34b76d, 2026-12-21: gmin and source stepping failed and the transient fallback
+  stopped on a singular matrix at the pad cell's padres node). In copies of those run folders,
+  the default sparse solver with the nodeset converged for both (stability in both ranges),
+  and so did KLU without it or with the nodeset at 0.94 V; but KLU with 0.94 V lost ac_fast at
+  ss_cold. ngspice's `optran 1 1 1 1n 3u 1u` did not help either.
+
+The converged points are the same state each time (switch level 0.945 V at ss_cold_bcs and 0.926 V
+at ss_cold, inputs at 0.700 and 0.680 V), so these are traps of Newton's path and not of the
+circuit. The solver is now chosen by configuration: signoff/essrx.toml, signoff/tia.toml and the
+record configurations use KLU, and signoff/crossings.toml the default solver. A change of sizes can
+move a trap again; the crossings and every locked corner are rerun by CI.
