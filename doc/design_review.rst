@@ -105,7 +105,7 @@ The architecture was reviewed before design work started, by working concrete ca
    * - R-5
      - The untrimmed offset spread 13 to 17 mV sigma, 15 mV of it shared by both comparators, against 34.5 mV of trim for the high comparator.
      - medium
-     - The offset bench split the offset by block and by device. The post-amplifier's stage-one pair was made four times larger, which brought the sigma to 11.8 and 13.0 mV at tt. The TIA input pair, the largest part left, was not enlarged, because a larger pair lost the operating point at ss_cold. The aim stays listed in signoff/pending.
+     - The offset bench split the offset by block and by device. The post-amplifier's stage-one pair was made four times larger, which brought the sigma to 11.8 and 13.0 mV at tt on the schematic TIA. The TIA input pair was not enlarged, because a larger pair lost the operating point at ss_cold. On the final extracted core the sigma is 9.5 and 9.8 mV at tt and 8.3 and 8.6 mV at ss_hot over 100 seeds, so the 8.6 mV aim is met at ss_hot only; it stays listed in signoff/pending.
      - make mismatch (benches/offset.sp over 100 seeds at tt and ss_hot), doc/results/mismatch.md.
    * - R-6
      - The gmf loop's peak loop gain was -8 to -10 dB at every corner, so the nested loop barely acted.

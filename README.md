@@ -25,6 +25,11 @@ Each input (inp, inn) carries the kit's analog pad cell sg13g2_IOPadAnalog in ev
 
 RESULTS_PLACEHOLDER
 
+### Records outside CI
+
+- doc/results/mismatch.md (the runs and measurement step of `make mismatch`, 2026-12-21, on the cells of the final run, TIA core extracted; the make was stopped after its two offset runs to free the cores, and the calibration run and the measurement step were then started by hand with the recipe's commands): untrimmed offset sigma 9.50 mV (low comparator) and 9.82 mV (high) at tt, 8.29 and 8.58 mV at ss_hot, over 100 seeds each, with the TIA, post-amplifier stage one and the branches and DAC each 25 to 35% of the variance. Over 30 calibration seeds at tt the worst threshold error is 2.14 mV, with residual means of +0.10 and +0.02 mV.
+- doc/results/crossings.md (`make crossings`, 2026-12-21, commit 5a782ea, TIA core extracted): the crossings before the branch loads were lengthened; the table above is the final run's.
+
 ## What changed in release 0.2
 
 - The channel carries the spread of the kit's rppd as margin. The TIA's shunt sets went from 6 and 18 kOhm per side to 7 and 20.5 kOhm, stage two from 1.4 to 2 mA, and the gmf pair was set at 12 uA by a recorded sweep of its current (note "Strength of the gmf loop" in doc/notes).
@@ -43,7 +48,7 @@ Every row of the specification that is built is met at every locked corner and e
 |---|---|---|
 | Comparator output stage | one CMOS inverter | two inverters, because the short-channel second stage lacks gain for a full level at 0.75 mV of overdrive |
 | TIA inner gmf loop | closes stage two | a light 12 uA pair, peaking near -15 to -17 dB of loop gain at the locked corners, chosen from the gmf sweep because any stronger pair cost fast bandwidth. The stability bench prints its peak loop gain, since it has no crossover |
-| Untrimmed offset at the post-amplifier output | sigma 8.6 mV | MISMATCH_PLACEHOLDER |
+| Untrimmed offset at the post-amplifier output | sigma 8.6 mV | 9.5 and 9.8 mV at tt, 8.3 and 8.6 mV at ss_hot, over 100 seeds on the extracted core (doc/results/mismatch.md), with the TIA, stage one and the branches each about a third of the variance |
 | Post-amplifier gain over corners | within 10% of tt | about -17% to +21% over the locked corners and crossings |
 | Post-amplifier stage pole | above 1.3 GHz | 0.61 GHz for stage one at tt |
 | DAC step | within 1% | -0.25% at tt to -1.29% at ss_hot and +0.81% at ff_cold (DAC step jig) |
