@@ -23,3 +23,20 @@ Two samples at tt (`signoff sim -j 1 signoff/essrx.toml calibration --corner tt 
 A clock with smooth edges built from tanh took 19% fewer time points but the same CPU time, and was not kept.
 
 With the pulse clock stopped after the search and `xtrtol=7`, the 20 locked runs (`signoff sim -j 2 signoff/essrx.toml calibration --corner tt,ss_hot,ss_cold,ff_cold`, 2026-12-20) took 2136 CPU seconds, 1.8 minutes a run.
+
+## The clock's breakpoints after the search (release 0.2, not changed)
+
+On the final core a calibration run at tt takes 147 s of analysis on an idle machine, 127 s of it
+in loading the matrix (device evaluation), over 9,864 accepted time points (`rusage all` in a copy
+of a run folder of the CI run of commit f4c7ea1, 2026-12-21). In the run of tt, sample 1 of
+`signoff run signoff/essrx.toml` on commit 5a782ea, about 6,400 of its 13,414 written points fall
+between the end of the search (0.77 us) and the ramps (2.0 us), where the step stays near 10 to
+40 ps: the clock's pulse source keeps setting four breakpoints a period until its 380 cycles end
+at 1.93 us, although the gate holds the pin at zero, and each breakpoint restarts the step.
+
+A clock from an XSPICE digital oscillator, whose control dropped it to 1 kHz once the search ended,
+gated in the digital domain and driven onto the pin by a bridge, was tried in a copy of the run
+folder. It set no breakpoints after the search, but during the search the step restarted near 1 ps
+after every edge, and 0.3 us of simulation took 89 s against 58 s for 0.4 us with the pulse source.
+It was not kept. Starting the ramps when the search ends, instead of at a fixed 2.0 us, would cut the
+idle part but needs the ramp and its measurement to follow the search's end; it is not built.
