@@ -23,7 +23,83 @@ Each input (inp, inn) carries the kit's analog pad cell sg13g2_IOPadAnalog in ev
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The figures below come from one `.ci/run` (`make check`) in a clean clone of commit bb170e1 on 2026-12-21, with an empty HOME; the whole run took 1420 s of wall time on 8 cores (23.7 minutes), with the three configurations side by side: essrx 1398 s, crossings 547 s, tia 60 s. The TIA core is simulated from its extracted layout (capacitance only) in every row, every other block as a schematic with estimated wire loads, although signoff's status column says "on the schematic" for every row (a 'tool:' row in signoff/pending). A run whose failures are all on the pending list ends SIGNOFF OPEN, which is not a sign-off.
+
+### Locked corners (signoff/essrx.toml, SIGNOFF OPEN)
+
+Each figure at each corner, read from build/signoff/essrx/spec/values.csv of that run; the threshold error is the worst of the five fixed-seed mismatch samples at the corner.
+
+| Row | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Fast bandwidth (MHz, at least 250) | 392.8 | 309.4 | 375.7 | 430.1 |
+| Fast Zt (kOhm, at least 20) | 32.43 | 30.03 | 32.18 | 34.27 |
+| Slow Zt (kOhm, at least 60) | 94.6 | 87.75 | 93.22 | 100 |
+| Lowest phase margin (deg, at least 50) | 59.37 | 64.35 | 53.46 | 59.99 |
+| Threshold error, worst of 5 samples (mV, at most 3) | 1.664 | 2.167 | 1.499 | 1.411 |
+| Walk (ns, at most 1.5) | 0.3162 | 0.4015 | 0.3552 | 0.2743 |
+| Marks (of 8) | 8 | 8 | 8 | 8 |
+| Start-up settling (us, at most 5) | 0.5215 | 0.3517 | 0.4895 | 0.2267 |
+| Noise (nA, at most 250) | 104.2 |  |  |  |
+| Supply power (mW, at most 24) | 9.081 |  |  |  |
+| Jitter (ps, at most 110, stretch) | 54.58 |  |  |  |
+
+signoff's table of the same run, with the worst value of each row and the rows of release 0.3 that are not built (not measured, listed in signoff/pending):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Fast range -3 dB bandwidth at the post-amplifier output | at least 250 | 309.38 | MHz | ss_hot | 309.38 | 430.11 | met on the schematic |
+| Fast range midband differential transimpedance at the post-amplifier output | at least 20 | 30.031 | kOhm | ss_hot | 30.031 | 34.269 | met on the schematic |
+| Slow range midband differential transimpedance at the post-amplifier output | at least 60 | 87.747 | kOhm | ss_hot | 87.747 | 100.02 | met on the schematic |
+| Fast range output noise to 1 GHz divided by midband transimpedance (.noise estimate) | at most 250 | 104.19 | nA | tt | 104.19 | 104.19 | met on the schematic |
+| Lowest phase margin of the differential and common-mode loops in both ranges | at least 50 | 53.458 | deg | ss_cold | 53.458 | 64.345 | met on the schematic |
+| Threshold error of both comparators after calibration, at the post-amplifier output | at most 3 | 2.1669 | mV | ss_hot sample 4 | 0.41999 | 2.1669 | met on the schematic |
+| Fast range leading-edge walk from 20 uA to 250 uA peak at a 40 mV threshold | at most 1.5 | 0.40154 | ns | ss_hot | 0.27426 | 0.40154 | met on the schematic |
+| Supply power of both supplies | at most 24 | 9.081 | mW | tt | 9.081 | 9.081 | met on the schematic |
+| Timing marks produced in both ranges at the typical corner (of 8) | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
+| Timing marks produced in both ranges at every corner (of 8) | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
+| Settling after a supply ramp: bias, common-mode loops and both comparators | at most 5 | 0.5215 | us | tt | 0.22671 | 0.5215 | met on the schematic |
+| Verilog-A model against the transistors: midband transimpedance, both ranges | at most 10 |  | % |  |  |  | not measured |
+| Self-checking bench of the calibration logic around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
+| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| Stock OpenROAD flow of the calibration logic: routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Untrimmed threshold offset at the post-amplifier output, beside the trimmed error | no limit | -16.5 | mV | tt sample 1 | -24 | 16.5 | measured on the schematic (stretch) |
+| Jitter at SNR 10, estimated from .noise and slew | at most 110 | 54.579 | ps | tt | 54.579 | 54.579 | met on the schematic (stretch) |
+| Icarus bench of the search: offsets over the span, split votes near the first trial, unknown samples, threshold pins with the clock stopped | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Settling after a 1 ms supply ramp, with every bias line at its operating point | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
+
+### Crossed corners (signoff/crossings.toml, SIGNOFF PASS)
+
+ss with bcs passives at 105 C and -40 C (ss_hot_bcs, ss_cold_bcs), ff at 105 C and 1.08 V with bcs passives (ff_hot_low), ff at -40 C and 1.32 V with wcs passives (ff_cold_wcs), sf at -40 C and 1.08 V with bcs passives (sf_cold_low), and each supply at 1.08 V with the other at 1.32 V (vdda_low, vddd_low).
+
+| Row | ss_hot_bcs | ss_cold_bcs | ff_hot_low | ff_cold_wcs | sf_cold_low | vdda_low | vddd_low |
+|---|---|---|---|---|---|---|---|
+| Fast bandwidth (MHz, at least 250) | 361.9 | 442.7 | 360.7 | 328.1 | 448.7 |  |  |
+| Fast Zt (kOhm, at least 20) | 23.69 | 25.32 | 23.85 | 43.62 | 26.56 |  |  |
+| Slow Zt (kOhm, at least 60) | 69.13 | 73.31 | 69.7 | 127.6 | 77.35 |  |  |
+| Lowest phase margin (deg, at least 50) | 64.72 | 53.73 | 65.27 | 62.28 | 54.87 |  |  |
+| Marks (of 8) |  |  |  |  |  | 8 | 8 |
+| Start-up settling (us, at most 5) |  |  |  |  |  | 0.3648 | 0.8764 |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Fast range -3 dB bandwidth at the post-amplifier output | at least 250 | 328.06 | MHz | ff_cold_wcs | 328.06 | 448.67 | met on the schematic |
+| Fast range midband differential transimpedance at the post-amplifier output | at least 20 | 23.691 | kOhm | ss_hot_bcs | 23.691 | 43.619 | met on the schematic |
+| Slow range midband differential transimpedance at the post-amplifier output | at least 60 | 69.129 | kOhm | ss_hot_bcs | 69.129 | 127.56 | met on the schematic |
+| Lowest phase margin of the differential and common-mode loops in both ranges | at least 50 | 53.729 | deg | ss_cold_bcs | 53.729 | 65.27 | met on the schematic |
+| Settling after a supply ramp: bias, common-mode loops and both comparators | at most 5 | 0.87643 | us | vddd_low | 0.36482 | 0.87643 | met on the schematic |
+| Timing marks produced in both ranges at every corner (of 8) | at least 8 | 8 |  | vdda_low | 8 | 8 | met on the schematic |
+
+### Drawn TIA core (signoff/tia.toml, SIGNOFF PASS)
+
+DRC (zero errors in the kit's deck), LVS (a match), extraction, the fast bandwidth of the core alone with the post-amplifier's input as its load, and the input-pair finger fault, which LVS catches.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Fast range -3 dB bandwidth of the drawn and extracted TIA core alone, loaded by the post-amplifier input | at least 250 | 399.98 | MHz | ss_hot | 399.98 | 589.92 | met |
+
+![TIA core layout](doc/tia_layout.png)
 
 ### Records outside CI
 
@@ -62,7 +138,7 @@ You need the tools of the chip machine image: ngspice 45 with d_cosim and Icarus
 | Command | What it does |
 |---|---|
 | `make typical` | Builds the logic for d_cosim and the TIA layout, and runs every bench at the typical corner, printing its figures. |
-| `make check` | The test command: pytest on the measurement code and the logic, then `signoff run` on each configuration in signoff/, with the wall time of each run, then the pending list. |
+| `make check` | The test command: pytest on the measurement code and the logic, then `signoff run` on each configuration in signoff/, side by side, printing each log and its wall time when it ends, then the pending list. |
 | `make layout` | Draws the TIA core into build/gds/tia.gds. `make layout-png` renders doc/tia_layout.png from it. |
 | `make crossings` | Runs the short benches at the crossed corners and writes doc/results/crossings.md. |
 | `make mismatch` | Runs the offset bench over 100 seeds at tt and ss_hot and the calibration bench over 30 seeds at tt, and writes doc/results/mismatch.md. |
