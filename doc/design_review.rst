@@ -95,7 +95,7 @@ The architecture was reviewed before design work started, by working concrete ca
    * - R-3
      - At ss, -40 C, 1.08 V with bcs passives, ac_fast found no operating point.
      - high
-     - It was a convergence trap, not a second state: switching range from the slow-range point, a power-up from zero and any nodeset all reach the same point. The harness holds a nodeset of the two bias lines. On the final core the default solver lost the slow-range point there again, while a start-up transient from either a normal or a degraded start settles in the same state; the harness now solves with KLU, which finds it (note "No operating point at ss, -40 C, 1.08 V with bcs passives"). The nodeset of each DAC's switch level, which leaves the replica loop's state with no current, moved from two benches into the harness.
+     - It was a convergence trap, not a second state: switching range from the slow-range point, a power-up from zero and any nodeset all reach the same point. The harness holds a nodeset of the two bias lines. On the final core the default solver lost the slow-range point there again, while a start-up transient from either a normal or a degraded start settles in the same state; KLU finds it, but later lost the fast-range point there once each DAC's switch level had a nodeset, so each configuration now names its solver: KLU for essrx and tia, the default solver for the crossings (note "No operating point at ss, -40 C, 1.08 V with bcs passives"). The nodeset of each DAC's switch level, which leaves the replica loop's state with no current, moved from two benches into the harness.
      - The ss_bcs_cold corner of signoff/crossings.toml.
    * - R-4
      - The worst threshold residual was 2.48 mV of 3 mV, and the residuals moved with the corner (mean -1.17 mV at ss_hot to +0.27 mV at ff_cold).
@@ -115,7 +115,7 @@ The architecture was reviewed before design work started, by working concrete ca
    * - R-7
      - A whole CI run took 22 minutes, 78% of it in 20 calibration runs of 6.5 CPU minutes each.
      - medium
-     - The calibration and function decks let the step grow to 2 ns where nothing switches and stop the clock after the search, and the walk bench stops 5 ns after its pulse. A calibration run takes about 2.5 CPU minutes on an idle machine and 4 to 5 with all cores busy. The three configurations run side by side in make check, so that the crossings and the drawn core fill the cores that the essrx benches leave idle. The crossings' stability run at ss_cold_bcs, which spent many minutes on failed operating points, converges at once with KLU.
+     - The calibration and function decks let the step grow to 2 ns where nothing switches and stop the clock after the search, and the walk bench stops 5 ns after its pulse. A calibration run takes about 2.5 CPU minutes on an idle machine and 4 to 5 with all cores busy. The three configurations run side by side in make check, so that the crossings and the drawn core fill the cores that the essrx benches leave idle. The crossings' stability run at ss_cold_bcs, which spent many minutes on failed operating points, now converges by gmin stepping.
      - make check prints the wall time of each signoff run; the README gives the wall time of the final CI run.
    * - R-8
      - The notes cited block jigs that were not in the repository, and the benches kept every vector.

@@ -109,7 +109,7 @@ DRC (zero errors in the kit's deck), LVS (a match), extraction, the fast bandwid
 ## What changed in release 0.2
 
 - The channel carries the spread of the kit's rppd as margin. The TIA's shunt sets went from 6 and 18 kOhm per side to 7 and 20.5 kOhm, stage two from 1.4 to 2 mA, and the gmf pair was set at 12 uA by a recorded sweep of its current (note "Strength of the gmf loop" in doc/notes).
-- The harness puts the kit's analog pad cell on both inputs, as described above, solves with KLU and holds nodesets of the two bias lines and of each DAC's switch level. At ss, -40 C, 1.08 V with bcs passives, the default solver found no operating point, a convergence trap and not a second state.
+- The harness puts the kit's analog pad cell on both inputs, as described above, and holds nodesets of the two bias lines and of each DAC's switch level. The operating points at the cold slow corners are traps of Newton's path, not second states, and each solver lost some of them, so each configuration names its solver: KLU for essrx, tia and the records, the default sparse solver for the crossings (note "No operating point at ss, -40 C, 1.08 V with bcs passives").
 - The TIA core is drawn by layout/tia.py from the sizes in cells/tia.sp, around a common-centroid input pair, DRC and LVS clean. Its three loops leave the cell at pin pairs (outp and fbp, firstp and gmfp, cmout and cmgate). The top level cells/essrx.sp joins each pair, and the bench harness joins them through zero-volt probes, so the stability bench can break each loop while the drawn core holds no ideal element.
 - A drawn 9.4 fF MIM capacitor across each fast shunt resistor holds the outer loop's phase margin at the cold corners, and the stage-one loads went from 360u to 300u, which keeps stage two out of triode at ff, -40 C, 1.32 V (notes "Phase margin at the cold corners" and "Stage two of the TIA in triode at ff, -40 C, 1.32 V").
 - The post-amplifier's stage-one pair was made longer and larger for offset, the DAC replica sink was cascoded, the branch loads were lengthened to centre the DAC step at tt, and the DAC drivers became one subcircuit.
