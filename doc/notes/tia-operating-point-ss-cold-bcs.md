@@ -36,7 +36,7 @@ at 0.883 V, stage-two tail at 0.309 V, common mode 0.700 V. Started with `.ic` a
 degraded one (stage one 0.62 V, tail 0.09 V), the transient ends at the same point, so there is one
 state. With the stage-one loads at 300u, the default solver still failed with a nodeset of eleven
 nodes, without the pad cells, or with more gmin and source steps, while `.options klu` converged
-at once to stage one 0.882 V. The harness now solves with KLU; the stability run at this corner
+at once to stage one 0.882 V. The harness was then set to solve with KLU; the stability run at this corner
 then gave 52.43 deg and took about 100 s (`signoff sim signoff/crossings.toml stability --corner
 ss_cold_bcs`, 2026-12-21, with a 6.3 fF feedback capacitor).
 
