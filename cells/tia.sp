@@ -11,12 +11,13 @@ XM1n firstp inn tail1 vssa sg13_lv_nmos w=128u l=0.2u ng=16 as=23.12p ad=23.12p 
 XM1t tail1 nbias vssa vssa sg13_lv_nmos w=400u l=0.5u ng=40 as=69.7p ad=69.7p ps=423.9u pd=423.9u $ 80 units, 2 mA
 
 * first stage load
-* The pmos sources carry most of the drain current, so the resistors drop only
-* about 0.2 V and stage two keeps its tail out of triode at ss_cold.
-XP1p firstp pbias vdda vdda sg13_lv_pmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.54u pd=320.54u $ 30 units of the pbias device, 0.67 mA as mirrored at tt; the 0.46 mA left to the resistor keeps stage two out of triode at ff, -40 C, 1.32 V
-XP1n firstn pbias vdda vdda sg13_lv_pmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.54u pd=320.54u $ 30 units of the pbias device, 0.67 mA as mirrored at tt; the 0.46 mA left to the resistor keeps stage two out of triode at ff, -40 C, 1.32 V
-XR1p vdda firstp vssa rppd w=4u l=10.16u b=0 $ 670 Ohm, 0.31 mA, sets the stage one common mode
-XR1n vdda firstn vssa rppd w=4u l=10.16u b=0 $ 670 Ohm, 0.31 mA, sets the stage one common mode
+* The pmos sources carry most of the drain current, so the resistors drop about
+* 0.3 V at tt: low enough that stage two keeps its tail out of triode at ss_hot,
+* high enough that its pair stays out of triode at ff, -40 C, 1.32 V.
+XP1p firstp pbias vdda vdda sg13_lv_pmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.54u pd=320.54u $ 30 units of the pbias device, 0.69 mA at tt; the 0.44 mA left to the resistor keeps stage two out of triode at ff, -40 C, 1.32 V
+XP1n firstn pbias vdda vdda sg13_lv_pmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.54u pd=320.54u $ 30 units of the pbias device, 0.69 mA at tt; the 0.44 mA left to the resistor keeps stage two out of triode at ff, -40 C, 1.32 V
+XR1p vdda firstp vssa rppd w=4u l=10.16u b=0 $ 670 Ohm, 0.44 mA at tt, sets the stage one common mode
+XR1n vdda firstn vssa rppd w=4u l=10.16u b=0 $ 670 Ohm, 0.44 mA at tt, sets the stage one common mode
 
 * second stage
 XM2p outn firstp tail2 vssa sg13_lv_nmos w=96u l=0.2u ng=12 as=17.68p ad=17.68p ps=108.4u pd=108.4u $ 1 mA each, 8 um fingers for a low vgs
