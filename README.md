@@ -19,7 +19,7 @@ essrx is a fully differential receiver channel for pulsed time-of-flight lidar o
 
 One range pin selects the fast range (300 ps pulses, 7 kOhm shunt resistors per side) or the slow range (3 ns pulses, 20.5 kOhm per side).
 
-Each input (inp, inn) carries the kit's analog pad cell sg13g2_IOPadAnalog in every bench, with its ESD clamps on a 3.3 V iovdd and about 0.25 pF at its pad node, plus a 31 fF estimate for the bond pad metal, because the kit's bond pad model carries no capacitance. The TIA connects to the cell's pad node, not to padres. The TIA core is drawn (layout/tia.py) and every bench of signoff/essrx.toml and signoff/crossings.toml simulates its extracted netlist. The other blocks are simulated as schematics with estimated wire loads.
+Each input (inp, inn) carries the kit's analog pad cell sg13g2_IOPadAnalog in every bench, with its ESD clamps on a 3.3 V iovdd and about 0.25 pF at its pad node (253 fF at tt and 0.72 V, from the pad-capacitance jig of 2026-12-20, note "Kit pad cell at the TIA inputs"), plus a 31 fF estimate for the bond pad metal, because the kit's bond pad model carries no capacitance. The TIA connects to the cell's pad node, not to padres. The TIA core is drawn (layout/tia.py) and every bench of signoff/essrx.toml and signoff/crossings.toml simulates its extracted netlist. The other blocks are simulated as schematics with estimated wire loads.
 
 ## Results
 
@@ -125,10 +125,10 @@ Every row of the specification that is built is met at every locked corner and e
 | Comparator output stage | one CMOS inverter | two inverters, because the short-channel second stage lacks gain for a full level at 0.75 mV of overdrive |
 | TIA inner gmf loop | closes stage two | a light 12 uA pair, peaking near -15 to -17 dB of loop gain at the locked corners, chosen from the gmf sweep because any stronger pair cost fast bandwidth. The stability bench prints its peak loop gain, since it has no crossover |
 | Untrimmed offset at the post-amplifier output | sigma 8.6 mV | 9.5 and 9.8 mV at tt, 8.3 and 8.6 mV at ss_hot, over 100 seeds on the extracted core (doc/results/mismatch.md), with the TIA, stage one and the branches each about a third of the variance |
-| Post-amplifier gain over corners | within 10% of tt | about -17% to +21% over the locked corners and crossings |
-| Post-amplifier stage pole | above 1.3 GHz | 0.61 GHz for stage one at tt |
-| DAC step | within 1% | -0.25% at tt to -1.29% at ss_hot and +0.81% at ff_cold (DAC step jig) |
-| DAC capacitance at a branch output | under 15 fF per side | 19.5 fF on the side whose switches are on |
+| Post-amplifier gain over corners | within 10% of tt | 3.54 at ss_hot_bcs to 5.18 at ff_cold_wcs against 4.28 at tt, about -17% to +21% (crossing runs of 2026-12-21 before the post-amplifier's stage-one change, as listed in signoff/pending; not rerun since) |
+| Post-amplifier stage pole | above 1.3 GHz | 0.61 GHz for stage one at tt and 0.58 GHz at ss_hot (post-amplifier pole jig, 2026-12-20, as listed in signoff/pending; not rerun since) |
+| DAC step | within 1% | -0.25% at tt to -1.29% at ss_hot and +0.81% at ff_cold (DAC step jig on the final cells, 2026-12-21, schematic TIA; note "DAC step over corners") |
+| DAC capacitance at a branch output | under 15 fF per side | 19.5 fF on the side whose switches are on (DAC block run of release 0.1 at ss_cold, whose deck was not kept; note "DAC output capacitance") |
 | Logic in every bench | through d_cosim | only in the benches of one transient, because d_cosim cannot restart Icarus. The others hold the DAC inputs at the code that the logic gives out of reset |
 
 ## Using the project
