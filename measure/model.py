@@ -330,7 +330,7 @@ def fit_comparator_block(folder, includes, branch_cm, vddd):
 def compile_model(folder):
     if shutil.which("openvaf") is None:
         raise DataError("openvaf is not installed")
-    target = folder / "essrx.osdi"
+    target = Path(folder).resolve() / "essrx.osdi"
     progress(f"openvaf {MODEL_SOURCE.name}")
     result = subprocess.run(
         ["openvaf", str(MODEL_SOURCE), "-o", str(target)], capture_output=True, text=True
@@ -402,10 +402,395 @@ def print_parameters(parameters):
             report(f"{block}_{name}", value)
 
 
+# Record of the search around the model
+
+CLOCK_PERIOD_S = 5e-9
+# A slot holds one search: the calibrate edge at 20 ns, the synchroniser and at most
+# seven trials of 4 settling cycles and 128 votes (924 cycles), with cycles to spare.
+SLOT_CYCLES = 945
+SLOT_S = SLOT_CYCLES * CLOCK_PERIOD_S
+# The calibrate edge at 20 ns into a slot reaches the logic as a start on this clock edge.
+START_EDGE = 6
+RECORD_SEED = 20261221
+RECORD_SPAN_V = 0.090
+BOUNDARY_BITS = (6, 5, 4, 3, 2)
+# Offsets near a boundary lie within this distance of it, so that the quick votes split.
+BOUNDARY_SPREAD_V = 0.5e-3
+CODE_BITS = 7
+SETTLE_CYCLES = 4
+QUICK_VOTES = 16
+FULL_VOTES = 128
+SIDES = ("lo", "hi")
+
+
+def boundary_codes(bits=BOUNDARY_BITS):
+    """Calibration codes whose trial decides each of the given bits."""
+    codes = []
+    for bit in bits:
+        codes.extend(unsigned - 64 for unsigned in range(1 << bit, 128, 1 << (bit + 1)))
+    return sorted(codes)
+
+
+def record_offsets(searches, step_v, comparator_offset_v, rng):
+    """Offsets at a comparator input: half spread over the span, half near decision boundaries.
+
+    During the search the half cell adds a quarter step, so the trial of code c is decided
+    where the offset less the comparator's own is (c + 0.25) steps.
+    """
+    spread = searches // 2
+    offsets = list(rng.uniform(-RECORD_SPAN_V, RECORD_SPAN_V, spread))
+    codes = boundary_codes()
+    for index in range(searches - spread):
+        code = codes[index % len(codes)]
+        centre = comparator_offset_v + (code + 0.25) * step_v
+        offsets.append(centre + rng.uniform(-BOUNDARY_SPREAD_V, BOUNDARY_SPREAD_V))
+    kinds = np.array(["span"] * spread + ["boundary"] * (searches - spread))
+    order = rng.permutation(searches)
+    return np.asarray(offsets)[order], kinds[order]
+
+
+def search(margins):
+    """The search of the calibration logic, clock edge by clock edge, for one comparator pair.
+
+    margins[side](edge, trial) is the comparator input at that clock edge less its trip
+    point, with the DAC at the given offset-binary trial code. Returns the calibration
+    codes in two's complement and the edge on which cal_busy fell, or None if it did not.
+    """
+    trial = {side: 64 for side in SIDES}
+    synced = {side: [0, 0] for side in SIDES}
+    ones = {side: 0 for side in SIDES}
+    decided = {side: False for side in SIDES}
+    keep = {side: False for side in SIDES}
+    state, bit, settle, votes = "settle", 6, 0, 0
+    for edge in range(START_EDGE + 1, SLOT_CYCLES):
+        # comparator outputs on this edge, before the registers move
+        outputs = {side: int(margins[side](edge, trial[side]) > 0) for side in SIDES}
+        if state == "settle":
+            settle += 1
+            if settle == SETTLE_CYCLES:
+                state, votes = "vote", 0
+                ones = {side: 0 for side in SIDES}
+                decided = {side: False for side in SIDES}
+        elif state == "vote":
+            votes += 1
+            for side in SIDES:
+                ones[side] += synced[side][1]
+                if decided[side]:
+                    continue
+                if votes == QUICK_VOTES and ones[side] in (0, QUICK_VOTES):
+                    decided[side], keep[side] = True, ones[side] > 0
+                elif votes == FULL_VOTES:
+                    decided[side], keep[side] = True, ones[side] > FULL_VOTES // 2
+            if all(decided.values()):
+                mask = 1 << bit
+                for side in SIDES:
+                    if not keep[side]:
+                        trial[side] &= ~mask
+                if bit == 0:
+                    return {side: trial[side] - 64 for side in SIDES}, edge
+                bit -= 1
+                for side in SIDES:
+                    trial[side] |= 1 << bit
+                state, settle = "settle", 0
+        for side in SIDES:
+            synced[side] = [outputs[side], synced[side][0]]
+    return None, None
+
+
+def static_margins(offset, noise, step_v, comparator_offset_v):
+    """Comparator input less its trip point, from the model's DAC step and comparator offset.
+
+    The model's poles settle within a clock cycle, so each edge sees the trial set on the
+    edge before and the noise sample held since the falling edge between them.
+    """
+    def margin(edge, trial):
+        code = trial - 64
+        return offset + noise[edge] - comparator_offset_v - step_v * (code + 0.25)
+    return margin
+
+
+def write_offset_source(path, offsets, noise):
+    """filesource table: each comparator's offset plus its noise sample of each clock cycle.
+
+    Sample n is held from the falling edge before clock edge n, so that the comparator has
+    settled before the edge on which the logic samples it.
+    """
+    lines = []
+    for slot in range(len(offsets["lo"])):
+        start = slot * SLOT_S
+        for cycle in range(SLOT_CYCLES):
+            values = [offsets[side][slot] + noise[side][slot, cycle] for side in SIDES]
+            time = start + cycle * CLOCK_PERIOD_S
+            lines.append(f"{time:.6e} {values[0]:.6e} {values[1]:.6e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def codes_from_record(path, searches, vddd):
+    """Code of each comparator at the end of each slot, in two's complement."""
+    table = read_table(path)
+    time = column(table, "time", path)
+    level = vddd / 2
+    codes = {side: [] for side in SIDES}
+    for slot in range(searches):
+        when = (slot + 1) * SLOT_S
+        index = int(np.argmin(np.abs(time - when)))
+        if abs(time[index] - when) > 1e-12:
+            raise DataError(f"{path}: no point at the end of slot {slot} ({when:g} s)")
+        if column(table, "busy", path)[index] > level:
+            raise DataError(f"{path}: search {slot} still busy at the end of its slot")
+        for side, prefix in (("lo", "clo"), ("hi", "chi")):
+            unsigned = 0
+            for bit in range(CODE_BITS):
+                value = column(table, f"{prefix}{bit}", path)[index]
+                if abs(value - level) < level / 2:
+                    raise DataError(f"{path}: bit {prefix}{bit} at {value:.3f} V after search {slot}")
+                unsigned |= int(value > level) << bit
+            codes[side].append(unsigned - 128 if unsigned & 64 else unsigned)
+    return {side: np.asarray(values) for side, values in codes.items()}
+
+
+def threshold_errors(codes, offsets, step_v, comparator_offset_v):
+    """Trip point at the post-amplifier output after calibration, with threshold code 0.
+
+    After the search the half cell moves to the other side, which adds half a step.
+    """
+    return step_v * (np.asarray(codes) + 0.75) - (np.asarray(offsets) - comparator_offset_v)
+
+
+def record_statistics(errors_v):
+    errors = np.asarray(errors_v, dtype=float) * 1e3
+    if errors.size < 2 or not np.all(np.isfinite(errors)):
+        raise DataError("too few threshold errors, or one that is not finite")
+    mean = float(np.mean(errors))
+    sigma = float(np.std(errors, ddof=1))
+    return {
+        "searches": int(errors.size),
+        "mean_mv": mean,
+        "sigma_mv": sigma,
+        "three_sigma_mv": abs(mean) + 3 * sigma,
+        "worst_mv": float(errors[np.argmax(np.abs(errors))]),
+    }
+
+
+def record_deck(osdi, parameters, searches, vddd):
+    params = {"vdd": parameters["tia"]["vdd"], "vddd": vddd, "slot": SLOT_S}
+    text = compose(DECKS / "record.sp", [], params)
+    lines = text.splitlines()
+    # The last point lies a cycle past the end of the last slot, so interp writes that slot's end.
+    lines[1:1] = [model_cards(parameters), f".csparam record_step={SLOT_S:.9g}",
+                  f".csparam record_stop={SLOT_S * searches + CLOCK_PERIOD_S:.9g}"]
+    return "\n".join(lines).replace("$OSDI", str(osdi)) + "\n"
+
+
+def corner_inputs(runs, corner):
+    """Fitted parameters of the model bench and the branch noise of noise_fast at one corner."""
+    path = runs / f"fit_{corner}" / "spec" / "model" / corner / PARAMETERS_FILE
+    if not path.is_file():
+        raise DataError(f"{path}: no model parameters (did the model bench run at {corner}?)")
+    try:
+        parameters = json.loads(path.read_text())
+        step = 2 * parameters["postamp"]["rload"] * parameters["dac"]["lsb"]
+        comparator_offset = parameters["comparator"]["voffset"]
+        vddd = parameters["dac"]["vddd"]
+    except (ValueError, KeyError, TypeError) as error:
+        raise DataError(f"{path}: garbled parameters ({error})") from None
+    noise_log = runs / f"noise_{corner}" / "spec" / "noise_fast" / corner / "post.log"
+    noise = echoed(noise_log, ["out_rms_uv"])["out_rms_uv"] * 1e-6
+    if not 0 < noise < 0.1:
+        raise DataError(f"{noise_log}: branch noise of {noise:g} V")
+    return parameters, step, comparator_offset, vddd, noise
+
+
+def record_corner(runs, corner, searches, checked, seed):
+    parameters, step, comparator_offset, vddd, noise_v = corner_inputs(runs, corner)
+    rng = np.random.default_rng(seed)
+    offsets, kinds = {}, {}
+    for side in SIDES:
+        offsets[side], kinds[side] = record_offsets(searches, step, comparator_offset, rng)
+    noise = {side: rng.normal(0.0, noise_v, (searches, SLOT_CYCLES)) for side in SIDES}
+
+    progress(f"{corner}: {searches} searches around the model")
+    codes = {side: np.zeros(searches, dtype=int) for side in SIDES}
+    lengths = np.zeros(searches, dtype=int)
+    for index in range(searches):
+        margins = {
+            side: static_margins(offsets[side][index], noise[side][index], step, comparator_offset)
+            for side in SIDES
+        }
+        found, edge = search(margins)
+        if found is None:
+            raise DataError(f"{corner}: search {index} did not end within its slot")
+        for side in SIDES:
+            codes[side][index] = found[side]
+        lengths[index] = edge - START_EDGE
+
+    # Check the first searches through Icarus and the compiled model, on the same samples.
+    folder = (runs / f"record_{corner}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = compile_model(folder)
+    write_offset_source(
+        folder / "record_offsets.txt",
+        {side: offsets[side][:checked] for side in SIDES},
+        {side: noise[side][:checked] for side in SIDES},
+    )
+    ngspice(folder, "record", record_deck(osdi, parameters, checked, vddd))
+    simulated = codes_from_record(folder / "record_codes.txt", checked, vddd)
+    disagreements = sum(
+        int(np.count_nonzero(simulated[side] != codes[side][:checked])) for side in SIDES
+    )
+
+    errors = {side: threshold_errors(codes[side], offsets[side], step, comparator_offset) for side in SIDES}
+    return {
+        "corner": corner,
+        "step_mv": step * 1e3,
+        "comparator_offset_mv": comparator_offset * 1e3,
+        "noise_mv": noise_v * 1e3,
+        "statistics": {side: record_statistics(errors[side]) for side in SIDES},
+        "both": record_statistics(np.concatenate([errors[side] for side in SIDES])),
+        "boundary_worst_mv": float(max(
+            np.max(np.abs(errors[side][kinds[side] == "boundary"])) for side in SIDES
+        ) * 1e3),
+        "saturated": int(sum(np.count_nonzero(np.abs(codes[side]) >= 63) for side in SIDES)),
+        "cycles_mean": float(np.mean(lengths)),
+        "cycles_max": int(np.max(lengths)),
+        "checked": checked,
+        "disagreements": disagreements,
+        "searches": searches,
+    }
+
+
+def untrimmed_offsets(path):
+    """Untrimmed offset sigma by corner and comparator from the mismatch record's section on it."""
+    if not path.is_file():
+        raise DataError(f"{path}: no mismatch record")
+    sigmas = {}
+    section = False
+    for line in path.read_text().splitlines():
+        if line.startswith("## "):
+            section = line.strip() == "## Untrimmed offset"
+            continue
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if not section or len(cells) != 7 or cells[1] not in ("low", "high"):
+            continue
+        try:
+            sigmas[(cells[0], cells[1])] = (float(cells[4]), cells[2].split()[0])
+        except (ValueError, IndexError):
+            raise DataError(f"{path}: unparsed line {line!r}") from None
+    if not sigmas:
+        raise DataError(f"{path}: no untrimmed offset table")
+    return sigmas
+
+
+def record_page(results, untrimmed, command, date):
+    lines = [
+        "# Calibration record of the Verilog-A model",
+        "",
+        f"Generated by `python3 -m measure.model record`, which `{command}` calls, on {date}. Every",
+        "figure on this page is a model estimate: the search runs around the Verilog-A channel",
+        "model, whose parameters the model bench fitted at each corner from block simulations with",
+        "the TIA core extracted from its layout and every other block as a schematic.",
+        "",
+        "## What was run",
+        "",
+        "At each corner, the model bench of signoff/essrx.toml fitted the model, and the noise_fast",
+        "bench gave the .noise estimate of the noise at branch A from 10 kHz to 1 GHz. A comparator",
+        "offset and a noise sample per clock cycle were drawn with a fixed seed. Half of the",
+        f"offsets are spread evenly over +-{RECORD_SPAN_V * 1e3:.0f} mV and half lie within",
+        f"{BOUNDARY_SPREAD_V * 1e3:.1f} mV of a decision boundary of bits 6 to 2, where the 16 quick",
+        "votes split. The noise is white and Gaussian, one independent sample per 5 ns clock cycle,",
+        "and the comparators' own noise is not in it.",
+        "",
+        "The search is the algorithm of the calibration logic, stepped clock edge by clock edge in",
+        "Python around the model's static transfer (DAC step, half cell, comparator offset), because",
+        "the model settles within a clock cycle. The first searches at each corner also ran through",
+        "Icarus (d_cosim) and the compiled model in one ngspice transient with the same offsets and",
+        "noise samples, and their codes are compared with the Python search's.",
+        "",
+        "The threshold error is the trip point at the post-amplifier output after calibration with",
+        "threshold code 0. Its 3-sigma value is the magnitude of the mean plus three sigma.",
+        "",
+        "## Threshold error after calibration",
+        "",
+        "| Corner | Searches per comparator | Noise (mV rms) | DAC step (mV) | 3 sigma, both (mV) | Worst, both (mV) | Worst near a boundary (mV) | Low mean, sigma (mV) | High mean, sigma (mV) | Untrimmed offset sigma, low and high (mV) |",
+        "|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        corner = result["corner"]
+        low = result["statistics"]["lo"]
+        high = result["statistics"]["hi"]
+        if (corner, "low") in untrimmed and (corner, "high") in untrimmed:
+            spread = f"{untrimmed[(corner, 'low')][0]:.2f}, {untrimmed[(corner, 'high')][0]:.2f} ({untrimmed[(corner, 'low')][1]} seeds)"
+        else:
+            spread = "not in the mismatch record"
+        lines.append(
+            f"| {corner} | {result['searches']} | {result['noise_mv']:.2f} | {result['step_mv']:.3f} "
+            f"| {result['both']['three_sigma_mv']:.2f} | {result['both']['worst_mv']:.2f} "
+            f"| {result['boundary_worst_mv']:.2f} "
+            f"| {low['mean_mv']:.2f}, {low['sigma_mv']:.2f} | {high['mean_mv']:.2f}, {high['sigma_mv']:.2f} | {spread} |"
+        )
+    lines += [
+        "",
+        "The untrimmed offset sigma comes from the offset bench over mismatch seeds in the mismatch",
+        "record, on the transistors, and is placed here for comparison.",
+        "",
+        "## Searches",
+        "",
+        "| Corner | Mean length (cycles) | Longest (cycles) | Codes at the end of the span | Searches checked in Icarus | Codes that differ |",
+        "|---|---|---|---|---|---|",
+    ]
+    for result in results:
+        lines.append(
+            f"| {result['corner']} | {result['cycles_mean']:.0f} | {result['cycles_max']} | {result['saturated']} "
+            f"| {result['checked']} per comparator | {result['disagreements']} |"
+        )
+    missing = [result["corner"] for result in results if result["disagreements"]]
+    lines += ["", (
+        "Every checked code agreed." if not missing else
+        f"Codes differ at {', '.join(missing)}: the Python search does not follow the logic there, so those corners' figures are not a record of it."
+    ), ""]
+    return "\n".join(lines)
+
+
+def record_main(argv):
+    import argparse
+    import datetime
+
+    parser = argparse.ArgumentParser(prog="python3 -m measure.model record")
+    parser.add_argument("runs", type=Path)
+    parser.add_argument("page", type=Path)
+    parser.add_argument("--corners", nargs="+", required=True)
+    parser.add_argument("--searches", type=int, required=True)
+    parser.add_argument("--checked", type=int, required=True)
+    parser.add_argument("--mismatch", type=Path, default=ROOT / "doc" / "results" / "mismatch.md")
+    parser.add_argument("--command", default="make model-record")
+    options = parser.parse_args(argv)
+    if options.searches < 2 or not 0 < options.checked <= options.searches:
+        raise DataError("searches must be at least 2 and checked between 1 and searches")
+
+    untrimmed = untrimmed_offsets(options.mismatch)
+    results = []
+    for number, corner in enumerate(options.corners):
+        result = record_corner(options.runs, corner, options.searches, options.checked, RECORD_SEED + number)
+        report(f"{corner}_three_sigma_mv", result["both"]["three_sigma_mv"])
+        report(f"{corner}_worst_mv", result["both"]["worst_mv"])
+        report(f"{corner}_disagreements", result["disagreements"])
+        results.append(result)
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
+    options.page.write_text(record_page(results, untrimmed, options.command, date))
+    progress(f"wrote {options.page}")
+    return 1 if any(result["disagreements"] for result in results) else 0
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "record":
+        try:
+            return record_main(argv[1:])
+        except DataError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
     if argv:
-        print("usage: python3 -m measure.model  (run by signoff as the model bench)", file=sys.stderr)
+        print("usage: python3 -m measure.model [record RUNS PAGE ...]", file=sys.stderr)
         return 2
     try:
         settings = environment()
