@@ -272,6 +272,8 @@ def fit_tia(folder, includes, vdd):
         log = ngspice(folder, f"tia_{name}", compose(DECKS / "tia.sp", includes, params))
         os.replace(folder / "tia_ac.txt", folder / f"tia_{name}_ac.txt")
         os.replace(folder / "tia_dc.txt", folder / f"tia_{name}_dc.txt")
+
+        # transimpedance, natural frequency and Q
         path = folder / f"tia_{name}_ac.txt"
         table = read_table(path)
         fit = fit_second_order(column(table, "frequency", path), column(table, "zt", path))
@@ -279,19 +281,21 @@ def fit_tia(folder, includes, vdd):
         parameters[f"f0_{name}"] = fit["f0"]
         parameters[f"q_{name}"] = fit["q"]
         report(f"tia_{name}_fit_error", fit["fit_error"])
+
+        # output limit
+        path = folder / f"tia_{name}_dc.txt"
+        table = read_table(path)
+        limiter = fit_limiter(column(table, "i-sweep", path), column(table, "vod", path))
+        parameters[f"vlimit_{name}"] = limiter["limit"]
         if name == "fast":
             parameters["vcm"] = echoed(log, ["tia_cm"])["tia_cm"]
-            path = folder / "tia_fast_dc.txt"
-            table = read_table(path)
-            limiter = fit_limiter(column(table, "i-sweep", path), column(table, "vod", path))
-            parameters["vlimit"] = limiter["limit"]
     parameters["vdd"] = vdd
     return parameters
 
 
 def fit_postamp(folder, includes, tia_cm, vddd):
     log = ngspice(folder, "postamp", compose(DECKS / "postamp.sp", includes, {"tia_cm": tia_cm}))
-    values = echoed(log, ["branch_cm", "branch_mid", "branch_rout", "branch_code0", "branch_code127"])
+    values = echoed(log, ["branch_cm", "branch_rout", "branch_code0", "branch_code127"])
     path = folder / "postamp_ac.txt"
     table = read_table(path)
     fit = fit_two_poles(column(table, "frequency", path), column(table, "gain", path))

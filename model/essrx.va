@@ -17,12 +17,13 @@ module essrx_tia(inp, inn, outp, outn, range);
     parameter real zt_slow = 90e3 from (0:inf);
     parameter real f0_slow = 150e6 from (0:inf);
     parameter real q_slow = 0.7 from (0:inf);
-    parameter real vlimit = 0.3 from (0:inf);
+    parameter real vlimit_fast = 0.6 from (0:inf);
+    parameter real vlimit_slow = 0.6 from (0:inf);
     parameter real vcm = 0.7;
     parameter real rin = 1.0 from (0:inf);
     parameter real vdd = 1.2 from (0:inf);
 
-    real slow, zt, w0, q, current, vod;
+    real slow, zt, w0, q, vlimit, current, vod;
 
     analog begin
         // range pin selects the parameter set
@@ -30,6 +31,7 @@ module essrx_tia(inp, inn, outp, outn, range);
         zt = zt_fast + slow * (zt_slow - zt_fast);
         w0 = `M_TWO_PI * (f0_fast + slow * (f0_slow - f0_fast));
         q = q_fast + slow * (q_slow - q_fast);
+        vlimit = vlimit_fast + slow * (vlimit_slow - vlimit_fast);
 
         // input as a small sense resistance between the two inputs
         current = V(inp, inn) / rin;

@@ -45,9 +45,7 @@ save tiap tian xdut.outap xdut.outan
 * branch A at the held codes
 op
 let branch_cm = (v(xdut.outap) + v(xdut.outan)) / 2
-let branch_mid = v(xdut.outap) - v(xdut.outan)
 echo "branch_cm = $&branch_cm"
-echo "branch_mid = $&branch_mid"
 
 * gain of branch A
 ac dec 20 1e6 20e9

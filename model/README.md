@@ -6,7 +6,7 @@ model/essrx.va is a continuous-time Verilog-A model of the channel for OpenVAF, 
 
 | Module | Equations |
 |---|---|
-| essrx_tia | The input current is i = V(inp, inn) / rin. The state y follows zt i = y + y' / (w0 q) + y'' / w0^2, and the outputs are vcm +- vlimit tanh(y / vlimit) / 2. The range pin selects the fast or the slow set of zt, w0 and q. |
+| essrx_tia | The input current is i = V(inp, inn) / rin. The state y follows zt i = y + y' / (w0 q) + y'' / w0^2, and the outputs are vcm +- vlimit tanh(y / vlimit) / 2. The range pin selects the fast or the slow set of zt, w0, q and vlimit. |
 | essrx_postamp | Two RC sections give x1 + x1' / w1 = gain V(inp, inn) and x2 + x2' / w2 = x1. Each output is driven through rload from vcm +- x2 / 2. |
 | essrx_dac | With U the unsigned code of d6 to d0, lsb (U + (1 - busy) / 2) is sunk from outp and lsb (127 - U + busy / 2) from outn, so one code step moves the branch by 2 lsb rload. |
 | essrx_comparator | The state s follows s + s' / wp = (vddd / 2) tanh(gain (V(inp, inn) - voffset) / (vddd / 2)), and out = vddd / 2 + s. |
@@ -20,7 +20,7 @@ The model bench (`python3 -m measure.model`, the bench named model in signoff/es
 | Parameter | Block simulation | Fit |
 |---|---|---|
 | zt, f0, q of each range | TIA with the harness's input network, loaded by the post-amplifier, AC in each range | zt is the response at 1 MHz, f0 and q a least-squares fit of the complex response down to 20% of zt |
-| vlimit, vcm | The same deck, DC sweep of the input current to +-200 uA and its operating point | tanh fit of the differential output |
+| vlimit of each range, vcm | The same deck, DC sweep of the input current to +-200 uA and the fast range's operating point | tanh fit of the differential output |
 | gain, f1, f2 | Post-amplifier driven at the TIA's output common mode, loaded by its DACs and comparators | gain at 1 MHz, two poles fitted down to 30% of it |
 | rload, lsb, vcm | The same deck, output resistance of branch A and its level at DAC codes 0 and 127 | rload is the resistance of one side, lsb the step over 2 rload |
 | gain, voffset, fpole | Low comparator at the branch common mode into its TDC buffer, DC sweep of +-5 mV and AC of its preamplifier | tanh fit of the output, one pole fitted down to 50% |
