@@ -1,5 +1,5 @@
 * model record: searches of the calibration logic around the Verilog-A channel
-.param slot=4.725u searches=2 clock_period=5n
+.param slot=4.725u clock_period=5n
 
 * channel with no input, in the fast range
 Vrange range 0 0
