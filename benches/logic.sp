@@ -5,7 +5,17 @@
 .param rst_release=10n cal_start=1
 
 * control pins
-Vclk clk_free 0 pulse(0 {vddd} {clk_start} 100p 100p 2.4n 5n {clk_cycles})
+.param clk_pulse_cycles=150
+
+* The first clk_pulse_cycles periods come from a pulse source and the rest
+* from a behavioural source with the same edges. A pulse source sets its
+* breakpoints for every period even while the gate below holds the pin low,
+* which keeps the step near 20 ps after the search, and a behavioural clock
+* costs more steps per edge. A search on 16 votes a bit ends within 150 cycles.
+Vclk clk_pulse 0 pulse(0 {vddd} {clk_start} 100p 100p 2.4n 5n {min(clk_cycles, clk_pulse_cycles)})
+Bclk_late clk_late 0 v = (time > clk_start + clk_pulse_cycles * 5n - 1.25n) * (time < clk_start + clk_cycles * 5n - 1.25n)
++ * vddd / 2 * (1 + tanh(18 * sin(1.2566371e9 * (time - clk_start - 50p))))
+Bclk_free clk_free 0 v = v(clk_pulse) + v(clk_late)
 
 * A bench may stop the clock once cal_busy has fallen, as the chip's clock
 * stops after the search, so that the solver can take long steps.

@@ -26,8 +26,8 @@ WALK_PULSE_S = 10e-9
 
 # Pulse and window times of the function bench (benches/function.sp)
 FUNCTION_PULSES = (
-    {"name": "fast", "peak_s": 1.70e-6, "fwhm_s": 300e-12, "after_s": 10e-9},
-    {"name": "slow", "peak_s": 1.95e-6, "fwhm_s": 3e-9, "after_s": 30e-9},
+    {"name": "fast", "peak_s": 2.00e-6, "fwhm_s": 300e-12, "after_s": 10e-9},
+    {"name": "slow", "peak_s": 2.25e-6, "fwhm_s": 3e-9, "after_s": 30e-9},
 )
 
 # Calibration bench (benches/calibration.sp)

@@ -56,3 +56,17 @@ The marks and power at the other corners after the change are below.
 | ff_cold | 8 | 11.10 | 0.72667, 0.78999 | -0.76857, -0.4913 |
 | vddd_low | 8 | 11.08 | 0.92395, 0.98737 | -0.61314, -0.33826 |
 | vdda_low | 8 | 7.43 | 0.95447, 1.0299 | -0.44082, -0.15669 |
+
+## Pulses after the longest search (release 0.3)
+
+The function bench ran its clock for 300 cycles from 30 ns and placed its first pulse at 1.70 us,
+so a search in which two bits split their 16 votes (367 cycles with synchronisation) would have been
+busy when that pulse came, and the bench would have failed. With the clock from two sources (note
+"CPU time of the calibration run", section on the clock from two sources) the idle time after a
+search costs few steps, so the clock may run for 380 cycles and the pulses moved to 2.00 us (fast)
+and 2.25 us (slow), with the range switch at 2.05 us. The deck also writes both branch outputs,
+for the datasheet's pulse plot.
+
+At tt (`signoff sim signoff/essrx.toml function --corner tt`, 2026-12-21, a clone of commit 791ea3a
+with the change) the run took 123 CPU seconds against about 250 s in the CI run of commit bb170e1,
+with 8 marks, 9.081 mW, and every edge time within 0.7 ps of that run.

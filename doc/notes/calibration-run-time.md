@@ -40,3 +40,26 @@ folder. It set no breakpoints after the search, but during the search the step r
 after every edge, and 0.3 us of simulation took 89 s against 58 s for 0.4 us with the pulse source.
 It was not kept. Starting the ramps when the search ends, instead of at a fixed 2.0 us, would cut the
 idle part but needs the ramp and its measurement to follow the search's end; it is not built.
+
+## Clock from two sources (release 0.3)
+
+The clock of benches/logic.sp now comes from a pulse source for its first 150 periods and from a
+behavioural source with the same edges (a tanh of a sine, about 100 ps from 10 to 90%) for the
+rest. A search whose bits all decide on 16 unanimous votes ends after 140 cycles, so in the usual
+case the pulse source has stopped setting breakpoints soon after the search, and the behavioural
+source, gated off by cal_busy, sets none. A clock wholly from the behavioural source was tried
+first: it removed the idle points but spent 8,751 time points on the search against 7,138 with the
+pulse source, and two samples took 537 CPU seconds against 494, so it was not kept.
+
+Two samples at tt in a clone of commit 791ea3a with the change (`signoff sim -j 1
+signoff/essrx.toml calibration --corner tt --samples 2`, 2026-12-21, user time of the command,
+with other simulations on the machine):
+
+| Clock | CPU for both samples (s) | Points of sample 2 after the search and before the ramps | Codes (sample 1, sample 2) | Threshold error (mV) |
+|---|---|---|---|---|
+| pulse source for 380 cycles | 494 | 5,739 of 13,369 | 7 and 9, -4 and -11 | 0.800609, 0.535798 |
+| pulse for 150 cycles, then behavioural | 275 | about 700 | 7 and 9, -4 and -11 | 0.800609, 0.535792 |
+
+The behavioural part was run on its own with the pulse source cut to 20 cycles, so that almost the
+whole search ran on it: it gave the same codes, and threshold errors within 0.1 uV of the others
+(391 CPU seconds for both samples).
