@@ -40,9 +40,19 @@ module calibration (
     logic [6:0] trial_lo;
     logic [6:0] trial_hi;
 
-    // synchronise the asynchronous inputs
+    // Assert the reset at once and release it on the clock, so that no flop
+    // sees rst_n rise close to a clock edge.
+    logic [1:0] reset_sync;
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n) reset_sync <= 2'b00;
+        else reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    wire rst_sync_n = reset_sync[1];
+
+    // synchronise the asynchronous inputs
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             calibrate_sync <= 2'b00;
             calibrate_seen <= 1'b0;
             lo_sync <= 2'b00;
@@ -109,8 +119,8 @@ module calibration (
     wire [6:0] kept_hi = verdict_hi ? trial_hi : trial_hi & ~bit_mask;
 
     // run the search
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             state <= IDLE;
             bit_index <= 3'd6;
             settle_count <= 2'd0;
