@@ -104,3 +104,8 @@ crossings-page:
 	  cat build/crossings/run/spec/table.md; echo; \
 	  echo "## Figures of each run, as the benches printed them"; echo; echo '```'; \
 	  grep -E '^[a-z_]+ [a-z0-9_]+: ' build/crossings/sim.log; echo '```'; } > doc/results/crossings.md
+
+# stock OpenROAD flow of the calibration logic, in build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh

@@ -1,0 +1,32 @@
+# Calibration logic on ihp-sg13g2
+export DESIGN_NAME = calibration
+export DESIGN_NICKNAME = calibration
+export PLATFORM = ihp-sg13g2
+
+export VERILOG_FILES = $(ESSRX_ROOT)/rtl/calibration.sv
+export SDC_FILE = $(ESSRX_ROOT)/flow/calibration.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# slow and fast corners
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export HOLD_SLACK_MARGIN = 0.1
+
+# The power ring needs a core of at least 100 um.
+export DIE_AREA = 0 0 160 160
+export CORE_AREA = 20 20 140 140
+export PLACE_DENSITY = 0.5
+
+# Liberty's fanout limit of 8 binds the clock tree's leaves too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+export MAKE_TRACKS = $(ESSRX_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(ESSRX_ROOT)/flow/fastroute.tcl
+
+# Decap cells are left out of the fill.
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+export PRE_DETAIL_ROUTE_TCL = $(ESSRX_ROOT)/flow/fill.tcl
+
+export NUM_CORES = 2
