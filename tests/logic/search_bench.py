@@ -40,7 +40,7 @@ RECORD = os.environ.get("LOGIC_RECORD")
 
 
 def threshold_mv(code, busy):
-    """Trip point of a DAC code; the half-unit cell sits low during a search and high after it."""
+    """Trip point of a DAC code, with the half-unit cell low during a search and high after it."""
     shift = -HALF_CELL_MV / 2 if busy else HALF_CELL_MV / 2
     return (code - 63.5) * LSB_MV + shift
 
@@ -165,7 +165,7 @@ async def pulse_calibrate(dut, delay_cycles, length_cycles):
 
 
 async def start_search(bench):
-    """Raise calibrate until cal_busy rises; return whether it did in time."""
+    """Raise calibrate until cal_busy rises, and return whether it did in time."""
     dut = bench.dut
     dut.calibrate.value = 1
     started = RisingEdge(dut.cal_busy)
@@ -175,7 +175,7 @@ async def start_search(bench):
 
 
 async def search(bench, during=None):
-    """Run one search; return its length in cycles, or None."""
+    """Run one search and return its length in cycles, or None if it failed."""
     dut = bench.dut
     if not await start_search(bench):
         return None
@@ -203,7 +203,7 @@ async def recover(bench):
 
 
 def check_codes(bench, limit_mv, where):
-    """Check both codes after a search against the comparator offsets; return the residuals."""
+    """Check both codes after a search against the comparator offsets, and return the residuals."""
     dut = bench.dut
     channel = bench.channel
     residuals = []
@@ -344,7 +344,7 @@ async def threshold_pins_clock_stopped(dut):
     cal_lo = cal_lo or 0
     cal_hi = cal_hi or 0
 
-    # Stop the clock; each pin change must reach the DAC codes without an edge.
+    # Stop the clock. Each pin change must reach the DAC codes without an edge.
     bench.clock.stop()
     await Timer(3, "ns")
     settings = [(27, 40), (40, 27), (0, 0), (63, 63), (-64, -64), (50, -50), (-50, 50), (1, -1)]
@@ -389,7 +389,7 @@ async def calibrate_during_search(dut):
         fired = await First(started, ClockCycles(dut.clk, IDLE_CYCLES))
         bench.check(fired is not started, f"no second search ({where})")
 
-    # Hold calibrate high past the end; only a new rising edge may start a search.
+    # Hold calibrate high past the end. Only a new rising edge may start a search.
     length = await search(bench, during=pulse_calibrate(dut, 50, reference))
     bench.check(length == reference, f"search took {length} cycles with calibrate held")
     started = RisingEdge(dut.cal_busy)

@@ -32,7 +32,7 @@ module tb_reset;
 
     always #(PERIOD / 2) if (clock_on) clk = ~clk;
 
-    // Comparators with fixed offsets; unknown until they settle after power-up.
+    // comparators with fixed offsets, unknown until they settle
     always @(negedge clk) if (comparators_on) begin
         cmp_lo <= dac_lo < 7'd70;
         cmp_hi <= dac_hi < 7'd51;

@@ -52,3 +52,7 @@ From `HOME=$(mktemp -d) signoff sim signoff/essrx.toml flow --out build/logic/fl
 | Nets with antenna violations | | | 0 |
 
 The design has 661 cells besides fill (72 flops, 422 multi-input gates, 107 timing repair buffers, 25 clock buffers and inverters, 35 inverters) and 9,056 um2 of cell area. The worst setup path runs from cal_hi through the saturating adder to cal_sat at the slow corner, and the worst hold path is a vote counter's own feedback at the fast corner. The run took 246 s of CPU.
+
+## What the figures leave out
+
+The kit's minimal KLayout deck is not part of the figures. Run once by hand on the final GDS of the run above (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk drc` in build/flow, 2026-12-21, 10 s of CPU), it reported 15 items, each a density or coverage rule over the whole 160 um block: Activ, GatPoly and Metal1 to Metal5 density, the 800 um coverage windows and TopMetal1 and TopMetal2. The block has no metal or active fill (USE_FILL is not set), so those rules are left to the fill of the chip around it. The deck reported no width, spacing or via item. Hold and setup are timed with the one SPEF at both corners, and the flow's LVS is not run.
