@@ -104,3 +104,12 @@ crossings-page:
 	  cat build/crossings/run/spec/table.md; echo; \
 	  echo "## Figures of each run, as the benches printed them"; echo; echo '```'; \
 	  grep -E '^[a-z_]+ [a-z0-9_]+: ' build/crossings/sim.log; echo '```'; } > doc/results/crossings.md
+
+# datasheet plots into doc/plots and its tables on stdout, from one sign-off run
+.PHONY: datasheet
+RUN ?= build/signoff/essrx
+RUN_NAME ?= signoff run in $(RUN)
+CORNER_TABLES ?= $(dir $(RUN))crossings $(dir $(RUN))tia
+datasheet:
+	$(PYTHON) -m measure.datasheet $(RUN) --name "$(RUN_NAME)" --plots doc/plots \
+	  $(foreach run,$(CORNER_TABLES),--corner-table $(run))
