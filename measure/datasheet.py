@@ -290,11 +290,16 @@ def characteristics(run, config_path):
         where = "tt" if len(places) == 1 else f"{len(places)} corners"
         rows.append([parameter, conditions, where, number(least), number(typical), number(greatest), unit, "", netlist_label(["schematic"], drawn)])
 
-    # keep every other row of the run, so none drops out unseen
-    for name, entries in by_row.items():
+    # keep every other row of the run, measured or not, so none drops out unseen
+    names = {spec.get("about"): name for name, spec in specs.items()}
+    others = list(by_row) + [names[about] for about in table if about in names]
+    for name in dict.fromkeys(others):
         if name not in listed:
-            about = specs.get(name, {}).get("about", name)
-            rows.append(row_cells(name, about, "", entries, specs, table, drawn))
+            listed.add(name)
+            rows.append(row_cells(name, specs[name]["about"], "", by_row.get(name, []), specs, table, drawn))
+    unknown = [about for about in table if about not in names]
+    if unknown:
+        raise DataError(f"table.md row {unknown[0]!r} is not in the configuration")
     return rows
 
 
