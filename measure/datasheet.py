@@ -40,6 +40,7 @@ CHARACTERISTICS = (
     ("figure", "ac_slow.bw_mhz", "-3 dB bandwidth", "slow range", "MHz"),
     ("row", "slow_transimpedance", "Midband transimpedance", "slow range, 1 MHz", None),
     ("row", "fast_noise", "Input-referred noise, 10 kHz to 1 GHz (.noise estimate)", "fast range", None),
+    ("figure", "noise_fast.out_rms_uv", "Output noise at branch A, 10 kHz to 1 GHz (.noise estimate)", "fast range", "uV"),
     ("row", "jitter", "Jitter at SNR 10 (estimate from .noise and slew)", "fast range", None),
     ("row", "phase_margin", "Lowest phase margin", "every loop, both ranges", None),
     ("figure", "stability.inner_fast_peak_db", "Peak loop gain of the inner gmf loop", "fast range", "dB"),

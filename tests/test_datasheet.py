@@ -128,6 +128,7 @@ def make_run(root, values=None):
     frequency = np.logspace(4, 9, 101)
     write_table(spec / "noise_fast" / "tt" / "noise_fast.txt", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 100e-9)})
     write_table(spec / "noise_fast" / "tt" / "noise_ac.txt", {"frequency": frequency, "zt": np.full(frequency.shape, 20e3 + 0j)})
+    write_figures(spec / "noise_fast" / "tt" / "post.log", {"out_rms_uv": 3162.0, "in_rms_na": 158.1})
 
     # calibration: one sample whose search lasts 700 ns
     sample = spec / "calibration" / "tt_sample_1"

@@ -1,0 +1,280 @@
+# essrx datasheet
+
+essrx is a fully differential receiver channel for pulsed time-of-flight lidar on IHP SG13G2, built from sg13_lv devices at 1.2 V. You connect an avalanche photodiode (APD) to its input, and it gives you two timing marks per pulse. The rising edge of each mark is the leading-edge time and the falling edge the trailing-edge time. The photocurrent enters a nested-feedback transimpedance amplifier (TIA), which is a Cherry-Hooper core with an inner gmf loop, common-mode feedback and two switched sets of rppd shunt resistors. A two-stage post-amplifier follows, and its second stage splits into two branches. Each branch feeds one continuous-time comparator, whose threshold is placed by its own 7-bit current-steering DAC in 1.5 mV steps at the post-amplifier output. A successive-approximation search in the calibration logic nulls the offset of both comparators while the input is quiet.
+
+You select one of two ranges with the range pin. The fast range is meant for 300 ps pulses (7 kOhm shunt resistors per side) and the slow range for 3 ns pulses (20.5 kOhm per side).
+
+## Block diagram
+
+```
+            range                       thr_lo[6:0] thr_hi[6:0]  clk rst_n calibrate
+              |                                  |                   |
+ APD ->inp +--v---------+   +-----------+   +----v-------------------v---+
+           |    TIA     |   | post-amp  |   |  calibration logic (SV)    |
+ dummy->inn| CH core+gmf|==>| stage 1   |   |  search x2, votes, adder   |
+           | CMFB, Rf x2|   | branch A  |=+ +--+---------------------+---+
+           +------------+   | branch B  |=|=+  | dac_lo[6:0]         | dac_hi[6:0]
+                 ^          +-----------+ | |  v                     v
+                 |                 ^      | | DAC lo -> branch A     DAC hi -> branch B
+            +----+----+            |      | |
+ vref  ---->|  bias   |------------+      +-|-> comparator lo -> mark_lo -> TDC buffer
+            +---------+  tails, DAC refs    +-> comparator hi -> mark_hi -> TDC buffer
+```
+
+The analog channel is the subcircuit essrx in cells/essrx.sp. The calibration logic is the SystemVerilog module calibration in rtl/calibration.sv, a separate block that you place beside the channel and wire to it as the second pin table shows.
+
+## Pins
+
+### Analog channel (subcircuit essrx)
+
+| Pin | Direction | Description |
+|---|---|---|
+| inp | analog in | TIA input for the APD. Connect it to the pad node of the kit's analog pad cell (sg13g2_IOPadAnalog, clamps on a 3.3 V iovdd, about 0.25 pF at 0.72 V), never to padres, whose series rppd puts a pole near 230 MHz with the TIA's input capacitance. The pad cell is not part of the subcircuit. |
+| inn | analog in | Second TIA input, through its own pad cell. Load it with a dummy capacitance equal to the APD's (0.5 pF). |
+| vref | analog in | Reference voltage, 0.60 V through 1 kOhm. It sets the DAC unit current across an rppd resistor of 30 kOhm. |
+| range | digital in | 0 selects the fast range, 1 the slow range. vdda levels. |
+| dlo0 to dlo6 | digital in | Code of the low comparator's DAC, offset binary, dlo0 the least significant bit. Driven by dac_lo of the calibration logic. vddd levels. |
+| dhi0 to dhi6 | digital in | Code of the high comparator's DAC, as dlo. Driven by dac_hi. |
+| busy | digital in | Steers the half-unit cell of both DACs. Driven by cal_busy of the calibration logic. |
+| mark_lo | digital out | Low comparator output, rail to rail on vddd. The benches load it with the kit's sg13g2_buf_1 and 50 fF as a TDC input. |
+| mark_hi | digital out | High comparator output, as mark_lo. |
+| vdda, vssa | supply | Analog supply and ground (TIA, post-amplifier, comparator front ends, bias). |
+| vddd, vssd | supply | Digital supply and ground (DAC drivers and switches, comparator output inverters). |
+
+The inputs sit at the TIA's output common mode, about 0.72 V at tt, because no DC current flows in the shunt resistors.
+
+### Calibration logic (module calibration)
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | Calibration clock, 200 MHz. It may stop once cal_busy has fallen. |
+| rst_n | in | Asynchronous reset, active low. It clears both calibration codes. |
+| calibrate | in | A rising edge starts the search of both comparators. Synchronised by two flops. |
+| cmp_lo, cmp_hi | in | Connect to mark_lo and mark_hi. Synchronised by two flops. |
+| thr_lo[6:0], thr_hi[6:0] | in | Threshold codes in two's complement, 1.5 mV per step at the post-amplifier output. |
+| dac_lo[6:0], dac_hi[6:0] | out | DAC codes in offset binary, to dlo0..6 and dhi0..6. |
+| cal_busy | out | High while the search runs, to busy. |
+| cal_lo[6:0], cal_hi[6:0] | out | Calibration codes found by the search, two's complement. |
+| cal_sat | out | High when a threshold code plus its calibration code left -64 to +63 and was clamped. |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdda | 1.08 | 1.2 | 1.32 | V |
+| vddd | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | -40 | 27 | 105 | C |
+| vref (through 1 kOhm) | | 0.60 | | V |
+| APD capacitance on inp, dummy on inn | | 0.5 | | pF |
+| Pad iovdd | | 3.3 | | V |
+| Calibration clock | | 200 | | MHz |
+| Input pulse width (Gaussian FWHM), fast range | | 0.3 | | ns |
+| Input pulse width (Gaussian FWHM), slow range | | 3 | | ns |
+| Peak input current, fast range (walk characterised) | 20 | | 250 | uA |
+
+vddd equals vdda at the locked corners. The crossings also run each supply at 1.08 V with the other at 1.32 V.
+
+The characteristics below hold at these corners of the kit:
+
+| Corner | Devices | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typical |
+| ss_hot | ss | 1.08 | 105 | wcs |
+| ss_cold | ss | 1.08 | -40 | wcs |
+| ff_cold | ff | 1.32 | -40 | bcs |
+| ss_hot_bcs (crossing) | ss | 1.08 | 105 | bcs |
+| ss_cold_bcs (crossing) | ss | 1.08 | -40 | bcs |
+| ff_hot_low (crossing) | ff | 1.08 | 105 | bcs |
+| ff_cold_wcs (crossing) | ff | 1.32 | -40 | wcs |
+| sf_cold_low (crossing) | sf | 1.08 | -40 | bcs |
+| vdda_low (crossing) | tt | vdda 1.08, vddd 1.32 | 27 | typical |
+| vddd_low (crossing) | tt | vdda 1.32, vddd 1.08 | 27 | typical |
+
+## Electrical characteristics
+
+Every figure in this section comes from one `.ci/run` in a clean clone of commit bb170e1 on 2026-12-21 (CI of bb170e1, 2026-12-21), in which every bench simulates the TIA core from its extracted layout (capacitance only) and every other block as a schematic with estimated wire loads. signoff's own results table words these rows "on the schematic" although the TIA is extracted, which stands as a 'tool:' row in the pending list. The benches drive the inputs through the pad cells, a 0.5 pF APD and a 0.5 pF dummy, and load each mark with the kit's buffer and 50 fF.
+
+The table below was generated by measure/datasheet.py (`make datasheet RUN=build/signoff/essrx`) from spec/table.md and spec/values.csv of that run and from the post-processing log of each bench. Typ is the figure at tt, or for the rows with mismatch samples the median of the five samples at tt. A row measured at tt alone has no minimum or maximum. The threshold codes are 27 (40.5 mV) for the low comparator and 40 (60 mV) for the high one.
+
+| Parameter | Conditions | Over | Min | Typ | Max | Unit | Limit | Simulated |
+|---|---|---|---|---|---|---|---|---|
+| -3 dB bandwidth | fast range | 4 corners | 309.4 | 392.8 | 430.1 | MHz | at least 250 | TIA extracted, rest schematic |
+| Midband transimpedance | fast range, 10 MHz | 4 corners | 30.03 | 32.43 | 34.27 | kOhm | at least 20 | TIA extracted, rest schematic |
+| Peaking | fast range | 4 corners | 0.0002219 | 0.0009789 | 0.001923 | dB |  | TIA extracted, rest schematic |
+| -3 dB bandwidth | slow range | 4 corners | 111.1 | 147.5 | 159.2 | MHz |  | TIA extracted, rest schematic |
+| Midband transimpedance | slow range, 1 MHz | 4 corners | 87.75 | 94.6 | 100 | kOhm | at least 60 | TIA extracted, rest schematic |
+| Input-referred noise, 10 kHz to 1 GHz (.noise estimate) | fast range | tt |  | 104.2 |  | nA | at most 250 | TIA extracted, rest schematic |
+| Output noise at branch A, 10 kHz to 1 GHz (.noise estimate) | fast range | tt |  | 3379 |  | uV |  | TIA extracted, rest schematic |
+| Jitter at SNR 10 (estimate from .noise and slew) | fast range | tt |  | 54.58 |  | ps | at most 110 | TIA extracted, rest schematic |
+| Lowest phase margin | every loop, both ranges | 4 corners | 53.46 | 59.37 | 64.35 | deg | at least 50 | TIA extracted, rest schematic |
+| Peak loop gain of the inner gmf loop | fast range | 4 corners | -17.4 | -15.08 | -14.9 | dB |  | TIA extracted, rest schematic |
+| Peak loop gain of the inner gmf loop | slow range | 4 corners | -17.21 | -14.52 | -14.43 | dB |  | TIA extracted, rest schematic |
+| Threshold error after calibration | both comparators | 4 corners, 5 samples each | 0.42 | 0.8006 | 2.167 | mV | at most 3 | TIA extracted, rest schematic |
+| Untrimmed offset (larger of the two comparators) | calibration code times 1.5 mV | 4 corners, 5 samples each | -24 | -4.5 | 16.5 | mV | no limit | TIA extracted, rest schematic |
+| Leading-edge delay | 20 uA peak, code 27 | 4 corners | 0.6863 | 0.9086 | 1.279 | ns |  | TIA extracted, rest schematic |
+| Leading-edge delay | 250 uA peak, code 27 | 4 corners | 0.412 | 0.5924 | 0.8826 | ns |  | TIA extracted, rest schematic |
+| Leading-edge walk | 20 to 250 uA peak, code 27 | 4 corners | 0.2743 | 0.3162 | 0.4015 | ns | at most 1.5 | TIA extracted, rest schematic |
+| Timing marks (of 8) | both ranges, codes 27 and 40 | 4 corners | 8 | 8 | 8 |  | at least 8 | TIA extracted, rest schematic |
+| Supply power | both supplies, pulse windows | tt |  | 9.081 |  | mW | at most 24 | TIA extracted, rest schematic |
+| Settling after a 100 ns supply ramp | bias, common-mode loops, comparators | 4 corners | 0.2267 | 0.5215 | 0.5215 | us | at most 5 | TIA extracted, rest schematic |
+| Model against transistors, midband transimpedance | both ranges | FILL: model_agreement |  | FILL: model_agreement |  | % | at most 10 | FILL: model_agreement |
+| Timing marks produced in both ranges at the typical corner (of 8) |  | tt |  | 8 |  |  | at least 8 | TIA extracted, rest schematic |
+| Icarus bench of the search: offsets over the span, split votes near the first trial, unknown samples, threshold pins with the clock stopped |  | tt |  | 0 |  |  | at most 0 | logic simulation |
+| Settling after a 1 ms supply ramp, with every bias line at its operating point |  | 4 corners | 0 | 0 | 0 | us | at most 5 | TIA extracted, rest schematic |
+| Self-checking bench of the calibration logic around the model: failed checks |  | FILL: logic_bench |  | FILL: logic_bench |  |  | at most 0 | FILL: logic_bench |
+| Reset test in Icarus: outputs unknown after reset |  | FILL: logic_reset |  | FILL: logic_reset |  |  | at most 0 | FILL: logic_reset |
+| Stock OpenROAD flow of the calibration logic: routing and antenna violations |  | FILL: flow_violations |  | FILL: flow_violations |  |  | at most 0 | FILL: flow_violations |
+| Worst setup slack at the slow and fast corners with a 5% derate |  | FILL: flow_setup_slack |  | FILL: flow_setup_slack |  | ns | at least 0 | FILL: flow_setup_slack |
+| Worst hold slack at the slow and fast corners with a 5% derate |  | FILL: flow_hold_slack |  | FILL: flow_hold_slack |  | ns | at least 0 | FILL: flow_hold_slack |
+
+The noise and jitter rows are estimates from .noise, because ngspice has no periodic noise analysis and its devices are silent in transient. The supply power is the mean of both supplies over the two pulse windows of the function bench, with the clock stopped after calibration. The settling time counts from the end of the supply ramp until the bias lines, the common modes and both comparator outputs stay within their bands. With the 1 ms ramp every line is already settled when the ramp ends.
+
+### Crossed corners
+
+The corners that the locked set does not cross ran in the same CI of bb170e1, 2026-12-21 (signoff/crossings.toml, TIA extracted, rest schematic). The table was generated by measure/datasheet.py (`make datasheet`) from that run's spec/values.csv. The lowest transimpedance of both ranges falls at ss transistors with bcs passives, and the lowest fast bandwidth at ff transistors with wcs passives.
+
+| Row | Unit | ss_hot_bcs | ss_cold_bcs | ff_hot_low | ff_cold_wcs | sf_cold_low | vdda_low | vddd_low |
+|---|---|---|---|---|---|---|---|---|
+| -3 dB bandwidth, fast range | MHz | 361.9 | 442.7 | 360.7 | 328.1 | 448.7 |  |  |
+| Midband transimpedance, fast range, 10 MHz | kOhm | 23.69 | 25.32 | 23.85 | 43.62 | 26.56 |  |  |
+| Midband transimpedance, slow range, 1 MHz | kOhm | 69.13 | 73.31 | 69.7 | 127.6 | 77.35 |  |  |
+| Lowest phase margin, every loop, both ranges | deg | 64.72 | 53.73 | 65.27 | 62.28 | 54.87 |  |  |
+| Settling after a 100 ns supply ramp, bias, common-mode loops, comparators | us |  |  |  |  |  | 0.3648 | 0.8764 |
+| Timing marks (of 8), both ranges, codes 27 and 40 |  |  |  |  |  |  | 8 | 8 |
+
+### TIA core alone
+
+The drawn core, extracted and loaded by the post-amplifier's input, ran in the same CI of bb170e1, 2026-12-21 (signoff/tia.toml, which also runs DRC and LVS). Generated by measure/datasheet.py (`make datasheet`) from that run's spec/values.csv.
+
+| Row | Unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| -3 dB bandwidth, fast range | MHz | 522.2 | 400 | 473.5 | 589.9 |
+
+### Loops
+
+You cannot reach the loops from the pins, but their margins set how the channel rings. The stability bench breaks each loop at a pin pair of the drawn core and measures its loop gain by double injection. The table was generated by measure/datasheet.py (`make datasheet`) from the stability bench's post-processing log at each corner of CI of bb170e1, 2026-12-21 (TIA extracted, rest schematic).
+
+| Loop figure | Unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Outer loop phase margin, fast range | deg | 59.37 | 64.35 | 53.46 | 59.99 |
+| Outer loop phase margin, slow range | deg | 78.91 | 82.17 | 74.34 | 80.15 |
+| Common-mode loop phase margin, fast range | deg | 69.51 | 72.39 | 72.79 | 67.83 |
+| Common-mode loop phase margin, slow range | deg | 68.01 | 71.25 | 71.16 | 66.13 |
+| Bias opamp loop phase margin | deg | 69.9 | 76.54 | 69.15 | 61.29 |
+| Outer loop gain at DC (core gain) | dB | 28.78 | 27.06 | 29.16 | 28.9 |
+| Inner gmf loop, peak loop gain, fast range | dB | -15.08 | -16.32 | -17.4 | -14.9 |
+| Inner gmf loop, peak loop gain, slow range | dB | -14.52 | -15.73 | -17.21 | -14.43 |
+| Inner gmf loop gain at DC | dB | -42.19 | -41.81 | -45.06 | -42.02 |
+
+The inner gmf loop is a light one. Its pair runs at 12 uA, and its loop gain peaks between -17.4 and -14.4 dB over the locked corners and both ranges, so it never reaches unity gain and has no phase margin to state. The current was chosen from a recorded sweep at tt (design note "Strength of the gmf loop"). In this core the outer loop is limited by the core gain, so every step of gmf current lowers the core gain and costs fast bandwidth while it adds outer-loop margin. 12 uA is the point that leaves the most bandwidth margin at ff, -40 C, 1.32 V with wcs passives while the inner loop still acts.
+
+## Plots
+
+Each plot was made by measure/datasheet.py (`make datasheet RUN=build/signoff/essrx RUN_NAME="CI of bb170e1, 2026-12-21"`) from the records of CI of bb170e1, 2026-12-21, with the TIA extracted and the other blocks as schematics, and names its run in its title.
+
+![Differential transimpedance of both ranges at the four locked corners](plots/ac_response.png)
+
+The transimpedance is taken differentially at branch A of the post-amplifier, the input of the low comparator. The dots mark each -3 dB frequency. Neither range peaks.
+
+![Marks of the fast and the slow pulse at tt](plots/pulses.png)
+
+The function bench calibrates, then sends a 20 uA, 300 ps pulse in the fast range and a 4 uA, 3 ns pulse in the slow range. The traces are the two TDC buffer outputs, and the numbers are the edge times in ns from the input peak. The grey area shows the input pulse's shape, not its scale. In the slow range the leading edges come before the input peak, because the output crosses 40.5 mV and 60 mV early on the pulse's slow rise. A mark counts when its edge falls between two FWHM before the input peak and 10 ns after it (30 ns in the slow range).
+
+![Leading-edge delay against peak current at the four locked corners](plots/walk.png)
+
+The walk bench sends one fast-range pulse per peak current with the low threshold at code 27 and no calibration. The walk is the spread of the leading-edge delay from 20 to 250 uA. A later release is to compensate it from the measured pulse width.
+
+![Output and input-referred noise density at tt](plots/noise.png)
+
+The noise is the .noise output density at branch A in the fast range. The input-referred density divides it by the transimpedance at each frequency, and the integral from 10 kHz to 1 GHz is referred to the input by the midband transimpedance.
+
+## Offset and calibration
+
+### Untrimmed offset beside the trimmed error
+
+The calibration bench of CI of bb170e1, 2026-12-21 draws five fixed-seed mismatch samples at each locked corner, runs the search, stops the clock and then trips each comparator on a slow rising and falling ramp (TIA extracted, rest schematic, with the logic acting in Icarus). The untrimmed offset is the calibration code times 1.5 mV, with the sign of the code that nulls it. The trimmed error is the trip level less the zero-input level less the threshold code times 1.5 mV, with rising and falling trips averaged. The search time is the length of cal_busy. Generated by measure/datasheet.py (`make datasheet`) from each sample's records.
+
+| Corner | Sample | Low code | Low offset (mV) | High code | High offset (mV) | Low error (mV) | High error (mV) | Search (us) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | -4 | -6 | -11 | -16.5 | -0.123 | -0.5359 | 0.700 (140 cycles) |
+| tt | 2 | 7 | 10.5 | 9 | 13.5 | 0.434 | 0.8006 | 0.700 (140 cycles) |
+| tt | 3 | -2 | -3 | 4 | 6 | -0.279 | 0.8915 | 0.700 (140 cycles) |
+| tt | 4 | 0 | 0 | -3 | -4.5 | -0.3576 | -0.7007 | 0.700 (140 cycles) |
+| tt | 5 | -16 | -24 | -5 | -7.5 | -0.4699 | 1.664 | 0.700 (140 cycles) |
+| ss_hot | 1 | -4 | -6 | -10 | -15 | 0.04748 | -0.42 | 0.700 (140 cycles) |
+| ss_hot | 2 | 4 | 6 | 6 | 9 | -1.007 | -0.8335 | 0.700 (140 cycles) |
+| ss_hot | 3 | -2 | -3 | 3 | 4.5 | -0.8778 | -0.3258 | 0.700 (140 cycles) |
+| ss_hot | 4 | 0 | 0 | -4 | -6 | 0.3498 | -2.167 | 0.700 (140 cycles) |
+| ss_hot | 5 | -16 | -24 | -5 | -7.5 | -0.9632 | 0.9751 | 0.700 (140 cycles) |
+| ss_cold | 1 | -5 | -7.5 | -12 | -18 | 0.3011 | -0.6117 | 0.700 (140 cycles) |
+| ss_cold | 2 | 6 | 9 | 8 | 12 | -0.8215 | -0.2735 | 0.700 (140 cycles) |
+| ss_cold | 3 | -4 | -6 | 1 | 1.5 | -0.2392 | 0.4435 | 0.700 (140 cycles) |
+| ss_cold | 4 | -2 | -3 | -5 | -7.5 | 0.4087 | -1.499 | 0.700 (140 cycles) |
+| ss_cold | 5 | -16 | -24 | -5 | -7.5 | -0.5923 | 1.304 | 0.700 (140 cycles) |
+| ff_cold | 1 | -4 | -6 | -11 | -16.5 | -0.1054 | 1.134 | 0.700 (140 cycles) |
+| ff_cold | 2 | 9 | 13.5 | 11 | 16.5 | -0.02184 | 0.5238 | 0.700 (140 cycles) |
+| ff_cold | 3 | -2 | -3 | 4 | 6 | 0.6425 | 1.031 | 0.700 (140 cycles) |
+| ff_cold | 4 | 1 | 1.5 | -3 | -4.5 | 0.9134 | -0.7386 | 0.700 (140 cycles) |
+| ff_cold | 5 | -16 | -24 | -6 | -9 | 0.4215 | 1.411 | 0.700 (140 cycles) |
+
+The transient is free of noise, so every trial was unanimous and every search took the shortest path.
+
+### Offset spread over 100 seeds
+
+The mismatch record (`make mismatch`, 2026-12-21, on the cells of the CI run above, TIA extracted, rest schematic) gives the spread that five samples cannot. The offset bench sweeps a DC input current to find each trip point with the DAC at code 0.
+
+| Corner | Comparator | Seeds | Untrimmed offset mean (mV) | Sigma (mV) | Worst (mV) |
+|---|---|---|---|---|---|
+| tt | low | 100 | -1.16 | 9.50 | -22.59 |
+| tt | high | 100 | -1.86 | 9.82 | -27.94 |
+| ss_hot | low | 100 | -2.44 | 8.29 | -22.19 |
+| ss_hot | high | 100 | -3.09 | 8.58 | -24.60 |
+
+The TIA, the post-amplifier's first stage and each branch with its DAC each carry 25 to 35% of the variance, and the comparator about 11 to 16%. Over 30 calibration seeds at tt the worst threshold error is 2.14 mV, with residual means of +0.10 mV (low comparator) and +0.02 mV (high) and sigmas of 0.72 and 0.96 mV.
+
+### Calibration sequence
+
+1. Hold rst_n low while the supplies come up, then release it. The calibration codes are then zero and each DAC holds its threshold code.
+2. Keep the input quiet (no APD pulses) and run the clock at 200 MHz.
+3. Raise calibrate. Once the edge has passed the two synchronising flops, cal_busy rises and the search starts, two to three clock cycles after the edge.
+4. The search runs both comparators in parallel from bit 6 down to bit 0, in offset binary, so the first trial is mid-scale. The threshold pins are ignored while it runs.
+5. Each trial waits 4 settling cycles and then takes votes from the synchronised comparator output. A bit is decided after 16 votes when they agree, and otherwise after 128 votes by majority, with a tie clearing the bit. A vote counts only on a sample of 1, so an unknown sample can never reach a code. The search moves to the next bit when both comparators have decided.
+6. When bit 0 is decided, cal_busy falls and the codes appear on cal_lo and cal_hi. The half-unit DAC cell moves to its other side and shifts each trip point by half a step from where the search left it, so the search rounds instead of truncating.
+7. You may stop the clock now. Each DAC code is the sum of the threshold code and the calibration code, clamped to -64 and +63 (cal_sat is raised when it clamps), and this path is combinational, so new threshold codes act with the clock stopped.
+
+### Timing
+
+| Quantity | Cycles | Time at 200 MHz |
+|---|---|---|
+| Settling per trial | 4 | 20 ns |
+| Votes per trial, unanimous | 16 | 80 ns |
+| Votes per trial, split | 128 | 640 ns |
+| Whole search, every trial unanimous | 140 | 0.70 us |
+| Whole search, bits 1 and 0 split | 364 | 1.82 us |
+| Whole search, every trial split | 924 | 4.62 us |
+
+Every search of the CI run took 140 cycles. With noise at the comparator the last trials are decided within a few mV of the trip point, so expect bits 1 and 0 to take the long path. Keep the clock running until cal_busy falls, which takes at most 924 cycles after the search starts.
+
+### Threshold
+
+The threshold of each comparator, referred to the differential post-amplifier output, is its threshold code times 1.5 mV above the calibrated zero. The code range of -64 to +63 spans -96 to +94.5 mV, less the calibration code, which shares it. The benches use code 27 (40.5 mV) and code 40 (60 mV), so the high comparator keeps 23 codes (+34.5 mV) of trim above its threshold. To refer a threshold to a DC input current, divide it by the midband transimpedance (at tt, 40.5 mV is 1.25 uA in the fast range). A short pulse must peak higher, because the channel's bandwidth lowers its peak at the output.
+
+## Model and calibration logic
+
+The Verilog-A channel model agrees with the transistors within FILL: model_agreement on the midband transimpedance of both ranges (specification's limit 10%). The self-checking bench of the calibration logic around the model reports FILL: logic_bench failed checks, and the Icarus reset test FILL: logic_reset unknown outputs after reset. The stock OpenROAD flow routes the logic with FILL: flow_violations routing and antenna violations, and its worst setup and hold slack at the slow and fast corners with a 5% derate are FILL: flow_setup_slack ns and FILL: flow_hold_slack ns.
+
+## Layout of the TIA core
+
+The TIA core is drawn by a klayout.db script around a common-centroid input pair, with its common-mode feedback and both shunt sets. In CI of bb170e1, 2026-12-21 (signoff/tia.toml) it had no DRC error in the kit's deck and matched its schematic in LVS. Its three loops leave the cell at pin pairs (outp and fbp, firstp and gmfp, cmout and cmgate), which the top level joins.
+
+![Drawn TIA core](tia_layout.png)
+
+The picture was rendered by layout/picture.py (`make layout-png`) from build/gds/tia.gds.
+
+## Limitations
+
+- Every block but the TIA core is simulated as a schematic with estimated wire loads.
+- The DAC step moves with the corner (-0.25% at tt, -1.29% at ss_hot and +0.81% at ff_cold in the DAC step jig of 2026-12-21 with the schematic TIA, design note "DAC step over corners"), so a 60 mV threshold can sit up to 0.8 mV from its nominal level.
+- The untrimmed offset sigma is 9.5 to 9.8 mV at tt. An offset beyond +34.5 mV on the high comparator at code 40 clamps its DAC and raises cal_sat.
+- The calibration figures come from a noise-free transient. The channel's noise at the comparator input (3.4 mV rms at branch A by .noise at tt, in the table above) adds to the trimmed error and is not in its figures.
+- Walk is not compensated in this release.
