@@ -10,8 +10,8 @@ import matplotlib
 import numpy as np
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-from matplotlib import ticker  # noqa: E402
+import matplotlib.pyplot as plt
+from matplotlib import ticker
 
 from .benches import (
     FAST_MIDBAND_HZ,
@@ -55,6 +55,8 @@ CHARACTERISTICS = (
     ("row", "startup", "Settling after a 100 ns supply ramp", "bias, common-mode loops, comparators", None),
     ("row", "model_agreement", "Model against transistors, midband transimpedance", "both ranges", None),
 )
+
+CHARACTERISTICS_HEADER = ("Parameter", "Conditions", "Over", "Min", "Typ", "Max", "Unit", "Limit", "Simulated")
 
 # Loop figures of the stability bench: (figure, loop, unit)
 LOOP_FIGURES = (
@@ -111,18 +113,18 @@ def read_values(path):
         if header != VALUE_COLUMNS:
             raise DataError(f"{path}: header {header}, expected {VALUE_COLUMNS}")
         rows = []
-        for number_, fields in enumerate(reader, start=2):
+        for line_number, fields in enumerate(reader, start=2):
             if not fields:
                 continue
             if len(fields) != len(VALUE_COLUMNS):
-                raise DataError(f"{path}:{number_}: {len(fields)} fields, expected {len(VALUE_COLUMNS)}")
+                raise DataError(f"{path}:{line_number}: {len(fields)} fields, expected {len(VALUE_COLUMNS)}")
             name, where, text, unit, netlist = fields
             try:
                 value = float(text)
             except ValueError:
-                raise DataError(f"{path}:{number_}: unparsed value {text!r} of row {name}") from None
+                raise DataError(f"{path}:{line_number}: unparsed value {text!r} of row {name}") from None
             if not np.isfinite(value):
-                raise DataError(f"{path}:{number_}: value of row {name} is not finite")
+                raise DataError(f"{path}:{line_number}: value of row {name} is not finite")
             rows.append({"row": name, "where": where, "value": value, "unit": unit, "netlist": netlist})
     if not rows:
         raise DataError(f"{path}: no rows")
@@ -288,7 +290,7 @@ def characteristics(run, config_path):
         if not places:
             raise DataError(f"no {bench} runs in {spec_folder}")
         least, typical, greatest = summary(places)
-        where = "tt" if len(places) == 1 else f"{len(places)} corners"
+        where = places[0][0] if len(places) == 1 else f"{len(places)} corners"
         rows.append([parameter, conditions, where, number(least), number(typical), number(greatest), unit, "", netlist_label(["schematic"], drawn)])
 
     # keep every other row of the run, measured or not, so none drops out unseen
@@ -328,9 +330,6 @@ def row_cells(name, parameter, conditions, entries, specs, table, drawn):
         where = f"{corners} corners"
     netlist = netlist_label({entry["netlist"] for entry in entries}, drawn)
     return [parameter, conditions, where, number(least), number(typical), number(greatest), unit, limit, netlist]
-
-
-CHARACTERISTICS_HEADER = ("Parameter", "Conditions", "Over", "Min", "Typ", "Max", "Unit", "Limit", "Simulated")
 
 
 # Per-corner tables
@@ -403,8 +402,8 @@ def calibration_table(run):
         duration = search_time(sample / "calibration.txt")
         cells.append(f"{duration * 1e6:.3f} ({duration / CLOCK_PERIOD_S:.0f} cycles)")
         rows.append(cells)
-    order = {name: number_ for number_, name in enumerate(corner_order(read_values(Path(run) / "spec" / "values.csv")))}
-    rows.sort(key=lambda cells: (order.get(cells[0], len(order)), int(cells[1])))
+    order = corner_order(read_values(Path(run) / "spec" / "values.csv"))
+    rows.sort(key=lambda cells: (order.index(cells[0]) if cells[0] in order else len(order), int(cells[1])))
     header = ["Corner", "Sample", "Low code", "Low offset (mV)", "High code", "High offset (mV)",
               "Low error (mV)", "High error (mV)", "Search (us)"]
     return header, rows
@@ -412,15 +411,26 @@ def calibration_table(run):
 
 # Plot data
 
+def check_figure(folder, name, value, tolerance):
+    """Fail when a plotted figure differs from the one that the bench printed."""
+    printed = read_figures(Path(folder) / "post.log")
+    if name not in printed:
+        raise DataError(f"{folder}/post.log: no figure {name}")
+    if abs(printed[name] - value) > tolerance:
+        raise DataError(f"{folder}: {name} is {value:.6g} from the record but {printed[name]:.6g} in post.log")
+
+
 def ac_curves(spec_folder, bench, corners, midband_hz):
     """Per corner: frequency, |Zt|, midband and -3 dB frequency of one AC bench."""
     curves = {}
     for corner in corners:
-        path = Path(spec_folder) / bench / corner / f"{bench}.txt"
+        folder = Path(spec_folder) / bench / corner
+        path = folder / f"{bench}.txt"
         table = read_table(path)
         frequency = column(table, "frequency", path)
         zt = column(table, "zt", path)
         midband, bandwidth, _ = ac_figures(frequency, zt, midband_hz)
+        check_figure(folder, "bw_mhz", bandwidth / 1e6, 0.01)
         curves[corner] = (frequency, np.abs(zt), midband, bandwidth)
     return curves
 
@@ -437,6 +447,7 @@ def walk_delays(folder):
         if len(rises) == 0:
             raise DataError(f"{path}: no leading edge for the {peak} uA pulse")
         delays[peak] = float(rises[0] - WALK_PULSE_S)
+        check_figure(folder, f"delay_{peak}ua_ns", delays[peak] * 1e9, 1e-3)
     return delays
 
 
@@ -480,6 +491,7 @@ def noise_densities(folder):
         raise DataError(f"{noise_path}: frequencies differ from {ac_path}")
     midband = float(np.exp(np.interp(np.log(FAST_MIDBAND_HZ), np.log(ac_frequency), np.log(zt))))
     input_rms = integrated_rms(frequency, output, *NOISE_BAND_HZ) / midband
+    check_figure(folder, "in_rms_na", input_rms * 1e9, 0.01)
     return frequency, output, output / zt, input_rms
 
 

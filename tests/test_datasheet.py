@@ -9,6 +9,7 @@ from PIL import Image
 
 from measure import benches, datasheet
 from measure.data import DataError
+from measure.signals import ac_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -100,10 +101,14 @@ def make_run(root, values=None):
 
     frequency = np.logspace(5, 10, 101)
     for number, corner in enumerate(CORNERS):
-        write_table(spec / "ac_fast" / corner / "ac_fast.txt", {"frequency": frequency, "zt": first_order(frequency, 30e3, 400e6)})
-        write_table(spec / "ac_slow" / corner / "ac_slow.txt", {"frequency": frequency, "zt": first_order(frequency, 90e3, 150e6)})
-        write_figures(spec / "ac_fast" / corner / "post.log", {"peaking_db": 0.01 * (number + 1)})
-        write_figures(spec / "ac_slow" / corner / "post.log", {"bw_mhz": 150 - number})
+        fast = first_order(frequency, 30e3, 400e6)
+        slow = first_order(frequency, 90e3, (150 - number) * 1e6)
+        write_table(spec / "ac_fast" / corner / "ac_fast.txt", {"frequency": frequency, "zt": fast})
+        write_table(spec / "ac_slow" / corner / "ac_slow.txt", {"frequency": frequency, "zt": slow})
+        fast_bandwidth = ac_figures(frequency, fast, benches.FAST_MIDBAND_HZ)[1]
+        slow_bandwidth = ac_figures(frequency, slow, benches.SLOW_MIDBAND_HZ)[1]
+        write_figures(spec / "ac_fast" / corner / "post.log", {"bw_mhz": fast_bandwidth / 1e6, "peaking_db": 0.01 * (number + 1)})
+        write_figures(spec / "ac_slow" / corner / "post.log", {"bw_mhz": slow_bandwidth / 1e6})
         write_figures(
             spec / "stability" / corner / "post.log",
             {name: -15.0 - number if "inner" in name else 60.0 + number for name, _, _ in datasheet.LOOP_FIGURES},
@@ -115,7 +120,7 @@ def make_run(root, values=None):
             output = step(time, benches.WALK_PULSE_S + delay, benches.WALK_PULSE_S + 3e-9)
             folder = spec / "walk" / corner
             write_table(folder / f"walk_{peak}ua.txt", {"time": time, "v(tdc_lo)": output, "v(vddd)": np.full_like(time, VDD), "cm": np.full_like(time, 0.7)})
-        write_figures(spec / "walk" / corner / "post.log", {"delay_20ua_ns": 0.9, "delay_250ua_ns": 0.6})
+        write_figures(spec / "walk" / corner / "post.log", {f"delay_{peak}ua_ns": delay for peak, delay in zip(benches.WALK_PEAKS_UA, (0.9, 0.8, 0.7, 0.6))})
 
     # function bench at tt: each pulse gives known leading and trailing edges
     time = np.arange(1.6e-6, 2.0e-6, 10e-12)
@@ -128,7 +133,7 @@ def make_run(root, values=None):
     frequency = np.logspace(4, 9, 101)
     write_table(spec / "noise_fast" / "tt" / "noise_fast.txt", {"frequency": frequency, "onoise_spectrum": np.full_like(frequency, 100e-9)})
     write_table(spec / "noise_fast" / "tt" / "noise_ac.txt", {"frequency": frequency, "zt": np.full(frequency.shape, 20e3 + 0j)})
-    write_figures(spec / "noise_fast" / "tt" / "post.log", {"out_rms_uv": 3162.0, "in_rms_na": 158.1})
+    write_figures(spec / "noise_fast" / "tt" / "post.log", {"out_rms_uv": 3162.0, "in_rms_na": 5e-3 * np.sqrt(1e9 - 1e4)})
 
     # calibration: one sample whose search lasts 700 ns
     sample = spec / "calibration" / "tt_sample_1"
@@ -182,7 +187,7 @@ def test_bench_figure_rows_take_each_corner(tmp_path):
     run = make_run(tmp_path)
     rows = datasheet.characteristics(run, tmp_path / "signoff" / "test.toml")
     slow = next(row for row in rows if row[0] == "-3 dB bandwidth" and row[1] == "slow range")
-    assert slow[3:6] == ["148", "150", "150"]
+    assert [float(cell) for cell in slow[3:6]] == pytest.approx([148, 150, 150], rel=0.005)
     inner = next(row for row in rows if row[1] == "fast range" and "inner" in row[0])
     assert inner[3:6] == ["-17", "-15", "-15"]
 
@@ -215,6 +220,7 @@ def test_walk_edge_long_before_the_pulse_is_ignored(tmp_path):
     for peak in benches.WALK_PEAKS_UA:
         output = step(time, 2e-9, 3e-9) + step(time, benches.WALK_PULSE_S + 0.5e-9)
         write_table(tmp_path / f"walk_{peak}ua.txt", {"time": time, "v(tdc_lo)": output, "v(vddd)": np.full_like(time, VDD), "cm": np.zeros_like(time)})
+    write_figures(tmp_path / "post.log", {f"delay_{peak}ua_ns": 0.5 for peak in benches.WALK_PEAKS_UA})
     delays = datasheet.walk_delays(tmp_path)
     assert delays[20] == pytest.approx(0.5e-9, abs=0.01e-9)
 
@@ -282,6 +288,13 @@ def test_garbled_values_row_fails(tmp_path):
     result = run_script(tmp_path, run)
     assert result.returncode == 1
     assert "unparsed value '0.3x'" in result.stderr
+
+
+def test_plot_that_disagrees_with_its_bench_fails(tmp_path):
+    run = make_run(tmp_path)
+    write_figures(run / "spec" / "walk" / "ss_hot" / "post.log", {"delay_20ua_ns": 0.45, "delay_50ua_ns": 0.8, "delay_100ua_ns": 0.7, "delay_250ua_ns": 0.6})
+    with pytest.raises(DataError, match="delay_20ua_ns is 0.9 from the record but 0.45"):
+        datasheet.walk_delays(run / "spec" / "walk" / "ss_hot")
 
 
 def test_missing_record_fails(tmp_path):
