@@ -109,3 +109,12 @@ crossings-page:
 .PHONY: flow
 flow:
 	bash flow/run.sh
+
+# datasheet plots into doc/plots and its tables on stdout, from one sign-off run
+.PHONY: datasheet
+RUN ?= build/signoff/essrx
+RUN_NAME ?= signoff run in $(RUN)
+CORNER_TABLES ?= $(dir $(RUN))crossings $(dir $(RUN))tia
+datasheet:
+	$(PYTHON) -m measure.datasheet $(RUN) --name "$(RUN_NAME)" --plots doc/plots \
+	  $(foreach run,$(CORNER_TABLES),--corner-table $(run))
