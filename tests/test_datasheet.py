@@ -123,8 +123,8 @@ def make_run(root, values=None):
         write_figures(spec / "walk" / corner / "post.log", {f"delay_{peak}ua_ns": delay for peak, delay in zip(benches.WALK_PEAKS_UA, (0.9, 0.8, 0.7, 0.6))})
 
     # function bench at tt: each pulse gives known leading and trailing edges
-    time = np.arange(1.6e-6, 2.0e-6, 10e-12)
     fast, slow = benches.FUNCTION_PULSES
+    time = np.arange(fast["peak_s"] - 100e-9, slow["peak_s"] + 50e-9, 10e-12)
     low = step(time, fast["peak_s"] + 0.9e-9, fast["peak_s"] + 2.5e-9) + step(time, slow["peak_s"] - 0.6e-9, slow["peak_s"] + 5.8e-9)
     high = step(time, fast["peak_s"] + 1.0e-9, fast["peak_s"] + 2.3e-9) + step(time, slow["peak_s"] - 0.3e-9, slow["peak_s"] + 5.3e-9)
     write_table(spec / "function" / "tt" / "function.txt", {"time": time, "v(tdc_lo)": low, "v(tdc_hi)": high, "v(vddd)": np.full_like(time, VDD)})
