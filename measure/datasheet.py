@@ -463,12 +463,14 @@ def pulse_marks(folder):
         stop = pulse["peak_s"] + pulse["after_s"]
         inside = (time >= start) & (time <= stop)
         traces = {}
-        for side in ("lo", "hi"):
+        for side, branch in (("lo", "branch_a"), ("hi", "branch_b")):
             output = column(table, f"v(tdc_{side})", path)
+            analog = column(table, branch, path)
             count, leading, trailing = count_marks(time, output, level, pulse["peak_s"], 2 * pulse["fwhm_s"], pulse["after_s"])
             traces[side] = {
                 "time": time[inside] - pulse["peak_s"],
                 "value": output[inside],
+                "branch": analog[inside],
                 "marks": count,
                 "leading": None if leading is None else leading - pulse["peak_s"],
                 "trailing": None if trailing is None else trailing - pulse["peak_s"],
@@ -541,6 +543,19 @@ def plot_pulses(spec_folder, corner, path, run_name, drawn):
         shape = np.exp(-0.5 * (span / sigma) ** 2)
         top = 2 * pulse["level"]
         axis.fill_between(span * 1e9, 0, shape * top, color="0.85", label="input pulse (shape)")
+
+        # Plot the branch outputs on a second axis in mV. Each DAC shifts its
+        # branch down by the threshold, so each comparator trips near 0 mV.
+        analog_axis = axis.twinx()
+        for side, colour in (("lo", "tab:cyan"), ("hi", "tab:orange")):
+            trace = pulse["traces"][side]
+            branch = "A" if side == "lo" else "B"
+            analog_axis.plot(trace["time"] * 1e9, trace["branch"] * 1e3, color=colour, linewidth=1.0, linestyle="--",
+                             label=f"branch {branch} output")
+        analog_axis.axhline(0.0, color="0.4", linewidth=0.8, linestyle=":", label="comparator trip")
+        analog_axis.set_ylabel("Branch output with its threshold shift (mV)")
+        analog_axis.legend(fontsize=7, loc="center right")
+
         for side, colour, offset in (("lo", "tab:blue", -0.1), ("hi", "tab:red", 0.1)):
             trace = pulse["traces"][side]
             axis.plot(trace["time"] * 1e9, trace["value"], color=colour, linewidth=1.2,

@@ -127,7 +127,8 @@ def make_run(root, values=None):
     time = np.arange(fast["peak_s"] - 100e-9, slow["peak_s"] + 50e-9, 10e-12)
     low = step(time, fast["peak_s"] + 0.9e-9, fast["peak_s"] + 2.5e-9) + step(time, slow["peak_s"] - 0.6e-9, slow["peak_s"] + 5.8e-9)
     high = step(time, fast["peak_s"] + 1.0e-9, fast["peak_s"] + 2.3e-9) + step(time, slow["peak_s"] - 0.3e-9, slow["peak_s"] + 5.3e-9)
-    write_table(spec / "function" / "tt" / "function.txt", {"time": time, "v(tdc_lo)": low, "v(tdc_hi)": high, "v(vddd)": np.full_like(time, VDD)})
+    branch = 0.1 * (np.exp(-0.5 * ((time - fast["peak_s"]) / 0.13e-9) ** 2) + np.exp(-0.5 * ((time - slow["peak_s"]) / 1.3e-9) ** 2))
+    write_table(spec / "function" / "tt" / "function.txt", {"time": time, "v(tdc_lo)": low, "v(tdc_hi)": high, "v(vddd)": np.full_like(time, VDD), "branch_a": branch, "branch_b": branch})
 
     # noise: flat 100 nV/rtHz over a flat 20 kOhm
     frequency = np.logspace(4, 9, 101)
