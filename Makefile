@@ -105,6 +105,20 @@ crossings-page:
 	  echo "## Figures of each run, as the benches printed them"; echo; echo '```'; \
 	  grep -E '^[a-z_]+ [a-z0-9_]+: ' build/crossings/sim.log; echo '```'; } > doc/results/crossings.md
 
+# stock OpenROAD flow of the calibration logic, in build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh
+
+# datasheet plots into doc/plots and its tables on stdout, from one sign-off run
+.PHONY: datasheet
+RUN ?= build/signoff/essrx
+RUN_NAME ?= signoff run in $(RUN)
+CORNER_TABLES ?= $(dir $(RUN))crossings $(dir $(RUN))tia
+datasheet:
+	$(PYTHON) -m measure.datasheet $(RUN) --name "$(RUN_NAME)" --plots doc/plots \
+	  $(foreach run,$(CORNER_TABLES),--corner-table $(run))
+
 # calibration record around the Verilog-A model, outside CI, written to doc/results
 .PHONY: model-record
 MODEL_RECORD := build/model/record
