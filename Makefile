@@ -124,12 +124,11 @@ datasheet:
 MODEL_RECORD := build/model/record
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 MODEL_SEARCHES := 1000
-MODEL_CHECKED := 20
+MODEL_CHECKED := 1000
 model-record: all
 	mkdir -p doc/results $(MODEL_RECORD)
 	for corner in $(MODEL_CORNERS); do \
 	  signoff sim signoff/essrx.toml model --corner $$corner --out $(MODEL_RECORD)/fit_$$corner || exit 1; \
-	  signoff sim signoff/essrx.toml noise_fast --corner $$corner --out $(MODEL_RECORD)/noise_$$corner || exit 1; \
 	done
 	$(PYTHON) -m measure.model record $(MODEL_RECORD) doc/results/model_record.md \
 	  --corners $(MODEL_CORNERS) --searches $(MODEL_SEARCHES) --checked $(MODEL_CHECKED)

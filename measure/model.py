@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from .benches import progress, report
+from .benches import input_noise, progress, report
 from .data import DataError, column, read_table
 from .signals import ac_figures
 
@@ -389,6 +389,48 @@ def simulate_channel(folder, includes):
     return results
 
 
+NOISE_DECK = ROOT / "benches" / "noise_fast.sp"
+NODESET_FILE = "noise_nodeset.inc"
+
+
+def nodesets(path):
+    """.nodeset cards for every plain node voltage that ngspice's 'print all' wrote after op."""
+    if not path.is_file():
+        raise DataError(f"{path}: no operating point")
+    cards = []
+    for line in path.read_text(errors="replace").splitlines():
+        if "=" not in line:
+            continue
+        name, value = (part.strip() for part in line.split("=", 1))
+        # branch currents, device nodes and parameters cannot be set
+        if "#" in name or "(" in name or name.startswith("@") or not name:
+            continue
+        try:
+            volts = float(value)
+        except ValueError:
+            raise DataError(f"{path}: unparsed line {line!r}") from None
+        if not np.isfinite(volts):
+            raise DataError(f"{path}: node {name} at {value}")
+        cards.append(f".nodeset v({name})={volts:.9g}")
+    if not cards:
+        raise DataError(f"{path}: no node voltages")
+    return cards
+
+
+def branch_noise(folder, includes):
+    """Output noise of branch A from 10 kHz to 1 GHz, from the noise_fast deck at this corner.
+
+    ngspice runs .noise only with its own sparse solver, which finds no operating point at
+    ss_cold, so the channel's operating point comes first from the configuration's solver and
+    every node voltage of it is a nodeset of the noise run.
+    """
+    ngspice(folder, "operating_point", compose(DECKS / "operating_point.sp", includes))
+    (folder / NODESET_FILE).write_text("\n".join(nodesets(folder / "operating_point.txt")) + "\n")
+    ngspice(folder, "noise", compose(NOISE_DECK, includes + [folder / NODESET_FILE]))
+    output_rms, _ = input_noise(folder, "noise_ac.txt", "noise_fast.txt")
+    return output_rms
+
+
 def fit_blocks(folder, settings):
     includes = [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]]
     vdd = float(settings["SIGNOFF_VDD"])
@@ -397,7 +439,9 @@ def fit_blocks(folder, settings):
     postamp, dac, branch_cm, volts_per_code = fit_postamp(folder, includes, tia["vcm"], vddd)
     comparator = fit_comparator_block(folder, includes, branch_cm, vddd)
     report("dac_step_mv", volts_per_code * 1e3)
-    return {"tia": tia, "postamp": postamp, "dac": dac, "comparator": comparator}
+    # The model makes no noise; the record draws the comparator input noise from this figure.
+    noise = {"branch_rms": branch_noise(folder, includes)}
+    return {"tia": tia, "postamp": postamp, "dac": dac, "comparator": comparator, "noise": noise}
 
 
 def print_parameters(parameters):
@@ -587,7 +631,7 @@ def record_deck(osdi, parameters, searches, vddd):
 
 
 def corner_inputs(runs, corner):
-    """Fitted parameters of the model bench and the branch noise of noise_fast at one corner."""
+    """Fitted parameters and branch noise of the model bench at one corner."""
     path = runs / f"fit_{corner}" / "spec" / "model" / corner / PARAMETERS_FILE
     if not path.is_file():
         raise DataError(f"{path}: no model parameters (did the model bench run at {corner}?)")
@@ -596,12 +640,11 @@ def corner_inputs(runs, corner):
         step = 2 * parameters["postamp"]["rload"] * parameters["dac"]["lsb"]
         comparator_offset = parameters["comparator"]["voffset"]
         vddd = parameters["dac"]["vddd"]
+        noise = float(parameters["noise"]["branch_rms"])
     except (ValueError, KeyError, TypeError) as error:
         raise DataError(f"{path}: garbled parameters ({error})") from None
-    noise_log = runs / f"noise_{corner}" / "spec" / "noise_fast" / corner / "post.log"
-    noise = echoed(noise_log, ["out_rms_uv"])["out_rms_uv"] * 1e-6
     if not 0 < noise < 0.1:
-        raise DataError(f"{noise_log}: branch noise of {noise:g} V")
+        raise DataError(f"{path}: branch noise of {noise:g} V")
     return parameters, step, comparator_offset, vddd, noise
 
 
@@ -642,6 +685,9 @@ def record_corner(runs, corner, searches, checked, seed):
     disagreements = sum(
         int(np.count_nonzero(simulated[side] != codes[side][:checked])) for side in SIDES
     )
+    # The errors take the logic's own codes wherever a search ran through Icarus.
+    for side in SIDES:
+        codes[side][:checked] = simulated[side]
 
     errors = {side: threshold_errors(codes[side], offsets[side], step, comparator_offset) for side in SIDES}
     return {
@@ -696,19 +742,22 @@ def record_page(results, untrimmed, command, date):
         "",
         "## What was run",
         "",
-        "At each corner, the model bench of signoff/essrx.toml fitted the model, and the noise_fast",
-        "bench gave the .noise estimate of the noise at branch A from 10 kHz to 1 GHz. A comparator",
+        "At each corner, the model bench of signoff/essrx.toml fitted the model and ran the noise_fast",
+        "deck for the .noise estimate of the noise at branch A from 10 kHz to 1 GHz. A comparator",
         "offset and a noise sample per clock cycle were drawn with a fixed seed. Half of the",
         f"offsets are spread evenly over +-{RECORD_SPAN_V * 1e3:.0f} mV and half lie within",
         f"{BOUNDARY_SPREAD_V * 1e3:.1f} mV of a decision boundary of bits 6 to 2, where the 16 quick",
         "votes split. The noise is white and Gaussian, one independent sample per 5 ns clock cycle,",
         "and the comparators' own noise is not in it.",
         "",
-        "The search is the algorithm of the calibration logic, stepped clock edge by clock edge in",
-        "Python around the model's static transfer (DAC step, half cell, comparator offset), because",
-        "the model settles within a clock cycle. The first searches at each corner also ran through",
-        "Icarus (d_cosim) and the compiled model in one ngspice transient with the same offsets and",
-        "noise samples, and their codes are compared with the Python search's.",
+        "Each corner ran its first searches (the column \"Searches through Icarus\" below) in one",
+        "ngspice transient: rtl/calibration.sv in Icarus (d_cosim) around the compiled model, one",
+        "search per slot of 945 clock cycles, with the offsets and noise samples as a table source",
+        "at the comparator inputs. Every search was also stepped clock edge by clock edge in Python,",
+        "as the algorithm of the calibration logic around the model's static transfer (DAC step,",
+        "half cell, comparator offset), which holds because the model settles within a clock cycle.",
+        "The threshold errors take the Icarus run's codes where a search ran there and the Python",
+        "search's elsewhere; the codes of the two are compared below.",
         "",
         "The threshold error is the trip point at the post-amplifier output after calibration with",
         "threshold code 0. Its 3-sigma value is the magnitude of the mean plus three sigma.",
@@ -739,7 +788,7 @@ def record_page(results, untrimmed, command, date):
         "",
         "## Searches",
         "",
-        "| Corner | Mean length (cycles) | Longest (cycles) | Codes at the end of the span | Searches checked in Icarus | Codes that differ |",
+        "| Corner | Mean length (cycles) | Longest (cycles) | Codes at the end of the span | Searches through Icarus | Codes that differ |",
         "|---|---|---|---|---|---|",
     ]
     for result in results:
@@ -765,16 +814,27 @@ def record_main(argv):
     parser.add_argument("--corners", nargs="+", required=True)
     parser.add_argument("--searches", type=int, required=True)
     parser.add_argument("--checked", type=int, required=True)
+    parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--mismatch", type=Path, default=ROOT / "doc" / "results" / "mismatch.md")
     parser.add_argument("--command", default="make model-record")
     options = parser.parse_args(argv)
     if options.searches < 2 or not 0 < options.checked <= options.searches:
         raise DataError("searches must be at least 2 and checked between 1 and searches")
+    if options.jobs < 1:
+        raise DataError("jobs must be at least 1")
 
     untrimmed = untrimmed_offsets(options.mismatch)
+    # One process per corner, each running one single-threaded ngspice.
+    from concurrent.futures import ProcessPoolExecutor
+    with ProcessPoolExecutor(max_workers=min(options.jobs, len(options.corners))) as pool:
+        futures = [
+            pool.submit(record_corner, options.runs, corner, options.searches, options.checked,
+                        RECORD_SEED + number)
+            for number, corner in enumerate(options.corners)
+        ]
+        done = [future.result() for future in futures]
     results = []
-    for number, corner in enumerate(options.corners):
-        result = record_corner(options.runs, corner, options.searches, options.checked, RECORD_SEED + number)
+    for corner, result in zip(options.corners, done):
         report(f"{corner}_three_sigma_mv", result["both"]["three_sigma_mv"])
         report(f"{corner}_worst_mv", result["both"]["worst_mv"])
         report(f"{corner}_disagreements", result["disagreements"])

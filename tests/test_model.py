@@ -296,3 +296,34 @@ def test_corner_inputs_garbled_fails(tmp_path):
     (folder / model.PARAMETERS_FILE).write_text('{"postamp": {"rload": 1200}}')
     with pytest.raises(DataError, match="garbled"):
         model.corner_inputs(tmp_path, "tt")
+
+
+def test_nodesets_keep_plain_nodes(tmp_path):
+    path = tmp_path / "operating_point.txt"
+    path.write_text(
+        "busy = 5.104852e-10\n"
+        "xdut.xtia.firstp = 7.125000e-01\n"
+        "vsupa#branch = -7.500000e-03\n"
+        "@m.xdut.m1[id] = 1.0e-04\n"
+        "cmgate = 5.245670e-01\n"
+    )
+    cards = model.nodesets(path)
+    print(cards)
+    assert cards == [
+        ".nodeset v(busy)=5.104852e-10",
+        ".nodeset v(xdut.xtia.firstp)=0.7125",
+        ".nodeset v(cmgate)=0.524567",
+    ]
+
+
+@pytest.mark.parametrize("text", ["", "firstp = high\n", "firstp = nan\n", "vsupa#branch = 1\n"])
+def test_nodesets_bad_input_fails(tmp_path, text):
+    path = tmp_path / "operating_point.txt"
+    path.write_text(text)
+    with pytest.raises(model.DataError):
+        model.nodesets(path)
+
+
+def test_nodesets_missing_file_fails(tmp_path):
+    with pytest.raises(model.DataError):
+        model.nodesets(tmp_path / "operating_point.txt")

@@ -31,4 +31,4 @@ To run it at one corner, use `signoff sim signoff/essrx.toml model --corner tt -
 
 ## Calibration record
 
-`make model-record` runs the model bench and the noise_fast bench at each locked corner, then `python3 -m measure.model record`, which writes doc/results/model_record.md. The record is a model estimate: it steps the algorithm of the calibration logic in Python around the model's static transfer, and runs the first searches of each corner through Icarus and the compiled model to check the codes (note "CPU time of the searches through Icarus around the model").
+`make model-record` runs the model bench at each locked corner, then `python3 -m measure.model record`, which writes doc/results/model_record.md. The record is a model estimate. At each corner, one ngspice transient runs every search of the record through rtl/calibration.sv in Icarus (d_cosim) around the compiled model, one search per slot of 945 clock cycles, with each corner in its own process. The same searches are also stepped in Python, as the algorithm of the calibration logic around the model's static transfer, and the record lists every code on which the two differ (note "CPU time of the searches through Icarus around the model").

@@ -13,3 +13,7 @@ A run with the clock, the logic and the offsets but no noise took 19,600 time po
 The record steps the algorithm of rtl/calibration.sv clock edge by clock edge in Python (measure/model.py), around the model's static transfer: the DAC step, the half cell and the comparator's offset. The model settles well within a cycle, because the DAC current reaches the comparator through the branch load alone and the comparator's pole lies above 1 GHz at every locked corner, so each edge sees the trial set on the edge before and the noise sample held since the falling edge between them. The first 20 searches of each corner still run through Icarus and the compiled model in one transient, with the same offsets and noise samples, and the record lists every code that differs. In the first check at tt, 10 searches per comparator with 3.38 mV of noise, every code agreed.
 
 A search then takes milliseconds in Python, and the check about 1.3 s a search in ngspice.
+
+## Every search through Icarus
+
+The Python search follows the logic's algorithm but is not the logic, so the record now runs every one of its searches through Icarus and the compiled model as well, with each corner in a process of its own, side by side, and takes the threshold errors from the codes of that run. With the record's offsets, half of them near the decision boundaries, a search costs about 3.8 s of CPU, not 1.3 s: the first 10 and 30 searches of the tt deck took 39 s and 112 s (2026-12-21), so the cost grows linearly with the number of searches and 1000 searches take about an hour at each corner. `make model-record` is outside CI, and its four corners run on four cores at once.
