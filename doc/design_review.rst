@@ -41,7 +41,7 @@ The architecture was reviewed before design work started, by working concrete ca
      - With 3 mV rms of noise at the comparator, 16 votes on the last two bits leave 0.94 mV rms of decision noise, which a noise-free transient cannot show.
      - medium
      - Bits that the first 16 votes do not decide unanimously take 128 votes (0.32 mV rms).
-     - The model record with noise, which comes with the channel model in release 0.3.
+     - make model-record runs 1000 searches per locked corner through the logic in Icarus around the Verilog-A model, with the branch noise of the noise_fast deck at that corner drawn each clock cycle (2.9 to 3.4 mV rms). The 3-sigma threshold error is 1.78 to 1.89 mV and the worst 2.09 mV (doc/results/model_record.md, a model estimate).
    * - DR-7
      - With every tail current set by vref over a resistor, the slow corner loses about 16% of the gain of each resistively loaded stage and the transimpedance rows fail.
      - high
@@ -61,7 +61,7 @@ The architecture was reviewed before design work started, by working concrete ca
      - A fault in top-level wiring cannot move a model fitted from block simulations.
      - medium
      - The fault that must move the model shortens the slow-range shunt resistors in the TIA cell.
-     - Comes with the model in release 0.3.
+     - Two [[fault]] entries of signoff/essrx.toml plant the shortened resistors: one must fail slow_transimpedance on the transistors, the other the project's row model_slow_transimpedance, which refits the model at tt and holds its slow transimpedance to 60 kOhm. On a copy with the fault the model bench at tt fitted 32.6 kOhm (2026-12-21).
    * - DR-11
      - The input common-mode lift of a 250 uA pulse was overstated as 0.75 V. The charge of a 300 ps pulse lifts it by about 60 mV.
      - low
@@ -71,7 +71,7 @@ The architecture was reviewed before design work started, by working concrete ca
      - A trip point 1.5 mV beyond the first trial, with 3 mV rms of noise, gives the wrong majority of 16 votes in about 3% of searches, and the search then ends 3 mV off. A noise-free transient passes.
      - high
      - Every bit stops after 16 votes only when they are unanimous, and otherwise takes 128 votes.
-     - The Icarus bench of the logic (noise-free offsets). The model record with offsets near the boundaries of bits 6 to 2 comes with the model in release 0.3.
+     - The Icarus bench of the logic (noise-free offsets), the cocotb bench's noisy searches, and make model-record, in which half of the 1000 offsets per corner lie within 0.5 mV of a decision boundary of bits 6 to 2; the worst of those ends 1.99 mV off (doc/results/model_record.md).
    * - S-2
      - A fast supply ramp can start the constant-gm reference through capacitive current alone, so a dead start-up circuit would pass a 100 ns ramp.
      - high

@@ -253,7 +253,7 @@ The TIA, the post-amplifier's first stage and each branch with its DAC each carr
 | Whole search, bits 1 and 0 split | 364 | 1.82 us |
 | Whole search, every trial split | 924 | 4.62 us |
 
-Every search of the CI run took 140 cycles. With noise at the comparator the last trials are decided within a few mV of the trip point, so expect bits 1 and 0 to take the long path. Keep the clock running until cal_busy falls, which takes at most 924 cycles after the search starts.
+Every search of the CI run took 140 cycles, because its transient has no noise. With noise at the comparator the trials near the trip point split their votes: in the model record a search took 622 to 650 cycles on average and 812 at most (section "Calibration with noise, a model estimate"). Keep the clock running until cal_busy falls, which takes at most 924 cycles after the search starts.
 
 ### Threshold
 
@@ -262,6 +262,19 @@ The threshold of each comparator, referred to the differential post-amplifier ou
 ## Model and calibration logic
 
 The Verilog-A channel model agrees with the transistors within FILL: model_agreement on the midband transimpedance of both ranges (specification's limit 10%). The self-checking bench of the calibration logic around the model reports FILL: logic_bench failed checks, and the Icarus reset test FILL: logic_reset unknown outputs after reset. The stock OpenROAD flow routes the logic with FILL: flow_violations routing and antenna violations, and its worst setup and hold slack at the slow and fast corners with a 5% derate are FILL: flow_setup_slack ns and FILL: flow_hold_slack ns.
+
+### Calibration with noise, a model estimate
+
+The model record (`make model-record` of commit 3cd34be, 2026-12-21, doc/results/model_record.md) ran 1000 searches per comparator at each locked corner through the calibration logic in Icarus around the Verilog-A model, fitted at that corner with the TIA extracted. Each clock cycle drew a new sample of the branch noise that .noise gives at that corner, and half of the offsets lay within 0.5 mV of a decision boundary of bits 6 to 2. These figures are model estimates, not transistor simulations.
+
+| Corner | Noise at branch A (mV rms) | 3 sigma of the threshold error (mV) | Worst of 2000 (mV) | Mean search (cycles) | Longest search (cycles) |
+|---|---|---|---|---|---|
+| tt | 3.38 | 1.89 | -1.99 | 650 | 812 |
+| ss_hot | 2.96 | 1.78 | 1.66 | 625 | 812 |
+| ss_cold | 2.90 | 1.83 | -1.73 | 622 | 812 |
+| ff_cold | 3.34 | 1.89 | -2.09 | 646 | 812 |
+
+With this noise most trials near the end of a search split their first 16 votes and take 128, so a search takes about 650 cycles (3.2 us) on average and up to 812 in the record. Keep the clock running until cal_busy falls.
 
 ## Layout of the TIA core
 
@@ -276,5 +289,5 @@ The picture was rendered by layout/picture.py (`make layout-png`) from build/gds
 - Every block but the TIA core is simulated as a schematic with estimated wire loads.
 - The DAC step moves with the corner (-0.25% at tt, -1.29% at ss_hot and +0.81% at ff_cold in the DAC step jig of 2026-12-21 with the schematic TIA, design note "DAC step over corners"), so a 60 mV threshold can sit up to 0.8 mV from its nominal level.
 - The untrimmed offset sigma is 9.5 to 9.8 mV at tt. An offset beyond +34.5 mV on the high comparator at code 40 clamps its DAC and raises cal_sat.
-- The calibration figures come from a noise-free transient. The channel's noise at the comparator input (3.4 mV rms at branch A by .noise at tt, in the table above) adds to the trimmed error and is not in its figures.
+- The calibration figures of the transistor benches come from a noise-free transient. The channel's noise at the comparator input (3.4 mV rms at branch A by .noise at tt, in the table above) adds to the trimmed error; its effect is given only as a model estimate, in the section "Calibration with noise, a model estimate".
 - Walk is not compensated in this release.
