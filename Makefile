@@ -81,13 +81,16 @@ clean:
 .PHONY: layout layout-png
 
 # draw the TIA core into build/gds/tia.gds
+# The kit's PCell library writes its preprocessed modules under the temporary folder and
+# deletes them, so each tree gives KLayout a folder of its own (note "Layout builds side by side").
+KLAYOUT_TMP = $(CURDIR)/build/tmp
 layout:
-	mkdir -p build/gds
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia.py
+	mkdir -p build/gds $(KLAYOUT_TMP)
+	TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/tia.py
 
 # picture of the drawn core for the documents
 layout-png: layout
-	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
+	TMPDIR=$(KLAYOUT_TMP) KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/picture.py
 
 # crossed corners outside CI, written to doc/results
 .PHONY: crossings crossings-page
