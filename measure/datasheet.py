@@ -56,6 +56,19 @@ CHARACTERISTICS = (
     ("row", "model_agreement", "Model against transistors, midband transimpedance", "both ranges", None),
 )
 
+# Rows that no transistor bench makes: what the figure was taken from, and over what.
+# The logic and flow benches run no corner, and signoff files their figures under tt.
+ROW_SOURCES = {
+    "model_agreement": (None, "Verilog-A model against TIA extracted, rest schematic"),
+    "model_slow_transimpedance": (None, "Verilog-A model fitted to TIA extracted, rest schematic"),
+    "logic_bench": ("no corner", "logic simulation in Icarus"),
+    "logic_reset": ("no corner", "logic simulation in Icarus"),
+    "search_cases": ("no corner", "logic simulation in Icarus"),
+    "flow_violations": ("slow and fast Liberty", "stock OpenROAD flow"),
+    "flow_setup_slack": ("slow and fast Liberty", "stock OpenROAD flow"),
+    "flow_hold_slack": ("slow and fast Liberty", "stock OpenROAD flow"),
+}
+
 CHARACTERISTICS_HEADER = ("Parameter", "Conditions", "Over", "Min", "Typ", "Max", "Unit", "Limit", "Simulated")
 
 # Loop figures of the stability bench: (figure, loop, unit)
@@ -329,6 +342,9 @@ def row_cells(name, parameter, conditions, entries, specs, table, drawn):
     else:
         where = f"{corners} corners"
     netlist = netlist_label({entry["netlist"] for entry in entries}, drawn)
+    if name in ROW_SOURCES:
+        over, netlist = ROW_SOURCES[name]
+        where = over or where
     return [parameter, conditions, where, number(least), number(typical), number(greatest), unit, limit, netlist]
 
 

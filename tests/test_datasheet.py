@@ -184,6 +184,16 @@ def test_characteristics_row_in_both_orders(tmp_path, order):
     assert model[2] == "not measured"
 
 
+def test_model_row_says_it_is_the_model(tmp_path):
+    places = [("tt", 0.31), ("ss_hot", 0.29), ("ff_cold", 0.33)]
+    run = make_run(tmp_path, {"model_agreement": places})
+    rows = datasheet.characteristics(run, tmp_path / "signoff" / "test.toml")
+    model = next(row for row in rows if row[0].startswith("Model against"))
+    print("model row:", model)
+    assert model[2:6] == ["3 corners", "0.29", "0.31", "0.33"]
+    assert model[8] == "Verilog-A model against TIA extracted, rest schematic"
+
+
 def test_bench_figure_rows_take_each_corner(tmp_path):
     run = make_run(tmp_path)
     rows = datasheet.characteristics(run, tmp_path / "signoff" / "test.toml")
