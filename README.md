@@ -23,51 +23,55 @@ Each input (inp, inn) carries the kit's analog pad cell sg13g2_IOPadAnalog in ev
 
 ## Results
 
-The figures below come from one `.ci/run` (`make check`) in a clean clone of commit bb170e1 on 2026-12-21, with an empty HOME; the whole run took 1420 s of wall time on 8 cores (23.7 minutes), with the three configurations side by side: essrx 1398 s, crossings 547 s, tia 60 s. The TIA core is simulated from its extracted layout (capacitance only) in every row, every other block as a schematic with estimated wire loads, although signoff's status column says "on the schematic" for every row (a 'tool:' row in signoff/pending). A run whose failures are all on the pending list ends SIGNOFF OPEN, which is not a sign-off.
+The figures below come from one `.ci/run` (`make check`) in a clean clone of commit f0839cc on 2026-12-21, with an empty HOME; the whole run took 1552 s of wall time on 8 cores (25.9 minutes), with the three configurations side by side: essrx 1496 s, crossings 508 s, tia 74 s. All three ended SIGNOFF PASS. The TIA core is simulated from its extracted layout (capacitance only) in every transistor row, every other block as a schematic with estimated wire loads, although signoff's status column says "on the schematic" for every row (a 'tool:' row in signoff/pending). The model rows compare the Verilog-A model with that same channel; the logic and flow rows run at no corner of the channel. doc/datasheet.md presents the same run as a user guide.
 
-### Locked corners (signoff/essrx.toml, SIGNOFF OPEN)
+### Locked corners (signoff/essrx.toml, SIGNOFF PASS)
 
 Each figure at each corner, read from build/signoff/essrx/spec/values.csv of that run; the threshold error is the worst of the five fixed-seed mismatch samples at the corner.
 
 | Row | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Fast bandwidth (MHz, at least 250) | 392.8 | 309.4 | 375.7 | 430.1 |
+| Fast bandwidth (MHz, at least 250) | 392.8 | 309.4 | 375.8 | 430.2 |
 | Fast Zt (kOhm, at least 20) | 32.43 | 30.03 | 32.18 | 34.27 |
 | Slow Zt (kOhm, at least 60) | 94.6 | 87.75 | 93.22 | 100 |
-| Lowest phase margin (deg, at least 50) | 59.37 | 64.35 | 53.46 | 59.99 |
+| Lowest phase margin (deg, at least 50) | 59.38 | 64.36 | 53.47 | 60 |
 | Threshold error, worst of 5 samples (mV, at most 3) | 1.664 | 2.167 | 1.499 | 1.411 |
-| Walk (ns, at most 1.5) | 0.3162 | 0.4015 | 0.3552 | 0.2743 |
+| Walk (ns, at most 1.5) | 0.3161 | 0.4015 | 0.3552 | 0.2742 |
 | Marks (of 8) | 8 | 8 | 8 | 8 |
-| Start-up settling (us, at most 5) | 0.5215 | 0.3517 | 0.4895 | 0.2267 |
+| Start-up settling (us, at most 5) | 0.5216 | 0.347 | 0.4892 | 0.2263 |
+| Model against transistors, midband Zt of both ranges (%, at most 10) | 0.3127 | 0.3349 | 0.3259 | 0.2829 |
 | Noise (nA, at most 250) | 104.2 |  |  |  |
 | Supply power (mW, at most 24) | 9.081 |  |  |  |
 | Jitter (ps, at most 110, stretch) | 54.58 |  |  |  |
 
-signoff's table of the same run, with the worst value of each row and the rows of release 0.3 that are not built (not measured, listed in signoff/pending):
+The cocotb bench of the logic reported 0 failed checks and the reset test 0 unknown outputs; the stock OpenROAD flow gave 0 violations, 0.6116 ns of setup slack and 0.0925 ns of hold slack. The four planted faults of essrx (the drawn fast-switch phase, the slow shunt length against the transistors and against the refitted model, and the search polarity) were each caught, and the tia configuration's input-pair finger fault too.
+
+signoff's table of the same run, with the worst value of each row:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fast range -3 dB bandwidth at the post-amplifier output | at least 250 | 309.38 | MHz | ss_hot | 309.38 | 430.11 | met on the schematic |
-| Fast range midband differential transimpedance at the post-amplifier output | at least 20 | 30.031 | kOhm | ss_hot | 30.031 | 34.269 | met on the schematic |
+| Fast range -3 dB bandwidth at the post-amplifier output | at least 250 | 309.41 | MHz | ss_hot | 309.41 | 430.17 | met on the schematic |
+| Fast range midband differential transimpedance at the post-amplifier output | at least 20 | 30.033 | kOhm | ss_hot | 30.033 | 34.271 | met on the schematic |
 | Slow range midband differential transimpedance at the post-amplifier output | at least 60 | 87.747 | kOhm | ss_hot | 87.747 | 100.02 | met on the schematic |
-| Fast range output noise to 1 GHz divided by midband transimpedance (.noise estimate) | at most 250 | 104.19 | nA | tt | 104.19 | 104.19 | met on the schematic |
-| Lowest phase margin of the differential and common-mode loops in both ranges | at least 50 | 53.458 | deg | ss_cold | 53.458 | 64.345 | met on the schematic |
-| Threshold error of both comparators after calibration, at the post-amplifier output | at most 3 | 2.1669 | mV | ss_hot sample 4 | 0.41999 | 2.1669 | met on the schematic |
-| Fast range leading-edge walk from 20 uA to 250 uA peak at a 40 mV threshold | at most 1.5 | 0.40154 | ns | ss_hot | 0.27426 | 0.40154 | met on the schematic |
+| Fast range output noise to 1 GHz divided by midband transimpedance (.noise estimate) | at most 250 | 104.17 | nA | tt | 104.17 | 104.17 | met on the schematic |
+| Lowest phase margin of the differential and common-mode loops in both ranges | at least 50 | 53.47 | deg | ss_cold | 53.47 | 64.356 | met on the schematic |
+| Threshold error of both comparators after calibration, at the post-amplifier output | at most 3 | 2.1669 | mV | ss_hot sample 4 | 0.42028 | 2.1669 | met on the schematic |
+| Fast range leading-edge walk from 20 uA to 250 uA peak at a 40 mV threshold | at most 1.5 | 0.40146 | ns | ss_hot | 0.27424 | 0.40146 | met on the schematic |
 | Supply power of both supplies | at most 24 | 9.081 | mW | tt | 9.081 | 9.081 | met on the schematic |
 | Timing marks produced in both ranges at the typical corner (of 8) | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
 | Timing marks produced in both ranges at every corner (of 8) | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
-| Settling after a supply ramp: bias, common-mode loops and both comparators | at most 5 | 0.5215 | us | tt | 0.22671 | 0.5215 | met on the schematic |
-| Verilog-A model against the transistors: midband transimpedance, both ranges | at most 10 |  | % |  |  |  | not measured |
-| Self-checking bench of the calibration logic around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Stock OpenROAD flow of the calibration logic: routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Settling after a supply ramp: bias, common-mode loops and both comparators | at most 5 | 0.52158 | us | tt | 0.22634 | 0.52158 | met on the schematic |
+| Verilog-A model against the transistors: midband transimpedance, both ranges | at most 10 | 0.33494 | % | ss_hot | 0.2829 | 0.33494 | met on the schematic |
+| Self-checking bench of the calibration logic around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Stock OpenROAD flow of the calibration logic: routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 0.6116 | ns | tt | 0.6116 | 0.6116 | met |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.0925 | ns | tt | 0.0925 | 0.0925 | met |
 | Untrimmed threshold offset at the post-amplifier output, beside the trimmed error | no limit | -16.5 | mV | tt sample 1 | -24 | 16.5 | measured on the schematic (stretch) |
-| Jitter at SNR 10, estimated from .noise and slew | at most 110 | 54.579 | ps | tt | 54.579 | 54.579 | met on the schematic (stretch) |
+| Jitter at SNR 10, estimated from .noise and slew | at most 110 | 54.576 | ps | tt | 54.576 | 54.576 | met on the schematic (stretch) |
 | Icarus bench of the search: offsets over the span, split votes near the first trial, unknown samples, threshold pins with the clock stopped | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Settling after a 1 ms supply ramp, with every bias line at its operating point | at most 5 | 0 | us | tt | 0 | 0 | met on the schematic |
+| Slow range midband transimpedance of the model refitted from the block simulations | at least 60 | 94.788 | kOhm | tt | 94.788 | 94.788 | met on the schematic |
 
 ### Crossed corners (signoff/crossings.toml, SIGNOFF PASS)
 
@@ -75,20 +79,20 @@ ss with bcs passives at 105 C and -40 C (ss_hot_bcs, ss_cold_bcs), ff at 105 C a
 
 | Row | ss_hot_bcs | ss_cold_bcs | ff_hot_low | ff_cold_wcs | sf_cold_low | vdda_low | vddd_low |
 |---|---|---|---|---|---|---|---|
-| Fast bandwidth (MHz, at least 250) | 361.9 | 442.7 | 360.7 | 328.1 | 448.7 |  |  |
+| Fast bandwidth (MHz, at least 250) | 362 | 442.7 | 360.8 | 328.1 | 448.7 |  |  |
 | Fast Zt (kOhm, at least 20) | 23.69 | 25.32 | 23.85 | 43.62 | 26.56 |  |  |
 | Slow Zt (kOhm, at least 60) | 69.13 | 73.31 | 69.7 | 127.6 | 77.35 |  |  |
-| Lowest phase margin (deg, at least 50) | 64.72 | 53.73 | 65.27 | 62.28 | 54.87 |  |  |
+| Lowest phase margin (deg, at least 50) | 64.73 | 53.74 | 65.28 | 62.28 | 54.88 |  |  |
 | Marks (of 8) |  |  |  |  |  | 8 | 8 |
-| Start-up settling (us, at most 5) |  |  |  |  |  | 0.3648 | 0.8764 |
+| Start-up settling (us, at most 5) |  |  |  |  |  | 0.3608 | 0.8767 |
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fast range -3 dB bandwidth at the post-amplifier output | at least 250 | 328.06 | MHz | ff_cold_wcs | 328.06 | 448.67 | met on the schematic |
-| Fast range midband differential transimpedance at the post-amplifier output | at least 20 | 23.691 | kOhm | ss_hot_bcs | 23.691 | 43.619 | met on the schematic |
+| Fast range -3 dB bandwidth at the post-amplifier output | at least 250 | 328.09 | MHz | ff_cold_wcs | 328.09 | 448.71 | met on the schematic |
+| Fast range midband differential transimpedance at the post-amplifier output | at least 20 | 23.692 | kOhm | ss_hot_bcs | 23.692 | 43.622 | met on the schematic |
 | Slow range midband differential transimpedance at the post-amplifier output | at least 60 | 69.129 | kOhm | ss_hot_bcs | 69.129 | 127.56 | met on the schematic |
-| Lowest phase margin of the differential and common-mode loops in both ranges | at least 50 | 53.729 | deg | ss_cold_bcs | 53.729 | 65.27 | met on the schematic |
-| Settling after a supply ramp: bias, common-mode loops and both comparators | at most 5 | 0.87643 | us | vddd_low | 0.36482 | 0.87643 | met on the schematic |
+| Lowest phase margin of the differential and common-mode loops in both ranges | at least 50 | 53.74 | deg | ss_cold_bcs | 53.74 | 65.278 | met on the schematic |
+| Settling after a supply ramp: bias, common-mode loops and both comparators | at most 5 | 0.87674 | us | vddd_low | 0.36084 | 0.87674 | met on the schematic |
 | Timing marks produced in both ranges at every corner (of 8) | at least 8 | 8 |  | vdda_low | 8 | 8 | met on the schematic |
 
 ### Drawn TIA core (signoff/tia.toml, SIGNOFF PASS)
@@ -97,14 +101,27 @@ DRC (zero errors in the kit's deck), LVS (a match), extraction, the fast bandwid
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Fast range -3 dB bandwidth of the drawn and extracted TIA core alone, loaded by the post-amplifier input | at least 250 | 399.98 | MHz | ss_hot | 399.98 | 589.92 | met |
+| Fast range -3 dB bandwidth of the drawn and extracted TIA core alone, loaded by the post-amplifier input | at least 250 | 400.01 | MHz | ss_hot | 400.01 | 589.97 | met |
 
 ![TIA core layout](doc/tia_layout.png)
 
 ### Records outside CI
 
+- doc/results/model_record.md (`make model-record` of commit 3cd34be, 2026-12-21, a model estimate): 1000 searches per comparator at each locked corner through the logic in Icarus around the Verilog-A model, with the branch noise of .noise at that corner (2.90 to 3.38 mV rms) drawn each clock cycle and half of the offsets within 0.5 mV of a decision boundary of bits 6 to 2. The 3-sigma threshold error is 1.78 to 1.89 mV and the worst of 2000 searches 2.09 mV (ff_cold); searches took 622 to 650 cycles on average and 812 at most, and the Python search of the same offsets and noise gave the same code in every search.
 - doc/results/mismatch.md (the runs and measurement step of `make mismatch`, 2026-12-21, on the cells of the final run, TIA core extracted; the make was stopped after its two offset runs to free the cores, and the calibration run and the measurement step were then started by hand with the recipe's commands): untrimmed offset sigma 9.50 mV (low comparator) and 9.82 mV (high) at tt, 8.29 and 8.58 mV at ss_hot, over 100 seeds each, with the TIA, post-amplifier stage one and the branches and DAC each 25 to 35% of the variance. Over 30 calibration seeds at tt the worst threshold error is 2.14 mV, with residual means of +0.10 and +0.02 mV.
 - doc/results/crossings.md (`make crossings`, 2026-12-21, commit 5a782ea, TIA core extracted): the crossings before the branch loads were lengthened; the table above is the final run's.
+
+## What changed in release 0.3
+
+- The Verilog-A channel model (model/essrx.va, guide in model/README.md) describes the TIA as a second-order transimpedance with an output limit in each range, the post-amplifier as a gain with two poles, each DAC as a code-controlled current into its branch and each comparator as a tanh gain stage with one pole and an input offset. The command bench model fits every parameter at the corner of its run from block simulations through signoff's header and netlist (TIA core extracted), then compiles the model with OpenVAF and compares its midband transimpedance in both ranges with the transistor channel's, as the row model_agreement. It also makes the channel's branch noise with .noise for the model record, from a nodeset of the operating point that KLU finds (note "No operating point for the noise run at ss_cold").
+- `make model-record` runs 1000 searches per comparator at each locked corner through the calibration logic in Icarus around the compiled model, with noise drawn each clock cycle and half of the offsets near the decision boundaries of bits 6 to 2, and writes doc/results/model_record.md, a model estimate.
+- The calibration logic has a reset synchroniser: rst_n clears two flops asynchronously, and the second one resets every other flop and is released on the clock (note "Reset synchroniser of the calibration logic").
+- tests/logic holds a self-checking cocotb bench of the logic around behavioural comparators with offset and noise and a DAC with the model's LSB, and a reset test in Icarus. Both run as the command bench logic (rows logic_bench and logic_reset; note "Testbench and reset test of the calibration logic").
+- flow/ runs the kit's stock OpenROAD flow on rtl/calibration.sv with the 200 MHz clock, the slow and fast corners and a 5% derate, as the command bench flow (rows flow_violations, flow_setup_slack and flow_hold_slack; note "OpenROAD flow of the calibration logic").
+- Two planted faults are new in signoff/essrx.toml: the slow-range shunt resistors drawn at a third of their length, which must fail slow_transimpedance on the transistors and, as a second entry, the project's row model_slow_transimpedance of the refitted model at tt; and a trial bit kept on the wrong comparator polarity, which must fail logic_bench.
+- doc/datasheet.md is the user guide of the IP, with plots in doc/plots made by measure/datasheet.py (`make datasheet`) from a run's records.
+- The logic clock of the calibration and function benches comes from a pulse source for its first 150 cycles and a smooth behavioural source after them, which roughly halved the calibration bench's CPU time (note "CPU time of the calibration run").
+- Each tree's KLayout gets a temporary folder of its own, because the kit's PCell library preprocesses into fixed file names there and three faults now rebuild the layout side by side (note "Layout builds side by side").
 
 ## What changed in release 0.2
 
@@ -118,7 +135,7 @@ DRC (zero errors in the kit's deck), LVS (a match), extraction, the fast bandwid
 
 ## Where the design departs from the plan
 
-Every row of the specification that is built is met at every locked corner and every crossing in the run above. Several of the plan's own aims are not met yet; each stands in signoff/pending with its figure and has a note in doc/notes.
+Every row of the specification is built and met at every locked corner and every crossing in the run above. Several of the plan's own aims are not met yet; each stands in signoff/pending with its figure and has a note in doc/notes.
 
 | Item | Plan | Now |
 |---|---|---|
@@ -133,7 +150,7 @@ Every row of the specification that is built is met at every locked corner and e
 
 ## Using the project
 
-You need the tools of the chip machine image: ngspice 45 with d_cosim and Icarus, Icarus Verilog 13, Yosys, KLayout, Magic and Netgen, the ihp-sg13g2 kit under $PDK_ROOT, and the sign-off command `signoff`. Python packages are listed in requirements.txt.
+You need the tools of the chip machine image: ngspice 45 with d_cosim and Icarus, Icarus Verilog 13, Yosys, KLayout, Magic and Netgen, OpenVAF for the Verilog-A model, OpenROAD with the stock OpenROAD flow under $FLOW_HOME, the ihp-sg13g2 kit under $PDK_ROOT, and the sign-off command `signoff`. Python packages, cocotb among them, are listed in requirements.txt.
 
 | Command | What it does |
 |---|---|
@@ -143,6 +160,9 @@ You need the tools of the chip machine image: ngspice 45 with d_cosim and Icarus
 | `make crossings` | Runs the short benches at the crossed corners and writes doc/results/crossings.md. |
 | `make mismatch` | Runs the offset bench over 100 seeds at tt and ss_hot and the calibration bench over 30 seeds at tt, and writes doc/results/mismatch.md. |
 | `make dac-step`, `make cal-on-level` | Long records of release 0.1, outside CI, in doc/results. |
+| `make model-record` | Fits the model at each locked corner and runs 1000 searches per comparator through the logic around it, writing doc/results/model_record.md (about an hour of CPU per corner, four corners side by side). |
+| `make flow` | Runs the stock OpenROAD flow on the calibration logic in build/flow and prints its figures. |
+| `make datasheet RUN=build/signoff/essrx RUN_NAME="..."` | Renders the datasheet's plots into doc/plots from a sign-off run and prints its tables. |
 | `.ci/run` | Installs what CI needs and calls `make check`. |
 
 `signoff` is the project's sign-off tool and the project needs it. It runs the benches at the four locked corners (tt, ss_hot, ss_cold, ff_cold), with fixed-seed mismatch where a row asks for it, and holds every figure to the specification. For the drawn TIA it also runs DRC, LVS and extraction. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row not yet met with its best figure and every part of the specification not built yet.
@@ -152,10 +172,12 @@ You need the tools of the chip machine image: ngspice 45 with d_cosim and Icarus
 | Folder | Contents |
 |---|---|
 | cells/ | One SPICE subcircuit per block (bias, tia, postamp, dac, comparator) and the top level essrx.sp, which only wires them |
+| model/ | The Verilog-A channel model, the subcircuit that wires its blocks, and its guide |
+| flow/ | The script, configuration, SDC and Tcl hooks of the stock OpenROAD flow for the calibration logic |
 | layout/ | The klayout.db script that draws the TIA core, and the script of its picture |
 | rtl/ | The calibration logic in SystemVerilog |
-| benches/ | The ngspice benches, the harness (supplies, APD source, pad cells, loop probes, TDC buffers), the logic fixture, the held-code fixture, and block jigs in benches/jigs |
+| benches/ | The ngspice benches, the harness (supplies, APD source, pad cells, loop probes, TDC buffers), the logic fixture, the held-code fixture, block jigs in benches/jigs, and the model bench's block and record decks in benches/model |
 | measure/ | Python measurement code that the benches and records call |
 | signoff/ | The sign-off configurations (essrx, crossings, tia), the locked limits and the pending list |
-| tests/ | pytest tests, the Icarus bench of the logic and the planted faults |
-| doc/ | The design review table, the records in doc/results, the layout picture and the notes on each design failure |
+| tests/ | pytest tests, the Icarus bench of the logic, the cocotb bench and reset test in tests/logic, and the planted faults |
+| doc/ | The datasheet and its plots, the design review table, the records in doc/results, the layout picture and the notes on each design failure |
