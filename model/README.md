@@ -24,6 +24,7 @@ The model bench (`python3 -m measure.model`, the bench named model in signoff/es
 | gain, f1, f2 | Post-amplifier driven at the TIA's output common mode, loaded by its DACs and comparators | gain at 1 MHz, two poles fitted down to 30% of it |
 | rload, lsb, vcm | The same deck, output resistance of branch A and its level at DAC codes 0 and 127 | rload is the resistance of one side, lsb the step over 2 rload |
 | gain, voffset, fpole | Low comparator at the branch common mode into its TDC buffer, DC sweep of +-5 mV and AC of its preamplifier | tanh fit of the output, one pole fitted down to 50% |
+| branch noise (record only) | The noise_fast deck of the channel, with every node voltage of an operating point found first by the configuration's solver as a nodeset | rms of the .noise output density at branch A from 10 kHz to 1 GHz; the model makes no noise, and the record draws its comparator noise from this figure (note "No operating point for the noise run at ss_cold") |
 
 The bench then compiles model/essrx.va with openvaf, simulates the model and the transistor channel (benches/ac_fast.sp and benches/ac_slow.sp) at the same corner, and prints each range's transimpedance at 10 MHz and zt_error_pct, the larger of the two relative errors. It writes the fitted parameters to model_parameters.json in its run folder.
 
