@@ -13,6 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib import ticker
 
+from . import mismatch
 from .benches import (
     FAST_MIDBAND_HZ,
     FUNCTION_PULSES,
@@ -180,22 +181,15 @@ def read_config(path):
 
 
 def read_figures(path):
-    """Figures that a bench's post-processing printed as 'name = value'."""
-    path = Path(path)
-    if not path.is_file():
-        raise DataError(f"{path}: no such file")
-    figures = {}
-    for line in path.read_text().splitlines():
-        if line.startswith("#") or not line.strip():
-            continue
-        name, equals, text = line.partition(" = ")
-        if not equals:
-            raise DataError(f"{path}: unparsed line {line!r}")
-        try:
-            figures[name.strip()] = float(text)
-        except ValueError:
-            raise DataError(f"{path}: unparsed value in {line!r}") from None
-    return figures
+    """Figures that a bench's post-processing printed as 'name = value'.
+
+    The mismatch record's reader parses them; a post script that stopped with an
+    error line is a garbled record here.
+    """
+    try:
+        return mismatch.read_figures(path)
+    except mismatch.FailedSample as error:
+        raise DataError(f"{path}: the post script stopped: {error}") from None
 
 
 def figure(spec_folder, bench, corner, name):

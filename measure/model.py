@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from .benches import input_noise, progress, report
+from .benches import input_noise, progress, read_operating_point, report
 from .data import DataError, column, read_table
 from .signals import ac_figures
 
@@ -395,22 +395,13 @@ NODESET_FILE = "noise_nodeset.inc"
 
 def nodesets(path):
     """.nodeset cards for every plain node voltage that ngspice's 'print all' wrote after op."""
-    if not path.is_file():
-        raise DataError(f"{path}: no operating point")
     cards = []
-    for line in path.read_text(errors="replace").splitlines():
-        if "=" not in line:
-            continue
-        name, value = (part.strip() for part in line.split("=", 1))
+    for name, volts in read_operating_point(path).items():
         # branch currents, device nodes and parameters cannot be set
         if "#" in name or "(" in name or name.startswith("@") or not name:
             continue
-        try:
-            volts = float(value)
-        except ValueError:
-            raise DataError(f"{path}: unparsed line {line!r}") from None
         if not np.isfinite(volts):
-            raise DataError(f"{path}: node {name} at {value}")
+            raise DataError(f"{path}: node {name} at {volts}")
         cards.append(f".nodeset v({name})={volts:.9g}")
     if not cards:
         raise DataError(f"{path}: no node voltages")
