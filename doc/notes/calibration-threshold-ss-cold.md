@@ -1,5 +1,7 @@
 # Threshold error at ss_cold after the TIA resize
 
+Superseded by the section "With the final TIA core (release 0.2)" of the note "DAC step over corners", after which the worst of the 20 locked samples is 2.17 mV.
+
 ## Symptom
 
 With the resized TIA drawn by layout/tia.py of commit 276c75a (before its tracks were respaced) and extracted and the kit's pad cells in the harness, the calibration bench gave a threshold error of 3.014 mV at ss_cold, sample 1, against the specification's 3 mV (`signoff sim signoff/essrx.toml calibration --corner ss_cold --samples 2 -j 2`, 2026-12-21). Sample 2 gave 2.457 mV. Both are the high comparator's residuals: its rising trip lay at 57.95 mV and its falling trip at 56.02 mV above the zero-input level, against 60 mV for code 40. The low comparator's residuals were -0.72 and -1.74 mV. At tt, sample 1 gave 2.20 mV (high comparator, -2.20 mV), and at ff_cold samples 1 and 2 gave at most 1.41 mV.

@@ -1,5 +1,7 @@
 # Post-amplifier gain over corners
 
+Superseded by the note "Post-amplifier gain spread beyond 10%", whose last section gives the gain of the current cells over every corner. This note keeps the change to degenerated stages of release 0.1.
+
 ## Symptom
 
 In the whole channel the post-amplifier gain at 10 MHz (branch A output over TIA output) was 4.16 at tt, 3.40 at ss_hot, 2.98 at ss_cold and 4.96 at ff_cold. The ac_fast bench gave 19.1 kOhm and ac_slow 56.8 kOhm at ss_cold, below the specification's 20 and 60 kOhm.

@@ -1,5 +1,7 @@
 # TIA fast-range bandwidth short
 
+Superseded by the note "Strength of the gmf loop", which sets the gmf pair of the current core from a recorded sweep. This note keeps the first cut of release 0.1.
+
 With a strong gmf pair (100 uA tail, 0.89 mS per side), the AC jig at tt in the fast range gave
 5.55 kOhm but only 300 MHz of bandwidth, against a target of 480 MHz. The Tian deck showed the outer
 loop with a DC gain of 20.3 dB (about 10), a first pole near 21 MHz and a crossover at 222 MHz.

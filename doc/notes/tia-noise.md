@@ -1,5 +1,7 @@
 # TIA input noise above the aim
 
+Superseded by the release 0.2 sizing (note "Strength of the gmf loop"), after which noise_fast gives about 104 nA at tt. This note keeps the first cut of release 0.1.
+
 The noise jig (.noise with .options sparse, fast range, output noise from 10 kHz to 1 GHz divided by
 the 10 MHz transimpedance) gave 162 nA rms at tt and 154 nA rms at ss_hot, against an aim of 80 nA.
 This is still well within the channel limit of 250 nA, but the post-amplifier's share is not in

@@ -1,0 +1,32 @@
+# Release history
+
+The results of the current release are in the datasheet. This page lists what each release changed, newest first.
+
+## Release 0.3
+
+- The Verilog-A channel model (model/essrx.va, guide in model/README.md) describes the TIA as a second-order transimpedance with an output limit in each range, the post-amplifier as a gain with two poles, each DAC as a code-controlled current into its branch and each comparator as a tanh gain stage with one pole and an input offset. The command bench model fits every parameter at the corner of its run from block simulations through signoff's header and netlist (TIA core extracted), then compiles the model with OpenVAF and compares its midband transimpedance in both ranges with the transistor channel's, as the row model_agreement. It also makes the channel's branch noise with .noise for the model record, from a nodeset of the operating point that KLU finds (note "No operating point for the noise run at ss_cold").
+- `make model-record` runs 1000 searches per comparator at each locked corner through the calibration logic in Icarus around the compiled model, with noise drawn each clock cycle and half of the offsets near the decision boundaries of bits 6 to 2, and writes doc/results/model_record.md, a model estimate.
+- The calibration logic has a reset synchroniser. rst_n clears two flops asynchronously, and the second one resets every other flop and is released on the clock (note "Reset synchroniser of the calibration logic").
+- tests/logic holds a self-checking cocotb bench of the logic around behavioural comparators with offset and noise and a DAC with the model's LSB, and a reset test in Icarus. Both run as the command bench logic (rows logic_bench and logic_reset).
+- flow/ runs the kit's stock OpenROAD flow on rtl/calibration.sv with the 200 MHz clock, the slow and fast corners and a 5% derate, as the command bench flow (rows flow_violations, flow_setup_slack and flow_hold_slack).
+- Two planted faults are new in signoff/essrx.toml. The slow-range shunt resistors drawn at a third of their length must fail slow_transimpedance on the transistors and, as a second entry, the project's row model_slow_transimpedance of the refitted model at tt. A trial bit kept on the wrong comparator polarity must fail logic_bench.
+- doc/datasheet.md is the user guide of the IP, with plots in doc/plots made by measure/datasheet.py (`make datasheet`) from a run's records.
+- The logic clock of the calibration and function benches comes from a pulse source for its first 150 cycles and a smooth behavioural source after them, which roughly halved the calibration bench's CPU time (note "CPU time of the calibration run").
+- Each tree's KLayout gets a temporary folder of its own, because the kit's PCell library preprocesses into fixed file names there and three faults rebuild the layout side by side (note "Layout builds side by side").
+
+## Release 0.2
+
+- The channel carries the spread of the kit's rppd as margin. The TIA's shunt sets went from 6 and 18 kOhm per side to 7 and 20.5 kOhm, stage two from 1.4 to 2 mA, and the gmf pair was set at 12 uA by a recorded sweep of its current (note "Strength of the gmf loop").
+- The harness puts the kit's analog pad cell sg13g2_IOPadAnalog on both inputs, with its clamps on a 3.3 V iovdd, and a 31 fF estimate of each bond pad. It holds nodesets of the two bias lines and of each DAC's switch level. The operating points at the cold slow corners are traps of Newton's path, not second states, and each solver lost some of them, so each configuration names its solver: KLU for essrx, tia and the records, the default sparse solver for the crossings (note "No operating point at ss, -40 C, 1.08 V with bcs passives").
+- The TIA core is drawn by layout/tia.py from the sizes in cells/tia.sp, around a common-centroid input pair, DRC and LVS clean. Its three loops leave the cell at pin pairs (outp and fbp, firstp and gmfp, cmout and cmgate). The top level cells/essrx.sp joins each pair, and the bench harness joins them through zero-volt probes, so the stability bench can break each loop while the drawn core holds no ideal element.
+- A drawn 9.4 fF MIM capacitor across each fast shunt resistor holds the outer loop's phase margin at the cold corners, and the stage-one loads went from 360u to 300u, which keeps stage two out of triode at ff, -40 C, 1.32 V (notes "Phase margin at the cold corners" and "Stage two of the TIA in triode at ff, -40 C, 1.32 V").
+- The post-amplifier's stage-one pair was made longer and larger for offset, the DAC replica sink was cascoded, the branch loads were lengthened to centre the DAC step at tt, and the DAC drivers became one subcircuit.
+- The calibration and function benches let the step grow where nothing switches and stop the clock after the search, the walk bench stops 5 ns after its pulse, and the startup bench starts its 1 ms ramp at 0.15 V, above a step in the pad cell's diode model.
+- Two configurations are new. signoff/crossings.toml, the project's own, holds the corners that the locked set does not cross, and signoff/tia.toml holds the drawn core against its locked limits. make check runs the three side by side. Two records are new: `make crossings` writes doc/results/crossings.md and `make mismatch` writes doc/results/mismatch.md.
+
+## Release 0.1
+
+- The whole channel on first-cut sg13_lv transistors: cells/bias.sp, tia.sp, postamp.sp, dac.sp and comparator.sp, wired by cells/essrx.sp.
+- The calibration logic rtl/calibration.sv acts in ngspice through d_cosim and Icarus. A bit decides after 16 votes only when they are unanimous and otherwise takes a majority of 128, and the DAC codes and cal_sat follow the threshold pins with the clock stopped.
+- A bench for every transistor row, measurement code with pytest tests, signoff/essrx.toml with the planted switch-phase fault, `make typical`, `make check` and .ci/run.
+- Records outside CI: `make dac-step` and `make cal-on-level`.
