@@ -75,6 +75,18 @@ XSslowpp slowp rangeb inn vdda sg13_lv_pmos w=32u l=0.13u ng=2 as=8.16p ad=8.16p
 XSslownn slown range inp vssa sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ little help at 0.75 V, kept for lower common modes
 XSslownp slown rangeb inp vdda sg13_lv_pmos w=32u l=0.13u ng=2 as=8.16p ad=8.16p ps=49.02u pd=49.02u $ 211 Ohm with the nmos at tt, 1.0% of 20.5 kOhm
 
+* input clamp
+XMcp inp clampp vssa vssa sg13_lv_nmos w=80u l=0.13u ng=16 as=14.45p ad=14.45p ps=90.78u pd=90.78u $ trial
+XMcn inn clampn vssa vssa sg13_lv_nmos w=80u l=0.13u ng=16 as=14.45p ad=14.45p ps=90.78u pd=90.78u $ trial
+XMdp clampp clampref inp vdda sg13_lv_pmos w=32u l=0.13u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ trial
+XMdn clampn clampref inn vdda sg13_lv_pmos w=32u l=0.13u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ trial
+XRcp clampp vssa vssa rppd w=2u l=19.32u b=0 $ trial
+XRcn clampn vssa vssa rppd w=2u l=19.32u b=0 $ trial
+XMq clamptop pbias vdda vdda sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ trial
+XMb clampref clampref clamptop vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trial
+XRq clampref vssa vssa rppd w=1u l=60u b=0 $ trial
+XCq clampref vssa cap_cmim w=16u l=16u $ trial
+
 * range complement
 XMip rangeb range vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives about 70 fF of switch gates
 XMin rangeb range vssa vssa sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives about 70 fF of switch gates

@@ -43,6 +43,7 @@ TWINS = [
     ("Mfp", "Mfn"), ("Rsp", "Rsn"), ("M3a", "M3b"), ("M4a", "M4b"), ("M5p", "M5n"),
     ("Rfastp", "Rfastn"), ("Cfastp", "Cfastn"), ("Rslowp", "Rslown"), ("Sfastpn", "Sfastnn"),
     ("Sfastpp", "Sfastnp"), ("Sslowpn", "Sslownn"), ("Sslowpp", "Sslownp"),
+    ("Mcp", "Mcn"), ("Mdp", "Mdn"), ("Rcp", "Rcn"),
 ]
 
 
@@ -255,22 +256,25 @@ def floorplan(devices):
     tail1_left, tail1_right = halves(devices, "M1t")
     tail2_left, tail2_right = halves(devices, "M2t")
     switches_n = whole(devices, "Sslowpn") + whole(devices, "Sfastpn")
-    switches_p = whole(devices, "Sslowpp") + whole(devices, "Sfastpp")
+    switches_p = whole(devices, "Mdp") + whole(devices, "Sslowpp") + whole(devices, "Sfastpp")
     loads_p = whole(devices, "P1p") + whole(devices, "M5p")
-    resistors = (whole(devices, "Rslowp") + whole(devices, "Rfastp") + whole(devices, "Cfastp") + whole(devices, "R1p")
-                 + whole(devices, "R2p") + whole(devices, "Rsp"))
+    resistors = (whole(devices, "Rcp") + whole(devices, "Rslowp") + whole(devices, "Rfastp") + whole(devices, "Cfastp")
+                 + whole(devices, "R1p") + whole(devices, "R2p") + whole(devices, "Rsp"))
     gmf_left, gmf_right = halves(devices, "Mft")
+    clamp = whole(devices, "Mcp")
 
     # Rows follow the signal so that each net spans few bands.
     return [
-        ("nmos", tail1_left + common_centroid(devices, "M1p", "M1n", "vssa") + tail1_right),
+        ("nmos", clamp + tail1_left + common_centroid(devices, "M1p", "M1n", "vssa") + tail1_right
+         + mirrored(devices, clamp)),
         ("nmos", whole(devices, "Min") + switches_n + tail2_left + gmf_left + interdigitated(devices, "Mfp", "Mfn")
          + interdigitated(devices, "M2p", "M2n") + gmf_right + tail2_right + mirrored(devices, switches_n)),
-        ("pmos", switches_p + whole(devices, "Mip") + mirrored(devices, switches_p)),
-        ("rppd", resistors + whole(devices, "Rr") + mirrored(devices, resistors)),
+        ("pmos", switches_p + whole(devices, "Mb") + whole(devices, "Mip") + whole(devices, "Mq")
+         + mirrored(devices, switches_p)),
+        ("rppd", resistors + whole(devices, "Rq") + whole(devices, "Rr") + mirrored(devices, resistors)),
         ("pmos", loads_p + whole(devices, "Mrp") + interdigitated(devices, "M4a", "M4b") + mirrored(devices, loads_p)),
         ("nmos", whole(devices, "Ccm") + interdigitated(devices, "M3a", "M3b") + whole(devices, "M3t")
-         + whole(devices, "Mrn")),
+         + whole(devices, "Mrn") + whole(devices, "Cq")),
     ]
 
 

@@ -42,6 +42,16 @@ OFFSET_GAIN_SPAN_A = 0.8e-6
 DAC_STEP_HOLD_S = 40e-9
 DAC_STEP_SETTLE_S = 2e-9
 
+# Overload bench (benches/overload.sp): one record per range, pulse peaks in order
+# (small alone, large, small after). Edges before the settling time are not counted.
+OVERLOAD_RANGES = (
+    {"name": "fast", "file": "overload_0.txt", "fwhm_s": 300e-12, "after_s": 10e-9,
+     "peaks_s": (8e-9, 18e-9, 28e-9)},
+    {"name": "slow", "file": "overload_1.txt", "fwhm_s": 3e-9, "after_s": 30e-9,
+     "peaks_s": (15e-9, 45e-9, 75e-9)},
+)
+OVERLOAD_SETTLE_S = 2e-9
+
 # Stability bench (benches/stability.sp): loop, range, injected current
 STABILITY_LOOPS = (
     ("outer", "fast", 2),
@@ -170,6 +180,74 @@ def bench_function(folder):
         energy += window_mean(time, power, start, stop) * (stop - start)
         duration += stop - start
     report("supply_mw", energy / duration * 1e3)
+
+
+def pulse_edges(time, output, level, peaks, before, after, settle):
+    """Leading and trailing edge of each pulse, and the count of every other edge.
+
+    Pulses take their edges in order. A pulse's leading edge is the first unused rise
+    from peak - before to peak + after, and its trailing edge the first fall after it
+    within the same window, so a long mark may end inside the next pulse's window.
+    """
+    rises = [t for t in crossings(time, output, level, 1) if t >= settle]
+    falls = [t for t in crossings(time, output, level, -1) if t >= settle]
+    edges = []
+    for peak in peaks:
+        start, stop = peak - before, peak + after
+        leading = next((t for t in rises if start <= t <= stop), None)
+        if leading is None:
+            raise DataError(f"no leading edge for the pulse at {peak * 1e9:g} ns")
+        trailing = next((t for t in falls if leading < t <= stop), None)
+        if trailing is None:
+            raise DataError(f"no trailing edge for the pulse at {peak * 1e9:g} ns")
+        rises.remove(leading)
+        falls.remove(trailing)
+        edges.append((leading, trailing))
+    return edges, len(rises) + len(falls)
+
+
+def overload_figures(table, path, pulse_set):
+    """Input maximum, extra marks and recovery shift (s) of one range's record."""
+    time = column(table, "time", path)
+    level = logic_level(table, path)
+    settled = time >= OVERLOAD_SETTLE_S
+    inputs = np.concatenate([column(table, f"v({node})", path)[settled] for node in ("inp", "inn")])
+    alone, large, after = pulse_set["peaks_s"]
+
+    extra = 0
+    leading = {}
+    for side in ("lo", "hi"):
+        output = column(table, f"v(tdc_{side})", path)
+        try:
+            edges, others = pulse_edges(
+                time, output, level, pulse_set["peaks_s"], 2 * pulse_set["fwhm_s"],
+                pulse_set["after_s"], OVERLOAD_SETTLE_S,
+            )
+        except DataError as error:
+            raise DataError(f"{path}: {side} comparator: {error}") from None
+        extra += others
+        leading[side] = [edge[0] for edge in edges]
+    shift = (leading["lo"][2] - after) - (leading["lo"][0] - alone)
+    return float(inputs.max()), extra, shift
+
+
+def bench_overload(folder):
+    worst_input = None
+    extra_total = 0
+    worst_shift = None
+    for pulse_set in OVERLOAD_RANGES:
+        path = folder / pulse_set["file"]
+        name = pulse_set["name"]
+        input_max, extra, shift = overload_figures(read_table(path), path, pulse_set)
+        report(f"input_max_{name}_v", input_max)
+        report(f"extra_marks_{name}", extra)
+        report(f"recovery_shift_{name}_ps", shift * 1e12)
+        worst_input = input_max if worst_input is None else max(worst_input, input_max)
+        extra_total += extra
+        worst_shift = abs(shift) if worst_shift is None else max(worst_shift, abs(shift))
+    report("input_max_v", worst_input)
+    report("extra_marks", extra_total)
+    report("recovery_shift_ps", worst_shift * 1e12)
 
 
 def bench_stability(folder):
@@ -460,6 +538,7 @@ BENCHES = {
     "startup": bench_startup,
     "calibration": bench_calibration,
     "jitter": bench_jitter,
+    "overload": bench_overload,
     "dac_step": bench_dac_step,
     "cal_on_level": bench_cal_on_level,
     "offset": bench_offset,
