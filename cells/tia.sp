@@ -78,14 +78,14 @@ XSslownp slown rangeb inp vdda sg13_lv_pmos w=32u l=0.13u ng=2 as=8.16p ad=8.16p
 * input clamp
 XMcp inp clampp vssa vssa sg13_lv_nmos w=80u l=0.13u ng=16 as=14.45p ad=14.45p ps=90.78u pd=90.78u $ trial
 XMcn inn clampn vssa vssa sg13_lv_nmos w=80u l=0.13u ng=16 as=14.45p ad=14.45p ps=90.78u pd=90.78u $ trial
-XMdp clampp clampref inp vdda sg13_lv_pmos w=32u l=0.13u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ trial
-XMdn clampn clampref inn vdda sg13_lv_pmos w=32u l=0.13u ng=4 as=6.8p ad=6.8p ps=41.7u pd=41.7u $ trial
-XRcp clampp vssa vssa rppd w=2u l=19.32u b=0 $ trial
-XRcn clampn vssa vssa rppd w=2u l=19.32u b=0 $ trial
+XMdp clampp clampref inp vdda sg13_lv_pmos w=48u l=0.13u ng=6 as=9.52p ad=9.52p ps=58.38u pd=58.38u $ trial
+XMdn clampn clampref inn vdda sg13_lv_pmos w=48u l=0.13u ng=6 as=9.52p ad=9.52p ps=58.38u pd=58.38u $ trial
+XRcp clampp vssa vssa rppd w=4u l=19.32u b=0 $ trial
+XRcn clampn vssa vssa rppd w=4u l=19.32u b=0 $ trial
 XMq clamptop pbias vdda vdda sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ trial
 XMb clampref clampref clamptop vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ trial
-XRq clampref vssa vssa rppd w=1u l=60u b=0 $ trial
-XCq clampref vssa cap_cmim w=16u l=16u $ trial
+XRq clampref vssa vssa rppd w=1u l=55u b=0 $ trial
+XCq clampref vssa cap_cmim w=20u l=20u $ trial
 
 * range complement
 XMip rangeb range vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives about 70 fF of switch gates
