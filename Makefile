@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 BENCHES := ac_fast ac_slow noise_fast stability walk function startup calibration jitter
 
-.PHONY: all typical check test signoff pending dac-step cal-on-level mismatch clean
+.PHONY: all typical check test signoff pending dac-step cal-on-level recovery mismatch clean
 
 all: build/calibration.vvp layout
 
@@ -57,6 +57,12 @@ cal-on-level: all
 	mkdir -p doc/results
 	signoff sim benches/sweeps.toml cal_on_level --corner tt | tee build/cal_on_level.log
 	$(PYTHON) -m measure.record "Search with the offset on a DAC level" "make cal-on-level" cal_on_level build/cal_on_level.log doc/results/cal_on_level.md
+
+# small-pulse recovery after 20 mA and the clamp's reach, at three corners
+recovery: all
+	mkdir -p doc/results
+	signoff sim benches/sweeps.toml recovery --corner tt,ss_hot,ff_cold --out build/recovery | tee build/recovery.log
+	$(PYTHON) -m measure.record "Recovery after 20 mA and the input clamp's reach" "make recovery" recovery build/recovery.log doc/results/recovery.md
 
 # offset spread over 100 seeds at tt and ss_hot, calibration over 30 seeds at tt
 MISMATCH_RUNS := build/mismatch

@@ -52,6 +52,14 @@ OVERLOAD_RANGES = (
 )
 OVERLOAD_SETTLE_S = 2e-9
 
+# Recovery sweep (benches/recovery.sp), fast range: small pulse alone at 8 ns, large at 18 ns
+RECOVERY_DELAYS_NS = (2, 3, 4, 5, 6, 7, 8, 10, 12)
+RECOVERY_ALONE_S = 8e-9
+RECOVERY_LARGE_S = 18e-9
+RECOVERY_LIMIT_S = 50e-12
+REACH_PEAKS_MA = {"fast": (20, 28, 40, 56, 80), "slow": (5, 7, 10, 14, 20)}
+INPUT_RANGE_V = (0.0, 1.25)
+
 # Stability bench (benches/stability.sp): loop, range, injected current
 STABILITY_LOOPS = (
     ("outer", "fast", 2),
@@ -248,6 +256,77 @@ def bench_overload(folder):
     report("input_max_v", worst_input)
     report("extra_marks", extra_total)
     report("recovery_shift_ps", worst_shift * 1e12)
+
+
+def first_rise(time, output, level, start, stop):
+    rises = [t for t in crossings(time, output, level, 1) if start <= t <= stop]
+    return rises[0] if rises else None
+
+
+def recovery_time(shifts):
+    """Shortest delay from which every longer delay is timed within the limit.
+
+    shifts maps each delay to its shift in s, or None where the small pulse gave no edge.
+    """
+    recovered = None
+    for delay in sorted(shifts, reverse=True):
+        shift = shifts[delay]
+        if shift is None or abs(shift) > RECOVERY_LIMIT_S:
+            break
+        recovered = delay
+    if recovered is None:
+        raise DataError(f"not recovered at the longest delay, {max(shifts)} ns")
+    return recovered
+
+
+def input_reach(peaks):
+    """Largest peak up to which every input stays inside INPUT_RANGE_V.
+
+    peaks maps each peak to (lowest, highest) input voltage.
+    """
+    low, high = INPUT_RANGE_V
+    reach = None
+    for peak in sorted(peaks):
+        lowest, highest = peaks[peak]
+        if lowest < low or highest > high:
+            break
+        reach = peak
+    if reach is None:
+        raise DataError(f"inputs leave {low} to {high} V already at {min(peaks)} mA")
+    return reach
+
+
+def bench_recovery(folder):
+    fwhm = 300e-12
+    shifts = {}
+    for delay in RECOVERY_DELAYS_NS:
+        path = folder / f"recovery_{delay}.txt"
+        table = read_table(path)
+        time = column(table, "time", path)
+        output = column(table, "v(tdc_lo)", path)
+        level = logic_level(table, path)
+        alone = first_rise(time, output, level, RECOVERY_ALONE_S - 2 * fwhm, RECOVERY_LARGE_S - 2 * fwhm)
+        if alone is None:
+            raise DataError(f"{path}: no leading edge for the pulse alone")
+        after_at = RECOVERY_LARGE_S + delay * 1e-9
+        after = first_rise(time, output, level, after_at - 2 * fwhm, time[-1])
+        if after is None:
+            progress(f"{delay} ns: no leading edge of its own")
+            shifts[delay] = None
+            continue
+        shifts[delay] = (after - after_at) - (alone - RECOVERY_ALONE_S)
+        report(f"shift_{delay}ns_ps", shifts[delay] * 1e12)
+    report("recovery_ns", recovery_time(shifts))
+
+    for name, peaks in REACH_PEAKS_MA.items():
+        extremes = {}
+        for peak in peaks:
+            path = folder / f"reach_{name}_{peak}.txt"
+            table = read_table(path)
+            inputs = np.concatenate([column(table, f"v({node})", path) for node in ("inp", "inn")])
+            extremes[peak] = (float(inputs.min()), float(inputs.max()))
+            report(f"input_max_{name}_{peak}ma_v", extremes[peak][1])
+        report(f"reach_{name}_ma", input_reach(extremes))
 
 
 def bench_stability(folder):
@@ -539,6 +618,7 @@ BENCHES = {
     "calibration": bench_calibration,
     "jitter": bench_jitter,
     "overload": bench_overload,
+    "recovery": bench_recovery,
     "dac_step": bench_dac_step,
     "cal_on_level": bench_cal_on_level,
     "offset": bench_offset,

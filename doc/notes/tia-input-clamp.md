@@ -1,0 +1,69 @@
+# TIA input clamp
+
+Each TIA input has an active clamp: an nmos shunt from the input to vssa (XMcp, XMcn) whose gate
+is driven by a pmos detector (XMdp, XMdn) that conducts from the input into a 1.25 kOhm gate
+resistor (XRcp, XRcn). The detector's gate sits on clampref, the gate of a diode-connected pmos
+unit (XMb) whose source is held at clamptop by one pbias unit (XMq) and 14 kOhm (XRq). The detector
+is 24 units of XMb, so it passes the shunt's gate through threshold once the input is a few tens of
+mV above clamptop, about 0.23 V above the input's rest at tt. The reference is shared by both inputs
+and decoupled by 600 fF (XCq), because the detectors' gate charge otherwise lifted clampref by about
+50 mV during a 20 mA pulse.
+
+Without the clamp a 20 mA, 300 ps pulse lifted inp to 2.15 V at tt and a 5 mA, 3 ns pulse to
+2.10 V, on the extracted core (`signoff sim signoff/essrx.toml overload --corner tt`, 2026-12-21,
+release 0.3's core).
+
+## Why active
+
+A 20 mA, 300 ps pulse carries 6.4 pC while the input node holds about 0.5 pC over 0.5 V, so the
+clamp carries nearly the whole peak. A passive device whose current grows with the diode law
+from a few uA at rest to 19 mA within 0.5 V needs roughly 150 to 250 fF and adds 8 to 10% of noise,
+and a pmos with a fixed gate needs several hundred um of width. The active clamp drives the
+shunt's gate with the full input swing, so an 80 um shunt carries the peak. Its costs are a
+detector leakage at rest and the detector's delay, which sets the first overshoot.
+
+The first trial drove the shunt gate from the TIA's own output (a pmos from outp to the gate,
+with its gate on outn). The core then sits inside the clamp's loop. Its gate rose too late, the
+input reached 2.15 V, and the clamp then held the input near 0 V until the other input's clamp
+fired, so the two clamps chattered (`signoff sim benches/jigs/tia_jigs.toml tia_clamp --corner tt
+--schematic`, 2026-12-21). The detector on the input itself keeps the loop local.
+
+## Sizing
+
+The jig benches/jigs/tia_clamp.sp (`signoff sim benches/jigs/tia_jigs.toml tia_clamp --corner
+CORNER --schematic`) applies one large pulse per range and prints the highest and lowest input,
+the shunt gate at rest and at its highest, clamptop and clampref. The onset, the detector width
+and the gate resistor trade the first overshoot against the detector's leakage at rest and the
+charge that the clamp removes after the pulse. The overshoot falls with a lower onset or a wider
+detector. The leakage, which adds shot noise, rises with both. A larger gate resistor or a wider
+detector holds the shunt on longer after the pulse, and the input then falls below inn, which
+kicks the output negative and makes the low comparator mark the core's ringing on recovery. The
+runs on the extracted core at tt (`signoff sim benches/jigs/core_jigs.toml overload_nodes --corner
+tt`, 2026-12-21, which saves the core's nodes around the overload bench's fast pulses) gave:
+
+| Detector | Gate resistor | Onset above rest | Highest input (V) | Output kick (mV) | Extra marks |
+|---|---|---|---|---|---|
+| 32 um | 2.5 kOhm | 0.25 V | 1.271 | -118 | 2 |
+| 48 um | 2.5 kOhm | 0.25 V | 1.205 | -261 | 2 |
+| 48 um | 1.25 kOhm | 0.25 V | 1.224 | -71 | 2 |
+| 48 um | 1.25 kOhm | 0.23 V | 1.197 | -69 | 0 |
+
+The last row was kept. A detector of 0.2 um length, to cut the drain-induced leakage at rest, put
+clamptop 35 mV higher and the input at 1.27 V on the schematic, so it was not kept.
+
+## Cost at rest
+
+The shunt adds 43 fF at its drain (29.6 fF gate overlap and 13.7 fF junction, from the operating
+point at tt on the schematic). The detector's source adds an estimated 25 to 30 fF, so each input
+carries about 70 fF more. At rest the detector leaks about 6 uA per input at tt (7.8 mV on the
+gate resistor), which is most of the added noise.
+
+| Figure (extracted core) | Release 0.3 | With the clamp |
+|---|---|---|
+| noise_fast.in_rms_na, tt | 104 | 112.97 |
+| ac_fast.bw_mhz, ss_hot | 309 | 298.41 |
+| stability.pm_min_deg, ss_cold | 53.47 | 55.36 |
+
+After a 20 mA pulse the shunt gate is within 20 mV of its rest value 2 ns after the peak and within
+2.1 mV of it 10 ns after, far below the shunt's threshold, so the clamp stays off while the input
+common mode relaxes (overload_nodes at ff_cold and ss_cold, same date).
