@@ -61,7 +61,7 @@ cal-on-level: all
 # small-pulse recovery after 20 mA and the clamp's reach, at three corners
 recovery: all
 	mkdir -p doc/results
-	signoff sim benches/sweeps.toml recovery --corner tt,ss_hot,ff_cold --out build/recovery | tee build/recovery.log
+	signoff sim benches/sweeps.toml recovery --corner tt,ss_hot,ff_cold -j 2 --out build/recovery | tee build/recovery.log
 	$(PYTHON) -m measure.record "Recovery after 20 mA and the input clamp's reach" "make recovery" recovery build/recovery.log doc/results/recovery.md
 
 # offset spread over 100 seeds at tt and ss_hot, calibration over 30 seeds at tt

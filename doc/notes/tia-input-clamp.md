@@ -3,15 +3,18 @@
 Each TIA input has an active clamp: an nmos shunt from the input to vssa (XMcp, XMcn) whose gate
 is driven by a pmos detector (XMdp, XMdn) that conducts from the input into a 1.25 kOhm gate
 resistor (XRcp, XRcn). The detector's gate sits on clampref, the gate of a diode-connected pmos
-unit (XMb) whose source is held at clamptop by one pbias unit (XMq) and 14 kOhm (XRq). The detector
-is 24 units of XMb, so it passes the shunt's gate through threshold once the input is a few tens of
-mV above clamptop, about 0.23 V above the input's rest at tt. The reference is shared by both inputs
+unit (XMb). One pbias unit (XMq) feeds 25 uA through XMb and 14 kOhm (XRq) to vssa, so XMb's
+source, clamptop, sits one pmos gate voltage above 0.35 V. The detector
+is 24 units of XMb, so with the input at clamptop, about 0.23 V above the input's rest at tt, it
+carries about 600 uA and lifts the shunt's gate past threshold. The reference is shared by both inputs
 and decoupled by 600 fF (XCq), because the detectors' gate charge otherwise lifted clampref by about
 50 mV during a 20 mA pulse.
 
-Without the clamp a 20 mA, 300 ps pulse lifted inp to 2.15 V at tt and a 5 mA, 3 ns pulse to
-2.10 V, on the extracted core (`signoff sim signoff/essrx.toml overload --corner tt`, 2026-12-21,
-release 0.3's core).
+The overload bench on release 0.3's extracted core at tt (`signoff sim signoff/essrx.toml overload
+--corner tt`, 2026-12-21) shows what the clamp is for. A 20 mA, 300 ps pulse lifted inp to 2.15 V
+and a 5 mA, 3 ns pulse to 2.10 V. The 20 mA mark lasted 9.6 ns and ended 0.1 ns before the small
+pulse's window opened, whose leading edge came 60 ps late. At this corner and peak no ghost mark
+appeared, because the long mark covered the core's recovery.
 
 ## Why active
 
@@ -56,7 +59,7 @@ clamptop 35 mV higher and the input at 1.27 V on the schematic, so it was not ke
 The shunt adds 43 fF at its drain (29.6 fF gate overlap and 13.7 fF junction, from the operating
 point at tt on the schematic). The detector's source adds an estimated 25 to 30 fF, so each input
 carries about 70 fF more. At rest the detector leaks about 6 uA per input at tt (7.8 mV on the
-gate resistor), which is most of the added noise.
+gate resistor in the tia_clamp jig on the schematic), and its shot noise is most of the added noise.
 
 | Figure (extracted core) | Release 0.3 | With the clamp |
 |---|---|---|
