@@ -5,7 +5,7 @@ is driven by a pmos detector (XMdp, XMdn) that conducts from the input into a 1.
 resistor (XRcp, XRcn). The detector's gate sits on clampref, the gate of a diode-connected pmos
 unit (XMb). One pbias unit (XMq) feeds 25 uA through XMb and 14 kOhm (XRq) to vssa, so XMb's
 source, clamptop, sits one pmos gate voltage above 0.35 V. The detector
-is 24 units of XMb, so with the input at clamptop, about 0.23 V above the input's rest at tt, it
+is 24 units of XMb, so with the input at clamptop, about 0.25 V above the input's rest at tt, it
 carries about 600 uA and lifts the shunt's gate past threshold. The reference is shared by both inputs
 and decoupled by 600 fF (XCq), because the detectors' gate charge otherwise lifted clampref by about
 50 mV during a 20 mA pulse.
@@ -33,8 +33,8 @@ fired, so the two clamps chattered (`signoff sim benches/jigs/tia_jigs.toml tia_
 
 ## Sizing
 
-The jig benches/jigs/tia_clamp.sp (`signoff sim benches/jigs/tia_jigs.toml tia_clamp --corner
-CORNER --schematic`) applies one large pulse per range and prints the highest and lowest input,
+The clamp jig (`signoff sim benches/jigs/tia_jigs.toml tia_clamp --corner CORNER --schematic`)
+applies one large pulse per range and prints the highest and lowest input,
 the shunt gate at rest and at its highest, clamptop and clampref. The onset, the detector width
 and the gate resistor trade the first overshoot against the detector's leakage at rest and the
 charge that the clamp removes after the pulse. The overshoot falls with a lower onset or a wider
@@ -44,22 +44,25 @@ kicks the output negative and makes the low comparator mark the core's ringing o
 runs on the extracted core at tt (`signoff sim benches/jigs/core_jigs.toml overload_nodes --corner
 tt`, 2026-12-21, which saves the core's nodes around the overload bench's fast pulses) gave:
 
-| Detector | Gate resistor | Onset above rest | Highest input (V) | Output kick (mV) | Extra marks |
+| Detector | Gate resistor | clamptop (V) | Highest input (V) | Output kick (mV) | Extra marks |
 |---|---|---|---|---|---|
-| 32 um | 2.5 kOhm | 0.25 V | 1.271 | -118 | 2 |
-| 48 um | 2.5 kOhm | 0.25 V | 1.205 | -261 | 2 |
-| 48 um | 1.25 kOhm | 0.25 V | 1.224 | -71 | 2 |
-| 48 um | 1.25 kOhm | 0.23 V | 1.197 | -69 | 0 |
+| 32 um | 2.5 kOhm | 0.968 | 1.271 | -118 | 2 |
+| 48 um | 2.5 kOhm | 0.968 | 1.205 | -261 | 2 |
+| 48 um | 1.25 kOhm | 0.968 | 1.224 | -71 | 2 |
+| 48 um | 1.25 kOhm | 0.945 | 1.197 | -69 | 0 |
 
 The last row was kept. A detector of 0.2 um length, to cut the drain-induced leakage at rest, put
 clamptop 35 mV higher and the input at 1.27 V on the schematic, so it was not kept.
 
 ## Cost at rest
 
-The shunt adds 43 fF at its drain (29.6 fF gate overlap and 13.7 fF junction, from the operating
-point at tt on the schematic). The detector's source adds an estimated 25 to 30 fF, so each input
-carries about 70 fF more. At rest the detector leaks about 6 uA per input at tt (7.8 mV on the
-gate resistor in the tia_clamp jig on the schematic), and its shot noise is most of the added noise.
+The shunt adds 43.5 fF at its drain (29.7 fF gate overlap and 13.8 fF junction) and the
+detector 28.8 fF at its source (20.4 fF and 8.4 fF), so each input carries 72 fF more before
+wiring (device capacitances of the operating point at tt on the schematic). At rest the detector
+leaks about 6 uA per input at tt (7.8 mV on the gate resistor in the tia_clamp jig on the
+schematic), and its shot noise is most of the added noise.
+That current returns through the shunt resistors, so the inputs rest at 0.698 V at tt, 22 mV below
+release 0.3's 0.720 V, while the output common mode stays where the common-mode loop puts it.
 
 | Figure (extracted core) | Release 0.3 | With the clamp |
 |---|---|---|
@@ -70,3 +73,21 @@ gate resistor in the tia_clamp jig on the schematic), and its shot noise is most
 After a 20 mA pulse the shunt gate is within 20 mV of its rest value 2 ns after the peak and within
 2.1 mV of it 10 ns after, far below the shunt's threshold, so the clamp stays off while the input
 common mode relaxes (overload_nodes at ff_cold and ss_cold, same date).
+
+## Overload figures
+
+The overload bench on the extracted core (`signoff sim signoff/essrx.toml overload --corner
+CORNER`, 2026-12-21) gives:
+
+| Corner | Highest input, fast (V) | Highest input, slow (V) | Extra marks | Recovery shift, fast (ps) | Recovery shift, slow (ps) |
+|---|---|---|---|---|---|
+| tt | 1.198 | 0.986 | 0 | -6.4 | -10.0 |
+| ss_hot | 1.229 | 0.989 | 0 | -7.8 | -5.3 |
+| ss_cold | 1.182 | 0.966 | 2 | -7.8 | 5.4 |
+| ff_cold | 1.148 | 0.957 | 0 | -7.2 | -15.3 |
+
+The extra marks at ss_cold are a ghost mark after the 20 mA pulse (note "Ghost mark after 20 mA at
+ss_cold"). On the schematic, the largest fast-range peak that keeps both inputs within 0 to 1.25 V
+is 28 mA at tt, 20 mA at ss_hot and 40 mA at ff_cold, and the slow range stays within it up to the
+sweep's largest peak of 20 mA at all three corners (`make recovery`, results page "Recovery after
+20 mA and the input clamp's reach").
