@@ -15,6 +15,14 @@ xapd inp apd_pulse peak={peak} tpk={slow ? 10n : 5n} fwhm={fwhm}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* rest point, and the clamp's capacitance at the input
+op
+print v(inp) v(tiap) v(xdut.xtia.tail1) v(xdut.xtia.clampp) v(xdut.xtia.clamptop)
+let shunt_ff = (@n.xdut.xtia.xmcp.nsg13_lv_nmos[cgdol] + @n.xdut.xtia.xmcp.nsg13_lv_nmos[cjd]) * 1e15
+let detector_ff = (@n.xdut.xtia.xmdp.nsg13_lv_pmos[cgsol] + @n.xdut.xtia.xmdp.nsg13_lv_pmos[cjs]) * 1e15
+print shunt_ff detector_ff
+
 save inp inn tiap tian xdut.xtia.clampp xdut.xtia.clampn xdut.xtia.clamptop xdut.xtia.clampref
 foreach slow 0 1
   alterparam slow=$slow

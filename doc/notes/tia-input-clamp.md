@@ -58,7 +58,7 @@ clamptop 35 mV higher and the input at 1.27 V on the schematic, so it was not ke
 
 The shunt adds 43.5 fF at its drain (29.7 fF gate overlap and 13.8 fF junction) and the
 detector 28.8 fF at its source (20.4 fF and 8.4 fF), so each input carries 72 fF more before
-wiring (device capacitances of the operating point at tt on the schematic). At rest the detector
+wiring (device capacitances at the operating point, tia_clamp jig at tt on the schematic). At rest the detector
 leaks about 6 uA per input at tt (7.8 mV on the gate resistor in the tia_clamp jig on the
 schematic), and its shot noise is most of the added noise.
 That current returns through the shunt resistors, so the inputs rest at 0.698 V at tt, 22 mV below
