@@ -58,21 +58,24 @@ clamptop 35 mV higher and the input at 1.27 V on the schematic, so it was not ke
 
 The shunt adds 43.5 fF at its drain (29.7 fF gate overlap and 13.8 fF junction) and the
 detector 28.8 fF at its source (20.4 fF and 8.4 fF), so each input carries 72 fF more before
-wiring (device capacitances at the operating point, tia_clamp jig at tt on the schematic). At rest the detector
-leaks about 6 uA per input at tt (7.8 mV on the gate resistor in the tia_clamp jig on the
-schematic), and its shot noise is most of the added noise.
-That current returns through the shunt resistors, so the inputs rest at 0.698 V at tt, 22 mV below
-release 0.3's 0.720 V, while the output common mode stays where the common-mode loop puts it.
+wiring (device capacitances at the operating point, tia_clamp jig at tt on the schematic).
+
+At rest the detector leaks about 6 uA per input at tt (7.8 mV on the gate resistor, same jig),
+and its shot noise is most of the added noise. That current returns through the shunt resistors,
+so the inputs rest at 0.698 V at tt, 22 mV below release 0.3's 0.720 V, while the output common
+mode stays where the common-mode loop puts it.
+
 The leakage grows at 105 C. At ss with bcs passives and 105 C the shunt gate rests at 16.4 mV,
 about 14 uA per input, and the inputs rest 68 mV below the outputs (0.714 against 0.782 V), which
-takes the input tail to 0.224 V. The outer loop's DC gain there fell from 26.2 to 16.9 dB, and
-the crossing's transimpedances from 23.52 to 21.88 kOhm (fast) and from 68.63 to 61.70 kOhm
-(slow), against the specification's 20 and 60 kOhm (`signoff sim signoff/crossings.toml` of
-ac_fast, ac_slow and stability at the crossed corners, extracted core, 2026-12-21, against the
-crossings record of release 0.3; the operating point from the tia_clamp jig's configuration on
-the schematic). Less leakage needs a higher clamptop or a narrower detector, and both raised the
-highest input and brought the ghost mark back at tt (a 24 um detector with 2.5 kOhm gave 1.287 V
-and 2 extra marks), so the slow crossing is the clamp's tightest margin.
+takes the input tail to 0.224 V (tia_clamp jig at ss_hot_bcs on the schematic). At that crossing
+the outer loop's DC gain fell from 26.2 to 16.9 dB, and the transimpedances from 23.52 to
+21.88 kOhm (fast) and from 68.63 to 61.70 kOhm (slow), against the specification's 20 and
+60 kOhm (`signoff sim signoff/crossings.toml` of ac_fast, ac_slow and stability at the crossed
+corners, extracted core, 2026-12-21, against the crossings record of release 0.3). Less leakage
+needs a higher clamptop or a narrower detector. A higher clamptop (the first row of the table
+above) and a 24 um detector with 2.5 kOhm (1.287 V and 2 extra marks at tt) each raised the
+highest input and brought the ghost mark back at tt, so the slow crossing is the clamp's tightest
+margin.
 
 | Figure (extracted core) | Release 0.3 | With the clamp |
 |---|---|---|
