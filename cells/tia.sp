@@ -78,8 +78,8 @@ XSslownp slown rangeb inp vdda sg13_lv_pmos w=32u l=0.13u ng=2 as=8.16p ad=8.16p
 * input clamp
 * Each input has an nmos shunt whose gate a pmos detector lifts once the input rises
 * past clamptop. The detector copies XMb, whose source sits on clamptop, so the onset
-* follows the reference rather than vdda. At rest the detector leaks about 6 uA into
-* the shunt gate resistor at tt, far below the shunt's threshold.
+* follows the reference rather than vdda. At rest the detector leaks about 6 uA at tt
+* and 14 uA at 105 C, which lowers the input common mode through the shunt resistors.
 XMcp inp clampp vssa vssa sg13_lv_nmos w=80u l=0.13u ng=16 as=14.45p ad=14.45p ps=90.78u pd=90.78u $ sinks 20 mA within 1.25 V with its gate near 1 V at ss_hot; 43.5 fF at the input
 XMcn inn clampn vssa vssa sg13_lv_nmos w=80u l=0.13u ng=16 as=14.45p ad=14.45p ps=90.78u pd=90.78u $ sinks 20 mA within 1.25 V with its gate near 1 V at ss_hot; 43.5 fF at the input
 XMdp clampp clampref inp vdda sg13_lv_pmos w=48u l=0.13u ng=6 as=9.52p ad=9.52p ps=58.38u pd=58.38u $ 24 units of XMb, about 600 uA with the input at clamptop, which lifts the shunt gate past threshold

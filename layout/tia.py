@@ -256,7 +256,8 @@ def floorplan(devices):
     tail1_left, tail1_right = halves(devices, "M1t")
     tail2_left, tail2_right = halves(devices, "M2t")
     switches_n = whole(devices, "Sslowpn") + whole(devices, "Sfastpn")
-    switches_p = whole(devices, "Mdp") + whole(devices, "Sslowpp") + whole(devices, "Sfastpp")
+    switches_p = whole(devices, "Sslowpp") + whole(devices, "Sfastpp")
+    detector = whole(devices, "Mdp")
     loads_p = whole(devices, "P1p") + whole(devices, "M5p")
     resistors = (whole(devices, "Rcp") + whole(devices, "Rslowp") + whole(devices, "Rfastp") + whole(devices, "Cfastp")
                  + whole(devices, "R1p") + whole(devices, "R2p") + whole(devices, "Rsp"))
@@ -269,8 +270,8 @@ def floorplan(devices):
          + mirrored(devices, clamp)),
         ("nmos", whole(devices, "Min") + switches_n + tail2_left + gmf_left + interdigitated(devices, "Mfp", "Mfn")
          + interdigitated(devices, "M2p", "M2n") + gmf_right + tail2_right + mirrored(devices, switches_n)),
-        ("pmos", switches_p + whole(devices, "Mb") + whole(devices, "Mip") + whole(devices, "Mq")
-         + mirrored(devices, switches_p)),
+        ("pmos", detector + switches_p + whole(devices, "Mb") + whole(devices, "Mip") + whole(devices, "Mq")
+         + mirrored(devices, detector + switches_p)),
         ("rppd", resistors + whole(devices, "Rq") + whole(devices, "Rr") + mirrored(devices, resistors)),
         ("pmos", loads_p + whole(devices, "Mrp") + interdigitated(devices, "M4a", "M4b") + mirrored(devices, loads_p)),
         ("nmos", whole(devices, "Ccm") + interdigitated(devices, "M3a", "M3b") + whole(devices, "M3t")
