@@ -16,6 +16,11 @@ and a 5 mA, 3 ns pulse to 2.10 V. The 20 mA mark lasted 9.6 ns and ended 0.1 ns 
 pulse's window opened, whose leading edge came 60 ps late. At this corner and peak no ghost mark
 appeared, because the long mark covered the core's recovery.
 
+In the layout the shunts sit at both ends of the input pair's row, the detectors at both ends of
+the pmos switch row and the gate resistors at both ends of the resistor row, each mirrored about
+the cell's axis, with the shared reference in the middle of its rows. The drawn core is DRC clean,
+matches its schematic and gives 382.6 MHz in ac_tia (`signoff run signoff/tia.toml`, 2026-12-21).
+
 ## Why active
 
 A 20 mA, 300 ps pulse carries 6.4 pC while the input node holds about 0.5 pC over 0.5 V, so the
