@@ -2,7 +2,7 @@
 
 * defaults, which a bench overrides after its include
 .param supply_v0={vdd} supply_ramp=1n
-.param range_start=0 range_end=0 range_switch=1
+.param range_start=0 range_end=0 range_switch=1 range_return=2
 .param thr_lo_code=0 thr_hi_code=0
 
 * supplies through their feed resistance
@@ -67,8 +67,9 @@ Iphoto 0 node pwl(0 0
 + {tpk+5*sigma} {peak*exp(-12.5)})
 .ends apd_pulse
 
-* range pin
-Vrange range_source 0 pwl(0 {range_start*vdd} {range_switch} {range_start*vdd} {range_switch+100p} {range_end*vdd})
+* range pin, switched to range_end and back to range_start
+Vrange range_source 0 pwl(0 {range_start*vdd} {range_switch} {range_start*vdd} {range_switch+100p} {range_end*vdd}
++ {range_return} {range_end*vdd} {range_return+100p} {range_start*vdd})
 Rrange range_source range 50
 
 * the channel, with its TIA loops joined through zero-volt probes

@@ -10,9 +10,11 @@ from .signals import (
     ac_figures,
     count_marks,
     crossings,
+    edges,
     integrated_rms,
     loop_gain,
     phase_margin,
+    settled_after,
     value_at,
     window_mean,
 )
@@ -29,6 +31,12 @@ FUNCTION_PULSES = (
     {"name": "fast", "peak_s": 2.00e-6, "fwhm_s": 300e-12, "after_s": 10e-9},
     {"name": "slow", "peak_s": 2.25e-6, "fwhm_s": 3e-9, "after_s": 30e-9},
 )
+
+# The rest level of branch A in a range is its mean over this span just before the
+# window of that range's pulse opens. Blanking ends when branch A stays within the
+# tolerance of the new range's rest.
+REST_SPAN_S = 20e-9
+BLANKING_TOLERANCE_V = 5e-3
 
 # Calibration bench (benches/calibration.sp)
 CALIBRATION_CODES = {"lo": 27, "hi": 40}
@@ -136,6 +144,19 @@ def bench_walk(folder):
     report("walk_ns", (max(delays.values()) - min(delays.values())) * 1e9)
 
 
+def range_changes(time, pin, supply, path):
+    """Times of the change to the slow range and of the change back, from the range pin."""
+    level = float(np.median(supply)) / 2
+    to_slow = crossings(time, pin, level, 1)
+    to_fast = crossings(time, pin, level, -1)
+    if len(to_slow) != 1 or len(to_fast) != 1 or to_fast[0] < to_slow[0]:
+        raise DataError(
+            f"{path}: the range pin must change to slow once and back once "
+            f"({len(to_slow)} rises, {len(to_fast)} falls)"
+        )
+    return float(to_slow[0]), float(to_fast[0])
+
+
 def bench_function(folder):
     path = folder / "function.txt"
     table = read_table(path)
@@ -145,8 +166,14 @@ def bench_function(folder):
     first_pulse = min(pulse["peak_s"] - 2 * pulse["fwhm_s"] for pulse in FUNCTION_PULSES)
     if value_at(time, busy, first_pulse) > level:
         raise DataError(f"{path}: calibration still busy when the first pulse arrives")
+    busy_falls = crossings(time, busy, level, -1)
+    if len(busy_falls) == 0:
+        raise DataError(f"{path}: cal_busy never falls")
+    search_end = float(busy_falls[-1])
 
+    # marks inside each pulse window
     marks = 0
+    marked = {"lo": set(), "hi": set()}
     for pulse in FUNCTION_PULSES:
         for side in ("lo", "hi"):
             output = column(table, f"v(tdc_{side})", path)
@@ -155,10 +182,44 @@ def bench_function(folder):
             )
             marks += count
             if leading is not None:
+                marked[side].add(leading)
                 report(f"{pulse['name']}_{side}_lead_ns", (leading - pulse["peak_s"]) * 1e9)
             if trailing is not None:
+                marked[side].add(trailing)
                 report(f"{pulse['name']}_{side}_trail_ns", (trailing - pulse["peak_s"]) * 1e9)
     report("marks", marks)
+
+    # every other comparator edge after the search
+    extra = 0
+    for side in ("lo", "hi"):
+        output = column(table, f"v(tdc_{side})", path)
+        for when in edges(time, output, level):
+            if when > search_end and when not in marked[side]:
+                extra += 1
+                progress(f"extra edge of comparator {side} at {when * 1e9:.3f} ns")
+    report("extra_marks", extra)
+
+    # blanking after each range change
+    branch = column(table, "branch_a", path)
+    to_slow, to_fast = range_changes(time, column(table, "v(range)", path), column(table, "v(vdda)", path), path)
+    windows = {pulse["name"]: pulse["peak_s"] - 2 * pulse["fwhm_s"] for pulse in FUNCTION_PULSES}
+    rest = {name: window_mean(time, branch, start - REST_SPAN_S, start) for name, start in windows.items()}
+    if not windows["fast"] < to_slow < windows["slow"] - REST_SPAN_S or to_fast < windows["slow"]:
+        raise DataError(f"{path}: range changes at {to_slow:g} and {to_fast:g} s do not lie between the pulses and after them")
+    report("rest_fast_mv", rest["fast"] * 1e3)
+    report("rest_slow_mv", rest["slow"] * 1e3)
+    for name, change, new_range, stop in (
+        ("fast_to_slow", to_slow, "slow", windows["slow"] - REST_SPAN_S),
+        ("slow_to_fast", to_fast, "fast", float(time[-1])),
+    ):
+        after = (time >= change) & (time <= stop)
+        swing = branch[after] - rest[new_range]
+        report(f"swing_{name}_mv", swing[np.argmax(np.abs(swing))] * 1e3)
+        try:
+            blank = settled_after(time, branch, rest[new_range], BLANKING_TOLERANCE_V, change, stop)
+        except DataError as error:
+            raise DataError(f"{path}: branch A after the change {name.replace('_', ' ')}: {error}") from None
+        report(f"blank_{name}_ns", blank * 1e9)
 
     power = column(table, "v(vdda)", path) * column(table, "supply_a", path)
     power = power + column(table, "v(vddd)", path) * column(table, "supply_d", path)

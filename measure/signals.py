@@ -137,3 +137,28 @@ def count_marks(time, value, level, peak_time, before, after):
     if not falls:
         return 1, leading, None
     return 2, leading, falls[0]
+
+
+def edges(time, value, level):
+    """Every crossing of level in either direction, in time order."""
+    both = np.concatenate((crossings(time, value, level, 1), crossings(time, value, level, -1)))
+    return np.sort(both)
+
+
+def settled_after(time, value, rest, tolerance, start, stop):
+    """Time from start until value stays within rest +- tolerance up to stop."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise DataError(f"span {start:g} to {stop:g} s lies outside the record")
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    outside = inside[np.abs(value[inside] - rest) > tolerance]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == inside[-1]:
+        raise DataError(f"still {value[last] - rest:+.4g} from rest at {time[last]:g} s")
+    # interpolate to the return into the band
+    edge = rest + np.sign(value[last] - rest) * tolerance
+    share = (value[last] - edge) / (value[last] - value[last + 1])
+    return float(time[last] + share * (time[last + 1] - time[last]) - start)

@@ -254,3 +254,130 @@ def test_ac_tia_garbled_record_fails(tmp_path):
     (tmp_path / "ac_tia.txt").write_text(" frequency zt zt\n 1e6 nan\n")
     with pytest.raises(DataError):
         benches.bench_ac_tia(tmp_path)
+
+
+# Function bench: range changes at 2.05 us and 2.285 us, rest -41.5 mV in both ranges
+FAST_PEAK, SLOW_PEAK = 2.00e-6, 2.25e-6
+TO_SLOW, TO_FAST = 2.05e-6, 2.285e-6
+REST = -41.5e-3
+
+
+def function_record(path, kicks=((0.2, 1.5e-9), (-0.15, 1.0e-9)), spurious=(), drop=None, return_range=True):
+    """Marks of both pulses, and branch A kicked after each range change by (volts, time constant).
+
+    spurious holds (side, start, stop) pulses added to a comparator output.
+    """
+    events = [0.5e-6, FAST_PEAK, SLOW_PEAK, TO_SLOW, TO_FAST]
+    fine = np.concatenate([np.arange(when - 10e-9, when + 40e-9, 10e-12) for when in events])
+    time = np.unique(np.concatenate((np.arange(0, 2.31e-6, 2e-9), fine, [2.31e-6])))
+    time = time[(time >= 0) & (time <= 2.31e-6)]
+
+    # range pin with 100 ps edges, crossing mid-rail 50 ps after each change starts
+    points = [0, TO_SLOW, TO_SLOW + 100e-12]
+    levels = [0, 0, VDD]
+    if return_range:
+        points += [TO_FAST, TO_FAST + 100e-12]
+        levels += [VDD, 0]
+    range_pin = np.interp(time, points, levels)
+
+    branch = np.full_like(time, REST)
+    for (height, tau), change in zip(kicks, (TO_SLOW, TO_FAST)):
+        after = time >= change + 50e-12
+        branch[after] += height * np.exp(-(time[after] - change - 50e-12) / tau)
+
+    outputs = {}
+    for side, fast_edges, slow_edges in (
+        ("lo", (0.91e-9, 2.48e-9), (-0.62e-9, 5.83e-9)),
+        ("hi", (0.97e-9, 2.37e-9), (-0.35e-9, 5.35e-9)),
+    ):
+        high = np.zeros_like(time, dtype=bool)
+        for peak, (lead, trail) in ((FAST_PEAK, fast_edges), (SLOW_PEAK, slow_edges)):
+            high |= (time > peak + lead) & (time < peak + trail)
+        # toggling during the search counts for nothing
+        high |= (time > 0.2e-6) & (time < 0.21e-6)
+        for which, start, stop in spurious:
+            if which == side:
+                high |= (time > start) & (time < stop)
+        outputs[f"v(tdc_{side})"] = np.where(high, VDD, 0.0)
+
+    columns = {
+        "time": time,
+        **outputs,
+        "v(busy)": np.where((time > 0.05e-6) & (time < 0.5e-6), VDD, 0.0),
+        "v(range)": range_pin,
+        "v(vdda)": np.full_like(time, VDD),
+        "v(vddd)": np.full_like(time, VDD),
+        "supply_a": np.full_like(time, 5e-3),
+        "supply_d": np.full_like(time, 1e-3),
+        "branch_a": branch,
+        "branch_b": branch,
+    }
+    if drop:
+        del columns[drop]
+    write_table(path / "function.txt", columns)
+
+
+@pytest.mark.parametrize("kicks", [((0.2, 1.5e-9), (-0.15, 1.0e-9)), ((-0.15, 1.0e-9), (0.2, 1.5e-9))])
+def test_function_blanking_in_both_directions(tmp_path, capsys, kicks):
+    function_record(tmp_path, kicks=kicks)
+    benches.bench_function(tmp_path)
+    values = figures(capsys)
+    assert values["marks"] == 8
+    assert values["extra_marks"] == 0
+    assert values["rest_fast_mv"] == pytest.approx(-41.5, abs=0.01)
+    assert values["rest_slow_mv"] == pytest.approx(-41.5, abs=0.01)
+    # an exponential enters the 5 mV band after tau ln(kick / 5 mV)
+    for name, (height, tau) in zip(("fast_to_slow", "slow_to_fast"), kicks):
+        assert values[f"blank_{name}_ns"] == pytest.approx(tau * np.log(abs(height) / 5e-3) * 1e9, abs=0.02)
+        assert values[f"swing_{name}_mv"] == pytest.approx(height * 1e3, rel=0.01)
+    assert values["fast_lo_lead_ns"] == pytest.approx(0.91, abs=0.01)
+    assert values["slow_hi_trail_ns"] == pytest.approx(5.35, abs=0.01)
+    assert values["supply_mw"] == pytest.approx(7.2, rel=1e-3)
+
+
+@pytest.mark.parametrize(
+    "spurious, extra",
+    [
+        ((("lo", 2.0514e-6, 2.0540e-6),), 2),
+        ((("lo", 2.0514e-6, 2.0540e-6), ("hi", 2.0515e-6, 2.0537e-6)), 4),
+        ((("hi", 2.2861e-6, 2.2875e-6),), 2),
+        # a second pulse inside the window of a true mark
+        ((("lo", FAST_PEAK + 4e-9, FAST_PEAK + 5e-9),), 2),
+        # a comparator left high at the end of the record
+        ((("hi", 2.30e-6, 2.32e-6),), 1),
+    ],
+)
+def test_function_counts_every_edge_outside_the_marks(tmp_path, capsys, spurious, extra):
+    function_record(tmp_path, spurious=spurious)
+    benches.bench_function(tmp_path)
+    values = figures(capsys)
+    assert values["marks"] == 8
+    assert values["extra_marks"] == extra
+
+
+def test_function_missing_range_pin_fails(tmp_path):
+    function_record(tmp_path, drop="v(range)")
+    with pytest.raises(DataError, match="v\\(range\\)"):
+        benches.bench_function(tmp_path)
+
+
+def test_function_range_not_changed_back_fails(tmp_path):
+    function_record(tmp_path, return_range=False)
+    with pytest.raises(DataError, match="change to slow once and back once"):
+        benches.bench_function(tmp_path)
+
+
+def test_function_unsettled_branch_fails(tmp_path):
+    function_record(tmp_path, kicks=((0.2, 1.5e-9), (-0.15, 20e-9)))
+    with pytest.raises(DataError, match="slow to fast"):
+        benches.bench_function(tmp_path)
+
+
+def test_function_garbled_record_fails(tmp_path):
+    function_record(tmp_path)
+    path = tmp_path / "function.txt"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(DataError, match="unparsed"):
+        benches.bench_function(tmp_path)

@@ -7,9 +7,11 @@ from measure.signals import (
     ac_figures,
     count_marks,
     crossings,
+    edges,
     integrated_rms,
     loop_gain,
     phase_margin,
+    settled_after,
     window_mean,
 )
 
@@ -135,3 +137,31 @@ def test_missing_trailing_edge_counts_one():
     marks, leading, trailing = count_marks(time, output, 0.6, peak, 0.6e-9, 10e-9)
     assert marks == 1
     assert trailing is None
+
+
+def test_edges_of_both_directions_in_order():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.where(((time > 2e-9) & (time < 3e-9)) | (time > 7e-9), 1.2, 0.0)
+    assert edges(time, value, 0.6) == pytest.approx([2e-9, 3e-9, 7e-9], abs=20e-12)
+
+
+@pytest.mark.parametrize("height", [0.1, -0.1])
+def test_settling_of_either_sign(height):
+    time = np.linspace(0, 50e-9, 50001)
+    value = 0.3 + height * np.exp(-np.clip(time - 10e-9, 0, None) / 2e-9) * (time >= 10e-9)
+    # 100 mV decays to 5 mV after 2 ns ln 20
+    settle = settled_after(time, value, 0.3, 5e-3, 10e-9, 50e-9)
+    assert settle == pytest.approx(2e-9 * np.log(20), abs=5e-12)
+
+
+def test_settling_at_the_end_fails():
+    time = np.linspace(0, 50e-9, 501)
+    value = 0.3 + 0.1 * (time > 10e-9)
+    with pytest.raises(DataError, match="from rest"):
+        settled_after(time, value, 0.3, 5e-3, 10e-9, 50e-9)
+
+
+def test_settling_span_outside_record_fails():
+    time = np.linspace(0, 50e-9, 501)
+    with pytest.raises(DataError, match="outside"):
+        settled_after(time, np.zeros_like(time), 0.0, 5e-3, 10e-9, 60e-9)
