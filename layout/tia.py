@@ -33,6 +33,8 @@ SIGNAL_PITCH = 6.0     # between two signal trunks
 CONNECTOR = 0.3
 VIA = 0.19
 SUPPLIES = ("vssa", "vdda")
+# Rail-to-rail control inputs. The nets that they drive are found from the schematic.
+CONTROLS = ("range",)
 # Signal nets by stage, input side first
 SIGNALS = {"inp": 0, "inn": 0, "fastp": 0, "fastn": 0, "slowp": 0, "slown": 0,
            "firstp": 1, "firstn": 1, "gmfp": 1, "gmfn": 1,
@@ -109,6 +111,21 @@ def read_devices(path):
         else:
             raise ValueError(f"{path}: no drawing for model {model} of X{name}")
     return devices
+
+
+def control_nets(devices):
+    """Control inputs and every net driven from them through an inverter to the supplies."""
+    found = set(CONTROLS)
+    grown = True
+    while grown:
+        grown = False
+        for device in devices.values():
+            nets = device["nets"]
+            if device["kind"] in ("nmos", "pmos") and nets["g"] in found and nets["s"] in SUPPLIES \
+                    and nets["d"] not in found and nets["d"] not in SUPPLIES:
+                found.add(nets["d"])
+                grown = True
+    return found
 
 
 def snap(number):
@@ -431,12 +448,13 @@ def draw_ring(canvas, kind, x0, y0, x1, y1):
     return [(x0 - w / 2, y1 + w / 2), (x1 + w / 2, y1 + w / 2)]
 
 
-def spread(nets, shields=()):
-    """Supplies first, then signal nets in stage order, with quiet nets and the shields
-    placed between stages before they go between nets of one stage."""
-    supplies = [net for net in nets if net in SUPPLIES and net not in shields]
+def spread(nets, shields=(), controls=()):
+    """Control nets first, then supplies, then signal nets in stage order, with quiet nets and
+    the shields placed between stages before they go between nets of one stage."""
+    first = sorted(net for net in nets if net in controls)
+    supplies = [net for net in SUPPLIES if net in nets and net not in shields]
     signals = sorted((net for net in nets if net in SIGNALS), key=lambda net: (SIGNALS[net], net))
-    quiet = sorted(net for net in nets if net not in supplies and net not in SIGNALS)
+    quiet = sorted(net for net in nets if net not in supplies and net not in SIGNALS and net not in first)
 
     # rank the gaps between signals, stage boundaries first
     gaps = sorted(range(len(signals) - 1),
@@ -444,7 +462,7 @@ def spread(nets, shields=()):
     between = {}
     for index, net in zip(gaps, quiet):
         between[index] = net
-    order = list(supplies)
+    order = first + supplies
     for index, net in enumerate(signals):
         order.append(net)
         if index in between:
@@ -463,6 +481,8 @@ def main():
     canvas = Layout()
     drawer = Drawer(canvas)
     rows = floorplan(devices)
+    controls = control_nets(devices)
+    log(f"control nets: {', '.join(sorted(controls))}")
 
     placed = set(unit.device for _, units in rows for unit in units)
     missing = set(devices) - placed
@@ -486,7 +506,7 @@ def main():
                        x1 + RING_WIDTH + 0.4, y1 + RING_WIDTH + 0.4)
         band_y = y1 + RING_WIDTH + BAND_GAP
         nets = spread(set(c[0] for c in drawer.connectors if c[3] == row)
-                      | set(s[0] for s in drawer.stubs if s[5] == row))
+                      | set(s[0] for s in drawer.stubs if s[5] == row), controls=controls)
         tracks = {}
         previous = None
         for net in nets:
@@ -525,7 +545,10 @@ def main():
                 spans.setdefault((row, net), []).append(centre + dx)
         spans.setdefault((row, net), []).append(centre)
 
-    # join the bands of a net with a Metal5 trunk
+    # join the bands of a net with Metal5 trunks
+    # A control net gets a trunk on each side, outside all others, and its tracks run
+    # across the cell to both. Every other trunk is then crossed alike by the control
+    # tracks, and no signal track or trunk runs beside them.
     rows_of = {}
     for row, net in spans:
         rows_of.setdefault(net, []).append(row)
@@ -534,31 +557,50 @@ def main():
     trunks = {}
     sides = {"left": [], "right": []}
     for net in sorted(rows_of):
-        if len(rows_of[net]) < 2:
+        if len(rows_of[net]) < 2 or net in controls:
             continue
         xs = [x for (row, name), values in spans.items() if name == net for x in values]
         sides["left" if sum(xs) / len(xs) < 0 else "right"].append(net)
+    reach = max(-left, right)
     for side, nets in sides.items():
         offset = 0.0
         previous = None
         for net in spread(nets, shields=SUPPLIES):
             if previous is not None:
                 offset += gap(previous, net, TRUNK_PITCH, SIGNAL_PITCH)
-            trunks[net] = left - offset if side == "left" else right + offset
+            trunks[net] = [left - offset if side == "left" else right + offset]
             previous = net
-    for net, x in trunks.items():
+        reach = max(reach, -left + offset if side == "left" else right + offset)
+
+    # place the control trunks in mirror pairs
+    offset = SIGNAL_PITCH
+    for net in sorted(net for net in rows_of if net in controls and len(rows_of[net]) > 1):
+        trunks[net] = [-(reach + offset), reach + offset]
+        offset += TRUNK_PITCH
+    for net, xs in trunks.items():
         ys = [bands[row]["tracks"][net][0] for row in rows_of[net]]
-        canvas.box("m5", x - TRUNK_WIDTH / 2, min(ys) - 0.3, x + TRUNK_WIDTH / 2, max(ys) + 0.3)
-        for track_y in ys:
-            canvas.square("via4", x, track_y, VIA)
+        for x in xs:
+            canvas.box("m5", x - TRUNK_WIDTH / 2, min(ys) - 0.3, x + TRUNK_WIDTH / 2, max(ys) + 0.3)
+            for track_y in ys:
+                canvas.square("via4", x, track_y, VIA)
+
+    # stretch each track to its trunks
+    extents = {}
+    for (row, net), xs in spans.items():
+        ends = list(xs) + trunks.get(net, [])
+        extents[row, net] = [min(ends) - 0.3, max(ends) + 0.3]
+
+    # run the supply tracks as far as the control tracks below them, to shield them
+    for (row, net), extent in extents.items():
+        if net in SUPPLIES:
+            for (other_row, other), (x0, x1) in list(extents.items()):
+                if other_row == row and other in controls:
+                    extent[0], extent[1] = min(extent[0], x0), max(extent[1], x1)
 
     # draw and label the Metal4 tracks
     labelled = set()
-    for (row, net), xs in sorted(spans.items()):
+    for (row, net), (x0, x1) in sorted(extents.items()):
         track_y, width = bands[row]["tracks"][net]
-        x0, x1 = min(xs) - 0.3, max(xs) + 0.3
-        if net in trunks:
-            x0, x1 = min(x0, trunks[net] - 0.3), max(x1, trunks[net] + 0.3)
         canvas.box("m4", x0, track_y - width / 2, x1, track_y + width / 2)
         if net not in labelled:
             labelled.add(net)
