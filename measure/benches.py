@@ -190,11 +190,18 @@ def bench_function(folder):
     report("marks", marks)
 
     # every other comparator edge after the search
+    # A comparator that is still high from the search's last trial when cal_busy falls
+    # drops once its threshold code arrives. That first falling edge ends the search and
+    # starts no mark, so it is not counted.
     extra = 0
     for side in ("lo", "hi"):
         output = column(table, f"v(tdc_{side})", path)
-        for when in edges(time, output, level):
-            if when > search_end and when not in marked[side]:
+        after = [when for when in edges(time, output, level) if when > search_end]
+        if value_at(time, output, search_end) > level and after:
+            progress(f"comparator {side} leaves the search {(after[0] - search_end) * 1e9:.3f} ns after cal_busy falls")
+            after = after[1:]
+        for when in after:
+            if when not in marked[side]:
                 extra += 1
                 progress(f"extra edge of comparator {side} at {when * 1e9:.3f} ns")
     report("extra_marks", extra)

@@ -262,7 +262,7 @@ TO_SLOW, TO_FAST = 2.05e-6, 2.285e-6
 REST = -41.5e-3
 
 
-def function_record(path, kicks=((0.2, 1.5e-9), (-0.15, 1.0e-9)), spurious=(), drop=None, return_range=True):
+def function_record(path, kicks=((0.2, 1.5e-9), (-0.15, 1.0e-9)), spurious=(), drop=None, return_range=True, busy_end=0.5e-6):
     """Marks of both pulses, and branch A kicked after each range change by (volts, time constant).
 
     spurious holds (side, start, stop) pulses added to a comparator output.
@@ -303,7 +303,7 @@ def function_record(path, kicks=((0.2, 1.5e-9), (-0.15, 1.0e-9)), spurious=(), d
     columns = {
         "time": time,
         **outputs,
-        "v(busy)": np.where((time > 0.05e-6) & (time < 0.5e-6), VDD, 0.0),
+        "v(busy)": np.where((time > 0.05e-6) & (time < busy_end), VDD, 0.0),
         "v(range)": range_pin,
         "v(vdda)": np.full_like(time, VDD),
         "v(vddd)": np.full_like(time, VDD),
@@ -353,6 +353,24 @@ def test_function_counts_every_edge_outside_the_marks(tmp_path, capsys, spurious
     values = figures(capsys)
     assert values["marks"] == 8
     assert values["extra_marks"] == extra
+
+
+@pytest.mark.parametrize(
+    "spurious, extra",
+    [
+        # high from the last trial, falling once the threshold arrives
+        ((("lo", 0.45e-6, 0.5004e-6),), 0),
+        ((("lo", 0.45e-6, 0.5004e-6), ("hi", 0.45e-6, 0.5011e-6)), 0),
+        # the same, then a pulse of its own
+        ((("hi", 0.45e-6, 0.5004e-6), ("hi", 0.6e-6, 0.61e-6)), 2),
+        # low at the end of the search, then high
+        ((("lo", 0.5004e-6, 0.5100e-6),), 2),
+    ],
+)
+def test_function_edge_that_ends_the_search(tmp_path, capsys, spurious, extra):
+    function_record(tmp_path, spurious=spurious, busy_end=0.5e-6)
+    benches.bench_function(tmp_path)
+    assert figures(capsys)["extra_marks"] == extra
 
 
 def test_function_missing_range_pin_fails(tmp_path):
