@@ -23,7 +23,7 @@ The fast and slow shunt sets and their switches are placed as mirror pairs about
 
 Every MOS unit has a Metal2 source strap and drain strap across its fingers and a poly gate bar with a Metal1 strip over the finger ends. The source leaves in a lane left of the active, the gate in a lane right of it, and the drain above its last drain finger. Each terminal rises on a Metal3 connector to its net's track in the band above its row. A net used in more than one band has a vertical Metal5 trunk outside the rows, on the side where most of its connectors are. The capacitor's bottom plate leaves on Metal5 and its top plate on TopMetal1 at the full plate width.
 
-The signal nets (inputs, shunt nodes, first stage, gmf pins, outputs and feedback pins) are ordered by stage in each band and on each side of the trunks. Quiet nets (bias, tails, range lines, common-mode nets, and the supplies among the trunks) are placed first between two stages and then between two nets of one stage. Two signal tracks that still meet are 2 um apart instead of 0.8 um, and two signal trunks 6 um instead of 3 um. The lower end of every resistor leaves on a Metal2 jog into the gap beside the body, on the side away from the axis, before it rises, so no connector runs over a resistor body. A connector over the body couples the two ends and puts a capacitor across the shunt resistor.
+The signal nets (inputs, shunt nodes, first stage, gmf pins, outputs and feedback pins) are ordered by stage in each band and on each side of the trunks. Quiet nets (bias, tails, common-mode nets, and the supplies among the trunks) are placed first between two stages and then between two nets of one stage. The control nets (range, and rangeb, which the script finds as the output of the inverter on range) lie at the bottom of their bands under the band's supply track, which runs as far as they do. Each has a trunk on both sides of the cell, outside every other trunk, so its tracks cross the whole cell and every other trunk once (note "Range change fired both comparators"). Two signal tracks that still meet are 2 um apart instead of 0.8 um, and two signal trunks 6 um instead of 3 um. The lower end of every resistor leaves on a Metal2 jog into the gap beside the body, on the side away from the axis, before it rises, so no connector runs over a resistor body. A connector over the body couples the two ends and puts a capacitor across the shunt resistor.
 
 Each ring ties the substrate (rows of NMOS and resistors) or the NWell (rows of PMOS) to its supply track. Every port of the tia subcircuit is labelled on its Metal4 track in the top cell. The loop-break pins (outp and fbp, firstp and gmfp, cmout and cmgate) are separate nets in the cell and are joined by the level above.
 
