@@ -210,8 +210,9 @@ def bench_function(folder):
     branch = column(table, "branch_a", path)
     to_slow, to_fast = range_changes(time, column(table, "v(range)", path), column(table, "v(vdda)", path), path)
     windows = {pulse["name"]: pulse["peak_s"] - 2 * pulse["fwhm_s"] for pulse in FUNCTION_PULSES}
+    closed = max(pulse["peak_s"] + pulse["after_s"] for pulse in FUNCTION_PULSES)
     rest = {name: window_mean(time, branch, start - REST_SPAN_S, start) for name, start in windows.items()}
-    if not windows["fast"] < to_slow < windows["slow"] - REST_SPAN_S or to_fast < windows["slow"]:
+    if not windows["fast"] < to_slow < windows["slow"] - REST_SPAN_S or to_fast < closed:
         raise DataError(f"{path}: range changes at {to_slow:g} and {to_fast:g} s do not lie between the pulses and after them")
     report("rest_fast_mv", rest["fast"] * 1e3)
     report("rest_slow_mv", rest["slow"] * 1e3)

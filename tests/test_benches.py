@@ -385,6 +385,13 @@ def test_function_range_not_changed_back_fails(tmp_path):
         benches.bench_function(tmp_path)
 
 
+def test_function_change_back_inside_the_slow_window_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(benches, "FUNCTION_PULSES", (benches.FUNCTION_PULSES[0], {**benches.FUNCTION_PULSES[1], "after_s": 40e-9}))
+    function_record(tmp_path)
+    with pytest.raises(DataError, match="do not lie between the pulses"):
+        benches.bench_function(tmp_path)
+
+
 def test_function_unsettled_branch_fails(tmp_path):
     function_record(tmp_path, kicks=((0.2, 1.5e-9), (-0.15, 20e-9)))
     with pytest.raises(DataError, match="slow to fast"):
