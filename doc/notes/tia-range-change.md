@@ -105,6 +105,6 @@ On the redrawn core, ac_slow and the slow-range half of stability at ss_cold fou
 | Redrawn core's devices and capacitors, without range to tailf (0.26 fF) or without tail2 to vdda (0.014 fF) | found |
 | Redrawn core with the control trunks in the other order, closer to the other trunks, or further apart, or with the other trunks in their old places | not found |
 
-The whole ac_slow and stability runs at ss_cold with the default solver (a scratch copy of signoff/essrx.toml whose options are "reltol=1e-4", `signoff sim build/scratch_sparse.toml ac_slow stability --corner ss_cold`, 2026-12-21) gave 93.22 kOhm of slow transimpedance and 53.15 deg of lowest phase margin, against 93.22 kOhm and 53.47 deg on the old core. The two rows have no figure at ss_cold with KLU and stand in signoff/pending.
+The whole ac_slow and stability runs at ss_cold with the default solver (a scratch copy of signoff/essrx.toml whose options are "reltol=1e-4", `signoff sim build/scratch_sparse.toml ac_slow stability --corner ss_cold`, 2026-12-21) gave 93.22 kOhm of slow transimpedance and 53.15 deg of lowest phase margin, against 93.22 kOhm and 53.47 deg on the old core. The model bench's slow-range channel run fails the same way at ss_cold (`signoff sim signoff/essrx.toml model startup walk --corner ss_cold`, 2026-12-21), while walk and startup converged there. The three rows slow_transimpedance, phase_margin and model_agreement have no figure at ss_cold with KLU and stand in signoff/pending.
 
 A capacitor carries no current at the operating point, so these elements change only the structure of the matrix that KLU orders and pivots. The crossed cold corners, which use the default solver, converged (ss_cold_bcs and sf_cold_low above).
