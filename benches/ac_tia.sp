@@ -24,7 +24,7 @@ Vrange range_source 0 0
 Rrange range_source range 50
 
 * the core with its loops joined, the bias and the post-amplifier as its load
-xbias vref nbias pbias ndac vdda vssa bias
+xbias vref nbias pbias ndac biasgate biasgate vdda vssa bias
 xtia inp inn tiap tian tiap tian firstp firstn firstp firstn cmgate cmgate range nbias pbias vdda vssa tia
 xpost tiap tian outap outan outbp outbn nbias vdda vssa postamp
 xwire_tiap tiap vssa cparasitic c=10f $ 100 um of Metal2 to the post-amplifier

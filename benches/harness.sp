@@ -71,12 +71,12 @@ Iphoto 0 node pwl(0 0
 Vrange range_source 0 pwl(0 {range_start*vdd} {range_switch} {range_start*vdd} {range_switch+100p} {range_end*vdd})
 Rrange range_source range 50
 
-* the channel, with its TIA loops joined through zero-volt probes
+* the channel, with its loops joined through zero-volt probes
 xdut inp inn vref range
 + dlo0 dlo1 dlo2 dlo3 dlo4 dlo5 dlo6
 + dhi0 dhi1 dhi2 dhi3 dhi4 dhi5 dhi6
 + busy mark_lo mark_hi vdda vssa vddd vssd
-+ tiap tian fbp fbn firstp firstn gmfp gmfn cmout cmgate essrx_open
++ tiap tian fbp fbn firstp firstn gmfp gmfn cmout cmgate biasamp biasgate essrx_open
 
 * loop probes, which the stability bench drives and every other bench leaves at zero
 Vprobe_outerp fbp tiap 0
@@ -84,6 +84,7 @@ Vprobe_outern fbn tian 0
 Vprobe_innerp firstp gmfp 0
 Vprobe_innern firstn gmfn 0
 Vprobe_cm cmgate cmout 0
+Vprobe_bias biasamp biasgate 0
 
 * Start the operating-point search near the bias point. At ss, -40 C and 1.08 V with bcs
 * passives, Newton's iterations from zero found no fast-range point although the slow-range

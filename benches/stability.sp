@@ -3,20 +3,20 @@
 .include $ROOT/benches/harness.sp
 .include $ROOT/benches/codes.sp
 
-* Each probe is a zero-volt source of the harness, or of the bias cell, at a loop's break point.
+* Each probe is a zero-volt source of the harness at a loop's break point.
 * These sources inject into the load side and stay at zero until altered.
 Iinj_outerp 0 fbp dc 0 ac 0
 Iinj_outern 0 fbn dc 0 ac 0
 Iinj_innerp 0 firstp dc 0 ac 0
 Iinj_innern 0 firstn dc 0 ac 0
 Iinj_cm 0 cmgate dc 0 ac 0
-Iinj_bias 0 xdut.xbias.gate dc 0 ac 0
+Iinj_bias 0 biasgate dc 0 ac 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save tiap tian fbp fbn gmfp gmfn firstp firstn cmout cmgate i(vprobe_outerp) i(vprobe_outern) i(vprobe_innerp) i(vprobe_innern) i(vprobe_cm) xdut.xbias.amp xdut.xbias.gate i(v.xdut.xbias.vprobe_opamp)
+save tiap tian fbp fbn gmfp gmfn firstp firstn cmout cmgate i(vprobe_outerp) i(vprobe_outern) i(vprobe_innerp) i(vprobe_innern) i(vprobe_cm) biasamp biasgate i(vprobe_bias)
 
 * fast range
 alterparam range_start = 0
@@ -131,15 +131,15 @@ wrdata stab_cm_slow_i.txt into_drive
 alter @iinj_cm[acmag] = 0
 
 * bias opamp loop; its probe runs from the opamp output (+) to the gates
-alter @v.xdut.xbias.vprobe_opamp[acmag] = 1
+alter @vprobe_bias[acmag] = 1
 ac dec 20 1e2 1e11
-let drive = v(xdut.xbias.amp)
-let load = v(xdut.xbias.gate)
+let drive = v(biasamp)
+let load = v(biasgate)
 wrdata stab_bias_v.txt drive load
-alter @v.xdut.xbias.vprobe_opamp[acmag] = 0
+alter @vprobe_bias[acmag] = 0
 alter @iinj_bias[acmag] = 1
 ac dec 20 1e2 1e11
-let into_drive = -i(v.xdut.xbias.vprobe_opamp)
+let into_drive = -i(vprobe_bias)
 wrdata stab_bias_i.txt into_drive
 alter @iinj_bias[acmag] = 0
 .endc

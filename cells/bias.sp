@@ -1,5 +1,5 @@
 * Bias references
-.subckt bias vref nbias pbias ndac vdda vssa
+.subckt bias vref nbias pbias ndac amp gate vdda vssa
 
 * constant-gm core
 XMN1 nbias nbias vssa vssa sg13_lv_nmos w=5u l=0.5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u $ nbias unit, same device as every tail unit
@@ -23,7 +23,6 @@ XMN5 mirror force tail vssa sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.6
 XMN6 amp vref tail vssa sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ weak inversion at 0.6 V input
 XMP3 mirror mirror vdda vdda sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ same current density as XMP5, no systematic offset
 XMP4 amp mirror vdda vdda sg13_lv_pmos w=3u l=2u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u $ same current density as XMP5, no systematic offset
-Vprobe_opamp amp gate 0
 XC1 gate vdda cap_cmim w=36u l=36u $ 1.9 pF dominant pole, 61 degrees at ff_cold
 
 * DAC reference

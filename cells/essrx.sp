@@ -4,23 +4,23 @@
 + dhi0 dhi1 dhi2 dhi3 dhi4 dhi5 dhi6
 + busy mark_lo mark_hi vdda vssa vddd vssd
 
-* join the TIA's loop-break pins
+* join the loop-break pins of the TIA and the bias opamp
 xchannel inp inn vref range
 + dlo0 dlo1 dlo2 dlo3 dlo4 dlo5 dlo6
 + dhi0 dhi1 dhi2 dhi3 dhi4 dhi5 dhi6
 + busy mark_lo mark_hi vdda vssa vddd vssd
-+ tiap tian tiap tian firstp firstn firstp firstn cmgate cmgate essrx_open
++ tiap tian tiap tian firstp firstn firstp firstn cmgate cmgate biasgate biasgate essrx_open
 .ends essrx
 
-* The channel with the TIA's loops open at its pins, for the benches' loop probes
+* The channel with the loops of the TIA and the bias opamp open at its pins, for the benches' loop probes
 .subckt essrx_open inp inn vref range
 + dlo0 dlo1 dlo2 dlo3 dlo4 dlo5 dlo6
 + dhi0 dhi1 dhi2 dhi3 dhi4 dhi5 dhi6
 + busy mark_lo mark_hi vdda vssa vddd vssd
-+ tiap tian fbp fbn firstp firstn gmfp gmfn cmout cmgate
++ tiap tian fbp fbn firstp firstn gmfp gmfn cmout cmgate biasamp biasgate
 
 * bias
-xbias vref nbias pbias ndac vdda vssa bias
+xbias vref nbias pbias ndac biasamp biasgate vdda vssa bias
 
 * transimpedance amplifier
 xtia inp inn tiap tian fbp fbn firstp firstn gmfp gmfn cmout cmgate range nbias pbias vdda vssa tia

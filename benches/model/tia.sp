@@ -7,8 +7,8 @@
 + dlo0 dlo1 dlo2 dlo3 dlo4 dlo5 dlo6
 + dhi0 dhi1 dhi2 dhi3 dhi4 dhi5 dhi6
 + busy mark_lo mark_hi vdda vssa vddd vssd
-+ tiap tian fbp fbn firstp firstn gmfp gmfn cmout cmgate
-xbias vref nbias pbias ndac vdda vssa bias
++ tiap tian fbp fbn firstp firstn gmfp gmfn cmout cmgate biasamp biasgate
+xbias vref nbias pbias ndac biasamp biasgate vdda vssa bias
 xtia inp inn tiap tian fbp fbn firstp firstn gmfp gmfn cmout cmgate range nbias pbias vdda vssa tia
 xpost tiap tian outap outan outbp outbn nbias vdda vssa postamp
 xwire_tiap tiap vssa cparasitic c=10f
