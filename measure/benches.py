@@ -59,6 +59,13 @@ BIAS_TOLERANCE = 0.01
 COMMON_MODE_TOLERANCE_V = 5e-3
 OPERATING_POINT_TOLERANCE = 0.02
 
+# Start-up from the zero state (benches/startup_zero.sp): each loop and the lines it sets
+STARTUP_ZERO_LOOPS = {
+    "reference": ("xdut.nbias", "xdut.pbias", "xdut.ndac"),
+    "dac_lo": ("xdut.xdaclo.von",),
+    "dac_hi": ("xdut.xdachi.von",),
+}
+
 
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
@@ -263,6 +270,36 @@ def bench_startup(folder):
     report("settle_us", worst * 1e6)
 
 
+def bench_startup_zero(folder):
+    operating_point = read_operating_point(folder / "startup_zero_op.txt")
+    path = folder / "startup_zero.txt"
+    table = read_table(path)
+    time = column(table, "time", path)
+
+    started = 0
+    settled = []
+    for loop, lines in STARTUP_ZERO_LOOPS.items():
+        reached = True
+        times = []
+        for line in lines:
+            expected = operating_point.get(f"v({line})")
+            if expected is None:
+                raise DataError(f"no operating point of {line}")
+            value = column(table, f"v({line})", path)
+            final = float(value[-1])
+            if abs(final - expected) > OPERATING_POINT_TOLERANCE * abs(expected):
+                reached = False
+            times.append(settling_time(time, value, final, BIAS_TOLERANCE * abs(final), float(time[0])))
+        report(f"{loop}_started", int(reached))
+        if reached:
+            started += 1
+            settled.append(max(times))
+            report(f"{loop}_settle_us", max(times) * 1e6)
+    report("started", started)
+    if started == len(STARTUP_ZERO_LOOPS):
+        report("settle_us", max(settled) * 1e6)
+
+
 def code_from_bits(table, prefix, time, when, level, path):
     """Two's complement code from bit records named v(PREFIX6) to v(PREFIX0)."""
     unsigned = 0
@@ -458,6 +495,7 @@ BENCHES = {
     "walk": bench_walk,
     "function": bench_function,
     "startup": bench_startup,
+    "startup_zero": bench_startup_zero,
     "calibration": bench_calibration,
     "jitter": bench_jitter,
     "dac_step": bench_dac_step,
