@@ -25,8 +25,12 @@ test: all
 
 # whole sign-off of each configuration, timed. The configurations run side by side,
 # so that the crossings and the drawn core fill the cores that the essrx benches leave
-# idle; each log is printed when its run ends.
+# idle; each log is printed when its run ends. bash's times gives the CPU time of the
+# children that a shell has waited for, so each run's subshell and the recipe's shell
+# print their own. times must write to a file, because in a pipe it runs in a new
+# process, which has waited for nothing.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CPU_SECONDS = awk 'END {split($$1, user, "m"); split($$2, kernel, "m"); printf "%.0f", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]}'
 signoff: all
 	@mkdir -p build/logs; \
 	pids=""; \
@@ -34,7 +38,8 @@ signoff: all
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config started"; \
 	  ( start=$$(date +%s); signoff run $$config > build/logs/$$name.log 2>&1; status=$$?; \
-	    echo "== $$config took $$(( $$(date +%s) - start )) s of wall time" >> build/logs/$$name.log; \
+	    times > build/logs/$$name.times; \
+	    echo "== $$config took $$(( $$(date +%s) - start )) s of wall time and $$($(CPU_SECONDS) build/logs/$$name.times) s of CPU" >> build/logs/$$name.log; \
 	    exit $$status ) & \
 	  pids="$$pids $$!"; \
 	done; \
@@ -45,6 +50,8 @@ signoff: all
 	  echo "== signoff run $$config"; \
 	  cat build/logs/$$(basename $$config .toml).log; \
 	done; \
+	times > build/logs/signoff.times; \
+	echo "== signoff runs took $$($(CPU_SECONDS) build/logs/signoff.times) s of CPU in all"; \
 	exit $$status
 
 # long records outside CI, written to doc/results
@@ -73,7 +80,13 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test signoff pending
+# the tests, every sign-off run and the pending list, with the CPU time of the whole run
+check:
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory test signoff pending; status=$$?; \
+	mkdir -p build/logs; times > build/logs/check.times; \
+	echo "== make check took $$(( $$(date +%s) - start )) s of wall time and $$($(CPU_SECONDS) build/logs/check.times) s of CPU"; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -283,7 +283,7 @@ def bench_startup_zero(folder):
         times = []
         for line in lines:
             expected = operating_point.get(f"v({line})")
-            if expected is None:
+            if expected is None or not np.isfinite(expected):
                 raise DataError(f"no operating point of {line}")
             value = column(table, f"v({line})", path)
             final = float(value[-1])

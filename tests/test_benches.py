@@ -156,6 +156,128 @@ def test_startup_dead_bias_fails(tmp_path):
         benches.bench_startup(tmp_path)
 
 
+STARTUP_ZERO_OP = {
+    "xdut.nbias": 0.39,
+    "xdut.pbias": 0.67,
+    "xdut.ndac": 0.30,
+    "xdut.xdaclo.von": 0.73,
+    "xdut.xdachi.von": 0.73,
+}
+
+
+def startup_zero_records(path, reach_s, op_lines=None):
+    """Each line rises linearly from its zero state to its operating point at reach_s[line], or stays at zero."""
+    lines = STARTUP_ZERO_OP if op_lines is None else op_lines
+    (path / "startup_zero_op.txt").write_text(
+        "".join(f"v({line}) = {value:.10e}\n" for line, value in lines.items())
+    )
+    time = np.arange(0, 2e-6 + 0.5e-9, 1e-9)
+    columns = {"time": time}
+    for line, value in STARTUP_ZERO_OP.items():
+        reach = reach_s.get(line)
+        start = VDD if line == "xdut.pbias" else 0.0
+        share = np.zeros_like(time) if reach is None else np.clip(time / reach, 0, 1)
+        columns[f"v({line})"] = start + (value - start) * share
+    write_table(path / "startup_zero.txt", columns)
+
+
+def all_lines_at(reach_s):
+    return {line: reach_s for line in STARTUP_ZERO_OP}
+
+
+def test_startup_zero_all_loops_start(tmp_path, capsys):
+    reach = all_lines_at(1e-6)
+    reach["xdut.nbias"] = 0.2e-6
+    startup_zero_records(tmp_path, reach)
+    benches.bench_startup_zero(tmp_path)
+    values = figures(capsys)
+    assert values["started"] == 3
+    assert values["reference_started"] == 1
+    # each line enters its 1% band at 99% of its linear rise
+    assert values["dac_lo_settle_us"] == pytest.approx(0.99, abs=0.005)
+    assert values["settle_us"] == pytest.approx(0.99, abs=0.005)
+
+
+@pytest.mark.parametrize("reference, dac, worst", [(1.5e-6, 0.5e-6, 1.5), (0.5e-6, 1.5e-6, 1.5)])
+def test_startup_zero_takes_slowest_loop(tmp_path, capsys, reference, dac, worst):
+    reach = all_lines_at(reference)
+    reach["xdut.xdachi.von"] = dac
+    startup_zero_records(tmp_path, reach)
+    benches.bench_startup_zero(tmp_path)
+    values = figures(capsys)
+    assert values["reference_settle_us"] == pytest.approx(0.99 * reference * 1e6, abs=0.005)
+    assert values["dac_hi_settle_us"] == pytest.approx(0.99 * dac * 1e6, abs=0.005)
+    assert values["settle_us"] == pytest.approx(0.99 * worst, abs=0.005)
+
+
+def test_startup_zero_counts_dead_loops(tmp_path, capsys):
+    reach = all_lines_at(0.5e-6)
+    del reach["xdut.xdaclo.von"]
+    del reach["xdut.pbias"]
+    startup_zero_records(tmp_path, reach)
+    benches.bench_startup_zero(tmp_path)
+    values = figures(capsys)
+    assert values["started"] == 1
+    assert values["reference_started"] == 0
+    assert values["dac_lo_started"] == 0
+    assert values["dac_hi_started"] == 1
+    assert "settle_us" not in values
+
+
+def test_startup_zero_line_short_of_its_operating_point(tmp_path, capsys):
+    startup_zero_records(tmp_path, all_lines_at(0.5e-6))
+    # ndac ends 3% low, outside the 2% allowed
+    (tmp_path / "startup_zero_op.txt").write_text(
+        "".join(
+            f"v({line}) = {value * (1.03 if line == 'xdut.ndac' else 1):.10e}\n"
+            for line, value in STARTUP_ZERO_OP.items()
+        )
+    )
+    benches.bench_startup_zero(tmp_path)
+    values = figures(capsys)
+    assert values["reference_started"] == 0
+    assert values["started"] == 2
+
+
+def test_startup_zero_missing_operating_point_fails(tmp_path):
+    lines = dict(STARTUP_ZERO_OP)
+    del lines["xdut.xdachi.von"]
+    startup_zero_records(tmp_path, all_lines_at(0.5e-6), op_lines=lines)
+    with pytest.raises(DataError, match="no operating point of xdut.xdachi.von"):
+        benches.bench_startup_zero(tmp_path)
+
+
+def test_startup_zero_garbled_operating_point_fails(tmp_path):
+    startup_zero_records(tmp_path, all_lines_at(0.5e-6))
+    with open(tmp_path / "startup_zero_op.txt", "a") as handle:
+        handle.write("v(xdut.nbias) = nan-ish\n")
+    with pytest.raises(DataError, match="unparsed line"):
+        benches.bench_startup_zero(tmp_path)
+
+
+def test_startup_zero_operating_point_not_a_number_fails(tmp_path):
+    lines = dict(STARTUP_ZERO_OP)
+    lines["xdut.ndac"] = float("nan")
+    startup_zero_records(tmp_path, all_lines_at(0.5e-6), op_lines=lines)
+    with pytest.raises(DataError, match="no operating point of xdut.ndac"):
+        benches.bench_startup_zero(tmp_path)
+
+
+def test_startup_zero_missing_record_fails(tmp_path):
+    startup_zero_records(tmp_path, all_lines_at(0.5e-6))
+    (tmp_path / "startup_zero.txt").unlink()
+    with pytest.raises(DataError, match="no such data file"):
+        benches.bench_startup_zero(tmp_path)
+
+
+def test_startup_zero_missing_vector_fails(tmp_path):
+    startup_zero_records(tmp_path, all_lines_at(0.5e-6))
+    path = tmp_path / "startup_zero.txt"
+    path.write_text(path.read_text().replace("v(xdut.xdaclo.von)", "v(xdut.xdaclo.vx)"))
+    with pytest.raises(DataError, match="no vector"):
+        benches.bench_startup_zero(tmp_path)
+
+
 def test_ac_fast_figures(tmp_path, capsys):
     frequency = np.logspace(6, 10, 400)
     response = 26e3 / (1 + 1j * frequency / 350e6)
