@@ -25,9 +25,10 @@ set wr_singlescale
 set wr_vecnames
 save v(xdut.outap) v(xdut.outan) v(xdut.outbp) v(xdut.outbn) v(tdc_lo) v(tdc_hi) v(busy) v(clo6) v(clo5) v(clo4) v(clo3) v(clo2) v(clo1) v(clo0) v(chi6) v(chi5) v(chi4) v(chi3) v(chi2) v(chi1) v(chi0)
 
-* Let the step grow to 2 ns: the clock edges, code changes and comparator
-* trips set their own breakpoints or are caught by the truncation error.
-tran 2n 2.66u 0 2n
+* Let the step grow to 10 ns, which the idle time before the ramps and the
+* ramps between trips take. Code changes set their own breakpoints, and the
+* truncation error catches the comparator trips.
+tran 2n 2.66u 0 10n
 let branch_a = v(xdut.outap) - v(xdut.outan)
 let branch_b = v(xdut.outbp) - v(xdut.outbn)
 wrdata calibration.txt branch_a branch_b v(tdc_lo) v(tdc_hi) v(busy) v(clo6) v(clo5) v(clo4) v(clo3) v(clo2) v(clo1) v(clo0) v(chi6) v(chi5) v(chi4) v(chi3) v(chi2) v(chi1) v(chi0)

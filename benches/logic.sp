@@ -4,23 +4,24 @@
 .param clk_start=1 clk_cycles=1 clk_stop_after_search=0
 .param rst_release=10n cal_start=1
 
-* control pins
-.param clk_pulse_cycles=150
-
-* The first clk_pulse_cycles periods come from a pulse source and the rest
-* from a behavioural source with the same edges. A pulse source sets its
-* breakpoints for every period even while the gate below holds the pin low,
-* which keeps the step near 20 ps after the search, and a behavioural clock
-* costs more steps per edge. A search on 16 votes a bit ends within 150 cycles.
-Vclk clk_pulse 0 pulse(0 {vddd} {clk_start} 100p 100p 2.4n 5n {min(clk_cycles, clk_pulse_cycles)})
-Bclk_late clk_late 0 v = (time > clk_start + clk_pulse_cycles * 5n - 1.25n) * (time < clk_start + clk_cycles * 5n - 1.25n)
-+ * vddd / 2 * (1 + tanh(18 * sin(1.2566371e9 * (time - clk_start - 50p))))
-Bclk_free clk_free 0 v = v(clk_pulse) + v(clk_late)
+* clock
+* The clock reaches the logic as a digital signal from an oscillator, gated by a
+* window of clk_cycles periods. The logic is the only load of the clk pin, and an
+* analog clock pin costs about 45 time points a period: every corner of its 100 ps
+* edges restarts the step near 1 ps. A digital edge that drives no analog node
+* sets no breakpoint.
+Vclk_control clk_control 0 1
+aclk_osc clk_control clk_free clock_oscillator
+.model clock_oscillator d_osc(cntl_array=[0 2] freq_array=[200e6 200e6] duty_cycle=0.5 init_phase=0
++ rise_delay=10p fall_delay=10p)
 
 * A bench may stop the clock once cal_busy has fallen, as the chip's clock
 * stops after the search, so that the solver can take long steps.
-Bclk clk_source 0 v = v(clk_free) * ((clk_stop_after_search == 0) + (time < cal_start + 40n) + (v(busy) > vddd / 2) > 0)
-Rclk clk_source clk 50
+Bclk_run clk_run 0 v = vddd * (time > clk_start - 2.5n) * (time < clk_start + clk_cycles * 5n - 2.5n)
++ * ((clk_stop_after_search == 0) + (time < cal_start + 40n) + (v(busy) > vddd / 2) > 0)
+aclk_run [clk_run] [clk_run_d] logic_in
+aclk_gate [clk_free clk_run_d] clk_d clock_gate
+.model clock_gate d_and(rise_delay=1p fall_delay=1p)
 
 * The reset pin falls at 2 ns, because Icarus resets the flops on the falling
 * edge and a pin held low from time 0 gives none.
@@ -28,15 +29,14 @@ Vrst rst_source 0 pwl(0 {vddd} 2n {vddd} 2.1n 0 {rst_release} 0 {rst_release+100
 Rrst rst_source rst_n 50
 Vcal cal_source 0 pwl(0 0 {cal_start} 0 {cal_start+100p} {vddd})
 Rcal cal_source calibrate 50
-xpin_clk clk 0 cparasitic c=20f
 xpin_rst rst_n 0 cparasitic c=20f
 xpin_cal calibrate 0 cparasitic c=20f
 
 * Calibration logic in Icarus. One threshold at vddd/2, so that a mid-rail
 * comparator output reaches the logic as a level, never as unknown.
-aadc [clk rst_n calibrate mark_lo mark_hi tlo6 tlo5 tlo4 tlo3 tlo2 tlo1 tlo0
+aadc [rst_n calibrate mark_lo mark_hi tlo6 tlo5 tlo4 tlo3 tlo2 tlo1 tlo0
 + thi6 thi5 thi4 thi3 thi2 thi1 thi0]
-+ [clk_d rst_d cal_d cmplo_d cmphi_d
++ [rst_d cal_d cmplo_d cmphi_d
 + tlo6_d tlo5_d tlo4_d tlo3_d tlo2_d tlo1_d tlo0_d
 + thi6_d thi5_d thi4_d thi3_d thi2_d thi1_d thi0_d] logic_in
 .model logic_in adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
