@@ -63,3 +63,7 @@ with other simulations on the machine):
 The behavioural part was run on its own with the pulse source cut to 20 cycles, so that almost the
 whole search ran on it: it gave the same codes, and threshold errors within 0.1 uV of the others
 (391 CPU seconds for both samples).
+
+## Digital clock (release 0.4)
+
+The clock from two sources is superseded. The logic now takes its clock from an XSPICE oscillator that drives no analog node, and the calibration step may grow to 10 ns, so a run writes about 1,200 time points in place of 8,400 with the same codes and residuals (note "CPU time of CI in release 0.4").
