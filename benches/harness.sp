@@ -92,6 +92,12 @@ Vprobe_bias biasamp biasgate 0
 * point, which is the same, was found; any nodeset of the bias lines leads to it.
 .nodeset v(xdut.nbias)=0.45 v(xdut.pbias)=0.6
 
+* Start the TIA's stage-one nodes near their level at tt. On the core drawn with shielded range
+* tracks and the input clamp, KLU found no fast-range point at ss_cold from the other nodesets
+* alone (gmin and source stepping failed). With nodesets of the inputs and outputs as well, the
+* default solver lost the slow-range point at ss_cold_bcs (note "Operating point of the redrawn core").
+.nodeset v(firstp)=0.9 v(firstn)=0.9
+
 * Start each DAC's switch level near its value, so that the replica loop of each DAC leaves
 * its state with no current. Without it, the calibration and offset benches found no point
 * for some mismatch samples at ss_cold, and the function bench none at ss_cold once the
