@@ -28,10 +28,13 @@ XMr5 replica replica vssa vssa sg13_lv_nmos w=4u l=2u ng=4 as=1.02p ad=0.68p ps=
 XC1 von vssa cap_cmim w=30u l=30u $ 1.4 pF holds von while the drivers switch
 
 * start-up
-* The replica loop also rests with von at 0 V and no current. XMs1 then conducts from the
-* mirror node and lifts von until XMr6 takes over. Once running, von lies above the mirror
-* node or within a threshold of it, so XMs1 is off.
-XMs1 von von mirror vddd sg13_lv_pmos w=0.3u l=2u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long and narrow, so its leakage is a few nA at ff_cold
+* The replica loop also rests with von at 0 V and no current. A weak pull-up then holds the
+* kick node high, and XMs3 pulls the mirror node down until the mirror drives von up and
+* XMs2 takes the kick node low. A diode from the mirror node to von, the first form, lifted
+* von too slowly at ss_cold (note "Start-up from the zero state").
+XMs1 kick vssd vddd vddd sg13_lv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ weak pull-up, about 1 uA, the bias block's kick device
+XMs2 kick von vssa vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds kick low once von is up
+XMs3 mirror kick vssa vssa sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ pulls the mirror node down from the zero-current state; off at rest, so the replica current holds
 
 * input drivers, one per bit and one for busy
 Xdrive0 d0 d0on d0off von vddd vssd dacdrive

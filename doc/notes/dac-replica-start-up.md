@@ -1,5 +1,7 @@
 # Start-up of the DAC replica loop
 
+Superseded by the note "Start-up from the zero state", since the long diode described here started the replica too slowly at ss_cold and was replaced by a kick device like the bias block's.
+
 With the replica sink cascoded by four unit switches on von, the replica is a loop (von sets the sink current, the PMOS mirror returns that current to von) that also rests with von at 0 V and no current.
 
 The first start-up copied the bias block's: a weak PMOS pulling a kick node high, an NMOS on von pulling it low, and an NMOS from vddd to von driven by the kick node. The DAC step jig (benches/jigs/dac_step.sp, `signoff sim --schematic benches/sweeps.toml jig_dac_step --corner ss_cold`, 2026-12-20) then found no operating point at code 27 at ss_cold. Gmin stepping, source stepping and the transient operating point all failed with nan node voltages, while the same netlist without the NMOS to von converged at once.

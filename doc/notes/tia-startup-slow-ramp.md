@@ -27,7 +27,7 @@ The 100 ns ramp crosses the step in one time step and finishes.
 
 ## Fix
 
-The slow ramp now starts from its operating point at 0.15 V on every supply (iovdd at 0.41 V, in proportion), where every device of the channel is far below threshold and the pad node already lies beyond the step. It keeps the 1 ms span, so it rises at 1.05 V/ms, slower than before. The 100 ns ramp still starts from zero. Note that the slow ramp does not show that the start-up circuits work. At 0.15 V the operating point already carries current in the constant-gm reference, and settling is counted from the end of the ramp, so settle_slow_ramp_us reads 0 at every corner and stays at 0 with the bias kick device and a DAC replica's start-up device both held off. It shows that every line tracks a slow supply. The start-up from the state with no current is shown by the startup_zero bench (note "Start-up from the zero-current state").
+The slow ramp now starts from its operating point at 0.15 V on every supply (iovdd at 0.41 V, in proportion), where every device of the channel is far below threshold and the pad node already lies beyond the step. It keeps the 1 ms span, so it rises at 1.05 V/ms, slower than before. The 100 ns ramp still starts from zero. Note that the slow ramp does not show that the start-up circuits work. At 0.15 V the operating point already carries current in the constant-gm reference, and settling is counted from the end of the ramp, so settle_slow_ramp_us reads 0 at every corner and stays at 0 with the bias kick device and a DAC replica's start-up device both held off. It shows that every line tracks a slow supply. The start-up from the state with no current is shown by the startup_zero bench (note "Start-up from the zero state").
 
 The slow ramp also lets the step grow to 500 ns and the 100 ns ramp to 10 ns, so that settling is read to within 0.5 us and 10 ns.
 
