@@ -2,7 +2,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
-BENCHES := ac_fast ac_slow noise_fast stability walk function startup calibration jitter
+BENCHES := ac_fast ac_slow noise_fast stability walk function startup startup_zero overload calibration jitter
 
 .PHONY: all typical check test signoff pending dac-step cal-on-level recovery mismatch clean
 

@@ -40,7 +40,16 @@ Symptom: at ss_cold both replica loops are far from their operating point after 
 
 Cause: XMs1 is diode-connected from the mirror node to von. The mirror node sits one PMOS threshold below vddd, so XMs1 can lift von only in weak inversion towards the threshold of XMr6, which at ss_cold is nearly as high. A device 27 times stronger (w=2u l=0.5u in place of w=0.3u l=2u) still left von at 0.318 V after 2 us (copy of the ss_cold run folder, 2026-12-21).
 
-Fix: not made in cells/dac.sp. A start-up built like the bias block's was tried in copies of the four run folders (2026-12-21): a weak PMOS (w=0.5u l=20u, gate on vssd) pulls a kick node up, an NMOS on von (w=1u l=0.5u) pulls it down once the loop runs, and an NMOS driven by the kick node (w=1u l=0.5u) pulls the mirror node down in place of XMs1. All three loops then started at every locked corner, the DACs within 0.04 us (tt), 0.39 us (ss_hot), 0.34 us (ss_cold) and 0.15 us (ff_cold), and von's operating point moved by at most 0.1 mV. It draws about 1 uA per DAC through the kick node while running, and the operating points of the calibration and DAC step benches at ss_cold, which an earlier start-up into von lost, were not checked with it. The row is listed in signoff/pending, and so are both faults: `signoff run signoff/essrx.toml -j 2 --only faults` (2026-12-21, commit 08bbe2d) found that each fault fails the row at every corner, as above, but counted no catch, because the row already fails at ss_cold without a fault.
+Fix: the replica now starts like the bias block. A weak PMOS (XMs1, w=0.5u l=20u, gate on vssd) pulls a kick node up, an NMOS on von (XMs2, w=1u l=0.5u) pulls it down once the loop runs, and an NMOS driven by the kick node (XMs3, w=1u l=0.5u) pulls the mirror node down, in place of the diode. It draws about 1 uA per DAC through the kick node while running. `signoff sim signoff/essrx.toml startup_zero --corner tt,ss_hot,ss_cold,ff_cold` (2026-12-21, commit e7506ea, TIA extracted) gave:
+
+| Corner | Reference settles (us) | DACs settle (us) | started |
+|---|---|---|---|
+| tt | 0.170 | 0.042 | 3 |
+| ss_hot | 0.116 | 0.385 | 3 |
+| ss_cold | 0.189 | 0.339 | 3 |
+| ff_cold | 0.142 | 0.152 | 3 |
+
+The planted fault now holds XMs3 off. On a copy with the patch applied, the same command gave started = 1 at every locked corner, with both DACs dead and the reference started.
 
 ## Loop probe of the bias opamp
 
