@@ -90,6 +90,8 @@ The redraw moved the small-signal figures little. Each is from the extracted cor
 | Lowest phase margin (deg) | sf_cold_low | 54.88 | 54.53 | the same |
 | Fast bandwidth of the core alone (MHz) | tt, ss_hot, ss_cold, ff_cold | worst 400.01 (ss_hot) | 521.78, 400.04, 472.54, 589.14 | `signoff run signoff/tia.toml` |
 
+The clean pass of every row that `signoff run signoff/essrx.toml --only faults -j 2` starts with was stopped after its walk runs and the function run at tt (2026-12-21, at commit 7922f1c). Up to there it gave a worst threshold error of 1.89 mV over the 20 calibration samples (ss_cold), 104.17 nA of noise at tt and a walk of 0.275 to 0.403 ns, all met, and the same ac_fast, ac_slow and stability figures as above, with no slow-range operating point at ss_cold. The planted faults of signoff/essrx.toml were not reached.
+
 `signoff run signoff/tia.toml` passed with zero DRC errors, matching LVS and the input-pair finger fault caught by lvs. The cell grew to 199.7 um x 291.6 um (58,220 um2) for the two pairs of outer trunks.
 
 ## Slow-range operating point at ss_cold
