@@ -85,6 +85,20 @@ LOOP_FIGURES = (
     ("inner_fast_dc_db", "Inner gmf loop gain at DC", "dB"),
 )
 
+# Large-signal and start-up figures: (bench, figure, label, unit)
+EVENT_FIGURES = (
+    ("overload", "input_max_fast_v", "Highest input, 20 mA in 300 ps, fast range", "V"),
+    ("overload", "input_max_slow_v", "Highest input, 5 mA in 3 ns, slow range", "V"),
+    ("overload", "extra_marks", "Edges beyond one mark per comparator per pulse, overload bench", ""),
+    ("overload", "recovery_shift_fast_ps", "Leading-edge shift of 20 uA, 10 ns after 20 mA", "ps"),
+    ("overload", "recovery_shift_slow_ps", "Leading-edge shift of 4 uA, 30 ns after 5 mA", "ps"),
+    ("function", "extra_marks", "Edges that are no mark, after calibration and both range changes", ""),
+    ("function", "blank_fast_to_slow_ns", "Blanking after a change to the slow range", "ns"),
+    ("function", "blank_slow_to_fast_ns", "Blanking after a change to the fast range", "ns"),
+    ("startup_zero", "reference_settle_us", "Start of the constant-gm reference from no current", "us"),
+    ("startup_zero", "dac_lo_settle_us", "Start of a DAC replica loop from no current", "us"),
+)
+
 # Time from the input peak shown in the pulse plot (ns)
 PULSE_VIEWS_NS = {"fast": (-1.0, 4.0), "slow": (-8.0, 12.0)}
 
@@ -363,20 +377,33 @@ def corner_table(run):
     return header, rows, netlist
 
 
-def loop_table(run):
+def figure_table(run, rows):
+    """Figures that benches printed, a row each, at every corner where the bench ran."""
     spec_folder = Path(run) / "spec"
-    corners = [corner for corner in corner_order(read_values(spec_folder / "values.csv"))
-               if (spec_folder / "stability" / corner).is_dir()]
+    order = corner_order(read_values(spec_folder / "values.csv"))
+    benches = list(dict.fromkeys(bench for bench, _, _, _ in rows))
+    corners = [corner for corner in order if all((spec_folder / bench / corner).is_dir() for bench in benches)]
     if not corners:
-        raise DataError(f"no stability runs in {spec_folder}")
-    figures = {corner: read_figures(spec_folder / "stability" / corner / "post.log") for corner in corners}
-    rows = []
-    for name, label, unit in LOOP_FIGURES:
-        missing = [corner for corner in corners if name not in figures[corner]]
+        raise DataError(f"no corner of {spec_folder} has runs of {', '.join(benches)}")
+    figures = {(bench, corner): read_figures(spec_folder / bench / corner / "post.log")
+               for bench in benches for corner in corners}
+    cells = []
+    for bench, name, label, unit in rows:
+        missing = [corner for corner in corners if name not in figures[(bench, corner)]]
         if missing:
-            raise DataError(f"stability at {missing[0]}: no figure {name}")
-        rows.append([label, unit] + [number(figures[corner][name]) for corner in corners])
+            raise DataError(f"{bench} at {missing[0]}: no figure {name}")
+        cells.append([label, unit] + [number(figures[(bench, corner)][name]) for corner in corners])
+    return corners, cells
+
+
+def loop_table(run):
+    corners, rows = figure_table(run, [("stability", name, label, unit) for name, label, unit in LOOP_FIGURES])
     return ["Loop figure", "Unit"] + corners, rows
+
+
+def event_table(run):
+    corners, rows = figure_table(run, EVENT_FIGURES)
+    return ["Figure", "Unit"] + corners, rows
 
 
 def search_time(path):
@@ -654,6 +681,9 @@ def main(argv=None):
         print(f"## Loops of {args.name}\n")
         print(markdown(*loop_table(run)) + "\n")
         progress("loop table done")
+        print(f"## Large signals and start-up of {args.name}\n")
+        print(markdown(*event_table(run)) + "\n")
+        progress("large-signal table done")
         print(f"## Calibration samples of {args.name}\n")
         print(markdown(*calibration_table(run)) + "\n")
         progress("calibration table done")

@@ -113,6 +113,12 @@ def make_run(root, values=None):
             spec / "stability" / corner / "post.log",
             {name: -15.0 - number if "inner" in name else 60.0 + number for name, _, _ in datasheet.LOOP_FIGURES},
         )
+        events = {}
+        for bench, name, _, _ in datasheet.EVENT_FIGURES:
+            figures = events.setdefault(bench, {})
+            figures[name] = 1.0 + number + 0.1 * len(figures)
+        for bench, figures in events.items():
+            write_figures(spec / bench / corner / "post.log", figures)
 
         # walk: the leading edge comes later for a smaller pulse
         for peak, delay in zip(benches.WALK_PEAKS_UA, (0.9e-9, 0.8e-9, 0.7e-9, 0.6e-9)):
@@ -314,3 +320,41 @@ def test_missing_record_fails(tmp_path):
     result = run_script(tmp_path, run)
     assert result.returncode == 1
     assert "noise_fast.txt: no such data file" in result.stderr
+
+
+def test_event_table_puts_each_figure_under_its_corner(tmp_path):
+    run = make_run(tmp_path)
+    write_figures(run / "spec" / "overload" / "ss_hot" / "post.log", {
+        "input_max_fast_v": 1.229, "input_max_slow_v": 0.989, "extra_marks": 2,
+        "recovery_shift_fast_ps": 7.8, "recovery_shift_slow_ps": 5.3})
+    header, rows = datasheet.event_table(run)
+    assert header == ["Figure", "Unit", "tt", "ss_hot", "ff_cold"]
+    labels = [row[0] for row in rows]
+    assert labels == [label for _, _, label, _ in datasheet.EVENT_FIGURES]
+    assert rows[0][1:] == ["V", "1", "1.229", "3"]
+    assert rows[2][3] == "2"
+    assert rows[1][3] == "0.989"
+
+
+def test_event_table_leaves_out_a_corner_without_the_bench(tmp_path):
+    run = make_run(tmp_path)
+    for path in (run / "spec" / "startup_zero" / "ff_cold").iterdir():
+        path.unlink()
+    (run / "spec" / "startup_zero" / "ff_cold").rmdir()
+    header, _ = datasheet.event_table(run)
+    assert header == ["Figure", "Unit", "tt", "ss_hot"]
+
+
+def test_event_table_with_a_missing_figure_fails(tmp_path):
+    run = make_run(tmp_path)
+    write_figures(run / "spec" / "function" / "tt" / "post.log", {"extra_marks": 0, "blank_fast_to_slow_ns": 2.5})
+    with pytest.raises(DataError, match="function at tt: no figure blank_slow_to_fast_ns"):
+        datasheet.event_table(run)
+
+
+def test_event_table_with_a_garbled_figure_fails(tmp_path):
+    run = make_run(tmp_path)
+    path = run / "spec" / "overload" / "tt" / "post.log"
+    path.write_text(path.read_text() + "extra_marks = two\n")
+    with pytest.raises(DataError):
+        datasheet.event_table(run)
