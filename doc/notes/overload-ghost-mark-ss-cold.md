@@ -22,6 +22,69 @@ with the same gate resistor doubled it at tt, and a lower onset with a smaller g
 it smallest (note "TIA input clamp"). The lowest onset that keeps the noise aim is already in use,
 since the detector's leakage at rest sets most of the added noise.
 
-Not fixed yet. Two directions remain: a limit on the swing of stage one, so that the core leaves
-saturation sooner, and a clamp threshold that follows inn rather than a fixed reference, so that
-the clamp brings inp back to inn itself. The row overload_extra_marks stands in signoff/pending.
+## Fix
+
+The ringing comes from the outer loop, and the clamp is off when it peaks, so the fix is more
+phase lead in the fast shunt set. The lead capacitors across the fast shunt resistors (XCfastp, XCfastn)
+were raised from 9.4 fF (3 um by 2 um) to about 14 fF (3 um by 3 um), which moves their zero
+from about 2.4 GHz to 1.6 GHz. With it the output swings only to -72 mV after the pulse and rings
+back to +17.7 mV at the TIA, and branch A reaches +14.3 mV against +33.1 mV before, so the low
+comparator gives no second mark (`signoff sim benches/jigs/core_jigs.toml overload_nodes
+--corner ss_cold`, extracted core, 2026-12-21, before and after the change).
+
+Each attempt was run with `signoff sim signoff/essrx.toml overload --corner ss_cold` on the
+extracted core, 2026-12-21. The first three changed the clamp's release and left the ghost
+mark in place, because the clamp is already off when the ringing peaks.
+
+| Attempt | Highest input (V) | Extra marks |
+|---|---|---|
+| None (release 0.4 core) | 1.182 | 2 |
+| Gate resistors XRcp, XRcn from 1.25 to 0.9 kOhm, so the shunt lets go sooner | 1.191 | 2 |
+| XRq from 14 to 13 kOhm, a lower clamp onset | 1.169 | 2 |
+| Both of the above | 1.178 | 2 |
+| Lead capacitors from 9.4 to about 14 fF | 1.182 | 0 |
+| Lead capacitors at about 18 fF (4 um by 3 um) | 1.182 | 0 |
+| Lead capacitors at about 23 fF (5 um by 3 um) | 1.182 | 0 |
+
+The smallest capacitor that removed the mark was kept, because a larger one lowers the fast
+bandwidth further. At about 18 fF the fast bandwidth fell to 260.8 MHz at ss_hot and 265.8 MHz at
+ff_cold_wcs. The drawn core with 14 fF passes DRC, LVS and its fault and gives 362.5 MHz in
+ac_tia against 382.6 MHz before (`signoff run signoff/tia.toml`, 2026-12-21).
+
+## Figures of the changed core
+
+Each figure is from the extracted core with 14 fF lead capacitors, 2026-12-21. The locked
+corners come from `signoff sim signoff/essrx.toml overload ac_fast ac_slow stability walk
+--corner tt,ss_hot,ss_cold,ff_cold`, noise and supply from `signoff sim signoff/essrx.toml
+noise_fast function --corner tt`.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Extra marks, overload | 0 | 0 | 0 | 0 |
+| Highest input, fast (V) | 1.198 | 1.229 | 1.182 | 1.149 |
+| Highest input, slow (V) | 0.986 | 0.989 | 0.966 | 0.957 |
+| Recovery shift, larger range (ps) | 16.0 | 10.0 | 9.0 | 21.1 |
+| Fast bandwidth (MHz) | 354.6 | 280.4 | no operating point | 385.4 |
+| Fast transimpedance (kOhm) | 31.63 | 28.38 | no operating point | 33.72 |
+| Slow transimpedance (kOhm) | 90.76 | 80.76 | 91.80 | 97.11 |
+| Lowest phase margin (deg) | 64.82 | 68.90 | no operating point | 61.29 |
+| Walk (ns) | 0.330 | 0.428 | 0.374 | 0.285 |
+
+At tt the fast input noise is 109.08 nA against 112.97 nA with 9.4 fF, and the supply 9.07 mW.
+
+At ss_cold the KLU solver now finds no operating point in the fast range of ac_fast and
+stability, while the slow range converges, which is the reverse of the core before. With the
+default solver (a scratch copy of signoff/essrx.toml with options "reltol=1e-4", `signoff sim
+... ac_fast stability --corner ss_cold`, same date) the fast bandwidth at ss_cold is 341.9 MHz,
+the fast transimpedance 31.92 kOhm and the lowest phase margin 57.83 deg. The core with about
+18 fF converges with KLU in both ranges there (320.3 MHz, 91.80 kOhm, 60.84 deg).
+
+The crossings (`signoff sim signoff/crossings.toml ac_fast ac_slow stability --corner
+ss_hot_bcs,ss_cold_bcs,ff_hot_low,ff_cold_wcs,sf_cold_low`, same date) give:
+
+| Figure | ss_hot_bcs | ss_cold_bcs | ff_hot_low | ff_cold_wcs | sf_cold_low |
+|---|---|---|---|---|---|
+| Fast bandwidth (MHz) | 331.9 | 406.7 | 335.6 | 288.6 | 408.3 |
+| Fast transimpedance (kOhm) | 21.87 | 25.01 | 22.14 | 43.03 | 25.27 |
+| Slow transimpedance (kOhm) | 61.70 | 71.62 | 62.93 | 124.34 | 71.96 |
+| Lowest phase margin (deg) | 71.46 | 58.01 | 68.01 | 62.28 | 62.34 |
