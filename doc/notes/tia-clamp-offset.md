@@ -20,6 +20,12 @@ pulse that the output swung to -0.9 V, with an nmos on the shunt gate driven fro
 the clamp (`signoff sim benches/jigs/core_jigs.toml overload_nodes --corner tt`, same date). It
 was not kept.
 
+A detector whose input terminal is a gate removes the cause. One was sized and drawn, with an
+nmos pair on each input pulling the detector's gate down, and it took 27 nA from each input at tt
+and 0.38 uA at ss_hot on the schematic. It was not kept, because the extracted core let the input
+rise to 1.280 V at ss_hot under 20 mA against the 1.25 V limit (note "TIA input clamp", section
+on a detector with its gate on the input). Its offset was not run.
+
 Not fixed yet. The calibration row still holds at ss_hot: its five samples gave threshold errors
 of 0.54 to 1.65 mV against 3 mV, with untrimmed offsets from -16.5 to +15 mV and no code near the
 end of its range (`signoff sim signoff/essrx.toml calibration --corner ss_hot`, extracted core,

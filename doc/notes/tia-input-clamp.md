@@ -92,20 +92,78 @@ After a 20 mA pulse the shunt gate is within 20 mV of its rest value 2 ns after 
 2.1 mV of it 10 ns after, far below the shunt's threshold, so the clamp stays off while the input
 common mode relaxes (overload_nodes at ff_cold and ss_cold, same date).
 
+## Range changes with the clamp
+
+With the clamp in the core, the function bench at tt gives 4 extra marks after the range changes,
+with branch A swinging -103.4 mV after the change to the slow range and +84.4 mV after the change
+back (`signoff sim signoff/essrx.toml function --corner tt`, extracted core of the clamp as first
+drawn, 2026-12-21). The redrawn core without the clamp gave no extra mark and swings of -17.9 and
++10.9 mV (note "Range change fired both comparators"). The core with 14 fF lead capacitors gives
+the same 4 extra marks and -103.0 and +82.1 mV. The cause has not been traced.
+
+## A detector with its gate on the input
+
+The detector's current at rest can be removed only by a detector whose input terminal is a gate.
+Such a clamp was sized in the clamp jig on the schematic and drawn. It was not kept, because no
+version reached the present clamp's first overshoot, and the drawn one missed the input limit.
+
+Its final form had, per input, an nmos pair (24 um, 0.13 um) comparing the input with a reference
+at about 0.12 V above the input's rest, with a 300 uA tail of nbias units and 600 fF on the tail
+so that the pair could draw several mA while the input rose. The pair's drain (the sense node)
+sat on a 3 kOhm load from a replica of the input's rest, and it drove the gate of a 48 um pmos
+detector whose source is the input, as in the present clamp. At rest the detector's gate sat
+0.13 to 0.25 V below the input, so the detector was held off, and the pair pulled that gate down
+by about 0.4 V once the input rose. Each step of the search is listed below (tia_clamp jig,
+2026-12-21, schematic; highest input of the 20 mA fast pulse).
+
+| Attempt | tt (V) | ss_hot (V) | Current at rest, ss_hot |
+|---|---|---|---|
+| Pair with a resistor load, 32 um pmos driver from vdda onto the shunt gate, 100 uA tail | 2.16 | | |
+| Same with a 200 uA tail and 340 fF on the tail | 2.11 | 1.94 | |
+| pmos mirror load with the driver at three times the diode, 300 uA tail | 1.87 | 1.92 | shunt gate at 0.10 V |
+| Detector on the input, its gate on the mirror's diode | 1.42 | 1.35 | |
+| Sense node loaded by 3 kOhm from a replica of the input's rest | 1.37 | 1.33 | 38 nA |
+| Pair threshold at 0.16 V above rest, replica 0.1 V lower | 1.26 | 1.28 | 80 nA |
+| Pair threshold at 0.12 V above rest | 1.21 | 1.24 | 0.38 uA |
+| Same with 2 kOhm loads | 1.22 | 1.25 | 0.29 uA |
+
+The shunt's own off current was 2.4 nA at tt and 8.4 nA at ss_hot, so the detector set the
+current at rest in every row. The driver from vdda was too slow because the pair must first
+pull the driver's gate down by a pmos threshold, which took 60 to 80 ps while the input rose
+at up to 7 V/ns. A detector whose source is the input starts from a gate only a little above
+the input and needs less swing, which halved the overshoot. The overshoot then fell only with
+the pair's threshold, and every step of 40 mV cost about five times the detector's current at
+105 C, because a lower threshold also lowers the sense node at rest.
+
+The version with its threshold at 0.12 V above rest (0.38 uA at ss_hot) was drawn, and its core
+passed DRC, LVS, ac_tia and the fault (`signoff run signoff/tia.toml`, 2026-12-21). On the
+extracted core the overload bench gave 1.246 V and 2 extra marks at tt, 1.280 V at ss_hot and
+1.259 V with 4 extra marks at ss_cold (`signoff sim signoff/essrx.toml overload --corner
+CORNER`, 2026-12-21). Extraction added 35 to 39 mV to every overshoot. The extra marks at tt
+were not traced. Its threshold also sits within about twice the 60 mV common-mode lift of the
+largest specified pulse (design review, DR-11), so the present clamp was kept.
+A gate-input detector needs a faster path than one pair and one pmos (for example a pair biased
+so that its output already sits at the detector's threshold) before it can replace the present one.
+
 ## Overload figures
 
 The overload bench on the extracted core (`signoff sim signoff/essrx.toml overload --corner
-CORNER`, 2026-12-21) gives:
+CORNER`, 2026-12-21) gives the figures below. The first set is the core as the clamp was first
+drawn. The second has the fast set's lead capacitors raised to about 14 fF, which removed the
+ghost mark at ss_cold (note "Ghost mark after 20 mA at ss_cold").
 
 | Corner | Highest input, fast (V) | Highest input, slow (V) | Extra marks | Recovery shift, fast (ps) | Recovery shift, slow (ps) |
 |---|---|---|---|---|---|
-| tt | 1.198 | 0.986 | 0 | -6.4 | -10.0 |
-| ss_hot | 1.229 | 0.989 | 0 | -7.8 | -5.3 |
-| ss_cold | 1.182 | 0.966 | 2 | -7.8 | 5.4 |
-| ff_cold | 1.148 | 0.957 | 0 | -7.2 | -15.3 |
+| tt, first | 1.198 | 0.986 | 0 | -6.4 | -10.0 |
+| ss_hot, first | 1.229 | 0.989 | 0 | -7.8 | -5.3 |
+| ss_cold, first | 1.182 | 0.966 | 2 | -7.8 | 5.4 |
+| ff_cold, first | 1.148 | 0.957 | 0 | -7.2 | -15.3 |
+| tt, 14 fF | 1.198 | 0.986 | 0 | -7.5 | -16.0 |
+| ss_hot, 14 fF | 1.229 | 0.989 | 0 | -10.0 | -9.8 |
+| ss_cold, 14 fF | 1.182 | 0.966 | 0 | -9.0 | -2.7 |
+| ff_cold, 14 fF | 1.149 | 0.957 | 0 | -8.2 | -21.1 |
 
-The extra marks at ss_cold are a ghost mark after the 20 mA pulse (note "Ghost mark after 20 mA at
-ss_cold"). On the schematic, the largest fast-range peak that keeps both inputs within 0 to 1.25 V
+On the schematic, the largest fast-range peak that keeps both inputs within 0 to 1.25 V
 is 28 mA at tt, 20 mA at ss_hot and 40 mA at ff_cold, and the slow range stays within it up to the
 sweep's largest peak of 20 mA at all three corners (`make recovery`, results page "Recovery after
 20 mA and the input clamp's reach").
