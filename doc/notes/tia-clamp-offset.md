@@ -26,6 +26,12 @@ and 0.38 uA at ss_hot on the schematic. It was not kept, because the extracted c
 rise to 1.280 V at ss_hot under 20 mA against the 1.25 V limit (note "TIA input clamp", section
 on a detector with its gate on the input). Its offset was not run.
 
+A rerun of the same offset command on the core as merged, and on the core with 14 fF lead
+capacitors, gives 11.8 mV (low) and 13.6 mV (high), with a TIA output offset sigma of 1.66 mV and
+samples from -32.96 to +29.39 mV (`signoff sim benches/mismatch.toml offset --corner tt --samples
+20 --seed 1`, extracted core, 2026-12-21, both runs the same). The earlier 15.3 and 15.1 mV were
+not reproduced, and the difference was not traced.
+
 Not fixed yet. The calibration row still holds at ss_hot: its five samples gave threshold errors
 of 0.54 to 1.65 mV against 3 mV, with untrimmed offsets from -16.5 to +15 mV and no code near the
 end of its range (`signoff sim signoff/essrx.toml calibration --corner ss_hot`, extracted core,

@@ -99,7 +99,10 @@ with branch A swinging -103.4 mV after the change to the slow range and +84.4 mV
 back (`signoff sim signoff/essrx.toml function --corner tt`, extracted core of the clamp as first
 drawn, 2026-12-21). The redrawn core without the clamp gave no extra mark and swings of -17.9 and
 +10.9 mV (note "Range change fired both comparators"). The core with 14 fF lead capacitors gives
-the same 4 extra marks and -103.0 and +82.1 mV. The cause has not been traced.
+the same 4 extra marks and -103.0 and +82.1 mV. A clamp onset raised by lengthening XRq from
+55 to 80 um, which cuts the detectors' current at rest, also gave 4 extra marks and -111.8 and
++80.0 mV (same command and date, on a scratch copy of the core), so that current is not the
+cause. The cause has not been traced.
 
 ## A detector with its gate on the input
 
@@ -112,18 +115,18 @@ at about 0.12 V above the input's rest, with a 300 uA tail of nbias units and 60
 so that the pair could draw several mA while the input rose. The pair's drain (the sense node)
 sat on a 3 kOhm load from a replica of the input's rest, and it drove the gate of a 48 um pmos
 detector whose source is the input, as in the present clamp. At rest the detector's gate sat
-0.13 to 0.25 V below the input, so the detector was held off, and the pair pulled that gate down
+0.13 to 0.25 V below the input, which kept the detector below its threshold, and the pair pulled that gate down
 by about 0.4 V once the input rose. Each step of the search is listed below (tia_clamp jig,
 2026-12-21, schematic; highest input of the 20 mA fast pulse).
 
-| Attempt | tt (V) | ss_hot (V) | Current at rest, ss_hot |
+| Attempt | tt (V) | ss_hot (V) | Current at rest per input, ss_hot |
 |---|---|---|---|
 | Pair with a resistor load, 32 um pmos driver from vdda onto the shunt gate, 100 uA tail | 2.16 | | |
 | Same with a 200 uA tail and 340 fF on the tail | 2.11 | 1.94 | |
 | pmos mirror load with the driver at three times the diode, 300 uA tail | 1.87 | 1.92 | shunt gate at 0.10 V |
 | Detector on the input, its gate on the mirror's diode | 1.42 | 1.35 | |
-| Sense node loaded by 3 kOhm from a replica of the input's rest | 1.37 | 1.33 | 38 nA |
-| Pair threshold at 0.16 V above rest, replica 0.1 V lower | 1.26 | 1.28 | 80 nA |
+| Sense node loaded by 3 kOhm from a replica of the input's rest | 1.37 | 1.33 | 46 nA |
+| Pair threshold at 0.16 V above rest, replica 0.1 V lower | 1.26 | 1.28 | 88 nA |
 | Pair threshold at 0.12 V above rest | 1.21 | 1.24 | 0.38 uA |
 | Same with 2 kOhm loads | 1.22 | 1.25 | 0.29 uA |
 
@@ -131,9 +134,9 @@ The shunt's own off current was 2.4 nA at tt and 8.4 nA at ss_hot, so the detect
 current at rest in every row. The driver from vdda was too slow because the pair must first
 pull the driver's gate down by a pmos threshold, which took 60 to 80 ps while the input rose
 at up to 7 V/ns. A detector whose source is the input starts from a gate only a little above
-the input and needs less swing, which halved the overshoot. The overshoot then fell only with
-the pair's threshold, and every step of 40 mV cost about five times the detector's current at
-105 C, because a lower threshold also lowers the sense node at rest.
+the input and needs less swing, which brought the input at tt from 1.87 to 1.42 V. The overshoot
+then fell only with the pair's threshold. A lower threshold also lowers the sense node at rest,
+so moving it from 0.16 to 0.12 V above rest raised the current at ss_hot from 88 nA to 0.38 uA.
 
 The version with its threshold at 0.12 V above rest (0.38 uA at ss_hot) was drawn, and its core
 passed DRC, LVS, ac_tia and the fault (`signoff run signoff/tia.toml`, 2026-12-21). On the
