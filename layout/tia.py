@@ -172,8 +172,32 @@ class Layout:
                 found.add((box.left, box.bottom, box.right, box.top))
         return sorted(found)
 
+    def place(self, cell, x, y, mirror=False):
+        rotation = db.DTrans.M90 if mirror else db.DTrans.R0
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, snap(x), snap(y))))
+
+
+class Frame:
+    """Drawing of one unit, mirrored about a vertical axis when that is given."""
+
+    def __init__(self, canvas, axis=None):
+        self.canvas = canvas
+        self.axis = axis
+
+    def x(self, number):
+        return number if self.axis is None else 2 * self.axis - number
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.canvas.box(layer, self.x(x0), y0, self.x(x1), y1)
+
+    def square(self, layer, x, y, size):
+        self.canvas.square(layer, self.x(x), y, size)
+
     def place(self, cell, x, y):
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
+        self.canvas.place(cell, self.x(x), y, mirror=self.axis is not None)
+
+    def extent(self, x0, y0, x1, y1):
+        return (min(self.x(x0), self.x(x1)), y0, max(self.x(x0), self.x(x1)), y1)
 
 
 class Unit:
@@ -184,6 +208,7 @@ class Unit:
         self.kind = kind
         self.params = params
         self.nets = nets
+        self.flip = False
 
 
 def mos_unit(name, device, fingers, finger_width, nets=None):
@@ -207,16 +232,20 @@ def finger_width(device):
 
 
 def halves(devices, name):
-    """Two equal halves of a device for both ends of a row (one if ng is odd)."""
+    """Two equal halves of a device for both ends of a row, the right one drawn as the mirror
+    image of the left (one if ng is odd)."""
     device = devices[name]
     width = finger_width(device)
     half_width = device["w"] / 2
     if device["ng"] == 1 and half_width >= 1.0 and abs(half_width * 100 - round(half_width * 100)) < 1e-6:
-        return [mos_unit(name, device, 1, half_width)], [mos_unit(name, device, 1, half_width)]
-    if device["ng"] % 2:
+        left, right = mos_unit(name, device, 1, half_width), mos_unit(name, device, 1, half_width)
+    elif device["ng"] % 2:
         return [mos_unit(name, device, device["ng"], width)], []
-    half = device["ng"] // 2
-    return [mos_unit(name, device, half, width)], [mos_unit(name, device, half, width)]
+    else:
+        half = device["ng"] // 2
+        left, right = mos_unit(name, device, half, width), mos_unit(name, device, half, width)
+    right.flip = True
+    return [left], [right]
 
 
 def pair_units(devices, first, second):
@@ -264,7 +293,15 @@ def mirrored(devices, units):
     result = []
     for unit in reversed(units):
         name = twin.get(unit.device, unit.device)
-        result.extend(whole(devices, name) if name != unit.device else [unit])
+        if name == unit.device:
+            images = [Unit(name, unit.kind, unit.params, unit.nets)]
+        else:
+            images = whole(devices, name)
+
+        # draw each image mirrored, so that its lanes meet the same neighbours as its twin's
+        for image in images:
+            image.flip = True
+        result.extend(images)
     return result
 
 
@@ -281,18 +318,20 @@ def floorplan(devices):
     gmf_left, gmf_right = halves(devices, "Mft")
     clamp = whole(devices, "Mcp")
 
-    # Rows follow the signal so that each net spans few bands.
+    # Rows follow the signal so that each net spans few bands. The range inverter's nmos has no
+    # twin, so it goes in the top row, where no differential pair runs. At the end of the switch
+    # row its gate connector ran beside one input's connector and not the other's.
     return [
         ("nmos", clamp + tail1_left + common_centroid(devices, "M1p", "M1n", "vssa") + tail1_right
          + mirrored(devices, clamp)),
-        ("nmos", whole(devices, "Min") + switches_n + tail2_left + gmf_left + interdigitated(devices, "Mfp", "Mfn")
+        ("nmos", switches_n + tail2_left + gmf_left + interdigitated(devices, "Mfp", "Mfn")
          + interdigitated(devices, "M2p", "M2n") + gmf_right + tail2_right + mirrored(devices, switches_n)),
         ("pmos", detector + switches_p + whole(devices, "Mb") + whole(devices, "Mip") + whole(devices, "Mq")
          + mirrored(devices, detector + switches_p)),
         ("rppd", resistors + whole(devices, "Rq") + whole(devices, "Rr") + mirrored(devices, resistors)),
         ("pmos", loads_p + whole(devices, "Mrp") + interdigitated(devices, "M4a", "M4b") + mirrored(devices, loads_p)),
         ("nmos", whole(devices, "Ccm") + interdigitated(devices, "M3a", "M3b") + whole(devices, "M3t")
-         + whole(devices, "Mrn") + whole(devices, "Cq")),
+         + whole(devices, "Mrn") + whole(devices, "Min") + whole(devices, "Cq")),
     ]
 
 
@@ -312,19 +351,19 @@ class Drawer:
 
     def mos(self, unit, x, y, row):
         """Place a MOS unit with its active's lower-left at (x, y); return its extent."""
-        c = self.canvas
-        cell = c.pcell(unit.kind, unit.params)
-        active = max(c.shapes_of(cell, "activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
-        ox, oy = snap(x - active[0]), snap(y - active[1])
-        c.place(cell, ox, oy)
+        cell = self.canvas.pcell(unit.kind, unit.params)
+        active = max(self.canvas.shapes_of(cell, "activ"), key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
         height = active[3] - active[1]
         x0, x1 = x, x + active[2] - active[0]
+        c = Frame(self.canvas, (x0 + x1) / 2 if unit.flip else None)
+        ox, oy = snap(x - active[0]), snap(y - active[1])
+        c.place(cell, ox, oy)
         if height < 0.95:
             raise ValueError(f"{unit.device}: fingers of {height} um are too short for two straps")
 
-        strips = [(b[0] + ox, b[2] + ox) for b in c.shapes_of(cell, "m1") if b[3] - b[1] > 0.2]
+        strips = [(b[0] + ox, b[2] + ox) for b in self.canvas.shapes_of(cell, "m1") if b[3] - b[1] > 0.2]
         strips = sorted(set(strips))
-        polys = sorted(set((b[0] + ox, b[2] + ox) for b in c.shapes_of(cell, "poly")))
+        polys = sorted(set((b[0] + ox, b[2] + ox) for b in self.canvas.shapes_of(cell, "poly")))
         sources = [(s[0] + s[1]) / 2 for s in strips[0::2]]
         drains = [(s[0] + s[1]) / 2 for s in strips[1::2]]
 
@@ -356,43 +395,49 @@ class Drawer:
                                     (unit.nets["d"], drains[-1], drain_y),
                                     (unit.nets["g"], gate_lane, gate_y)):
             c.square("via2", lane_x, lane_y, VIA)
-            self.connectors.append((net, lane_x, lane_y, row))
+            self.connectors.append((net, c.x(lane_x), lane_y, row))
         top = gate_y + 0.15
-        return (source_lane - 0.15, y - 0.31, gate_lane + 0.15, top)
+        return c.extent(source_lane - 0.15, y - 0.31, gate_lane + 0.15, top)
 
     def resistor(self, unit, x, y, row):
-        c = self.canvas
         params = dict(unit.params, b="0")
-        cell = c.pcell("rppd", params)
-        heads = sorted(c.shapes_of(cell, "m1"), key=lambda b: b[1])
+        cell = self.canvas.pcell("rppd", params)
+        heads = sorted(self.canvas.shapes_of(cell, "m1"), key=lambda b: b[1])
+        width = value(unit.params["w"])
+        c = Frame(self.canvas, x + width / 2 if unit.flip else None)
         ox, oy = snap(x), snap(y + 0.43)
         c.place(cell, ox, oy)
-        width = value(unit.params["w"])
         # The lower end jogs away from the axis on Metal2 before it rises. A connector over the body
         # would couple both ends and put a capacitor across the shunt resistor.
-        aside = x - RESISTOR_GAP / 2 if x + width / 2 < 0 else x + width + RESISTOR_GAP / 2
+        outward = unit.flip or x + width / 2 < 0
+        aside = x - RESISTOR_GAP / 2 if outward else x + width + RESISTOR_GAP / 2
         ends = ((unit.nets["a"], x + 0.17, aside, oy + (heads[0][1] + heads[0][3]) / 2),
                 (unit.nets["b"], x + width - 0.17, x + width - 0.17, oy + (heads[-1][1] + heads[-1][3]) / 2))
         for net, end_x, lane_x, end_y in ends:
             c.square("via1", end_x, end_y, VIA)
             c.box("m2", min(end_x, lane_x) - 0.15, end_y - 0.15, max(end_x, lane_x) + 0.15, end_y + 0.35)
             c.square("via2", lane_x, end_y, VIA)
-            self.connectors.append((net, lane_x, end_y, row))
+            self.connectors.append((net, c.x(lane_x), end_y, row))
         bbox = cell.dbbox()
-        return (min(x + bbox.left, aside - 0.15), oy + bbox.bottom, max(x + bbox.right, aside + 0.15), oy + bbox.top)
+        return c.extent(min(x + bbox.left, aside - 0.15), oy + bbox.bottom,
+                        max(x + bbox.right, aside + 0.15), oy + bbox.top)
 
     def capacitor(self, unit, x, y, row):
-        c = self.canvas
-        cell = c.pcell("cmim", unit.params)
-        plate = c.shapes_of(cell, "m5")[0]
-        top = c.shapes_of(cell, "tm1")[0]
+        cell = self.canvas.pcell("cmim", unit.params)
+        plate = self.canvas.shapes_of(cell, "m5")[0]
+        top = self.canvas.shapes_of(cell, "tm1")[0]
         ox, oy = snap(x - plate[0]), snap(y - plate[1])
-        c.place(cell, ox, oy)
         x0, y0, x1, y1 = plate[0] + ox, plate[1] + oy, plate[2] + ox, plate[3] + oy
-        # The bottom plate leaves on Metal5 at the left. The top plate leaves on TopMetal1
-        # at its full width, because any narrower lead makes a notch under the 1.64 um rule.
-        self.stubs.append((unit.nets["bottom"], "m5", x0, x0 + 0.6, y1, row))
-        self.stubs.append((unit.nets["top"], "tm1", top[0] + ox, top[2] + ox, top[3] + oy - 0.5, row))
+        c = Frame(self.canvas, (x0 + x1) / 2 if unit.flip else None)
+        c.place(cell, ox, oy)
+        # The bottom plate leaves on Metal5 at the left, or the right when mirrored. The top plate
+        # leaves on TopMetal1 at its full width, because any narrower lead makes a notch under the
+        # 1.64 um rule.
+        for net, layer, lead0, lead1, y_from in ((unit.nets["bottom"], "m5", x0, x0 + 0.6, y1),
+                                                 (unit.nets["top"], "tm1", top[0] + ox, top[2] + ox,
+                                                  top[3] + oy - 0.5)):
+            lead0, lead1 = sorted((c.x(lead0), c.x(lead1)))
+            self.stubs.append((net, layer, lead0, lead1, y_from, row))
         return (x0, y0, x1, y1)
 
 
