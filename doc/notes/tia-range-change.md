@@ -110,3 +110,85 @@ On the redrawn core, ac_slow and the slow-range half of stability at ss_cold fou
 The whole ac_slow and stability runs at ss_cold with the default solver (a scratch copy of signoff/essrx.toml whose options are "reltol=1e-4", `signoff sim build/scratch_sparse.toml ac_slow stability --corner ss_cold`, 2026-12-21) gave 93.22 kOhm of slow transimpedance and 53.15 deg of lowest phase margin, against 93.22 kOhm and 53.47 deg on the old core. The model bench's slow-range channel run fails the same way at ss_cold (`signoff sim signoff/essrx.toml model startup walk --corner ss_cold`, 2026-12-21), while walk and startup converged there. The three rows slow_transimpedance, phase_margin and model_agreement have no figure at ss_cold with KLU and stand in signoff/pending.
 
 A capacitor carries no current at the operating point, so these elements change only the structure of the matrix that KLU orders and pivots. The crossed cold corners, which use the default solver, converged (ss_cold_bcs and sf_cold_low above).
+
+## Range coupling with the input clamp drawn
+
+### Symptom
+
+Once the input clamp was added to the floorplan, range and rangeb again coupled more into inn than into inp, and the function bench counted extra marks at every corner it was run at. Branch A swung 103 to 129 mV away from rest after the change from the fast to the slow range and 62 to 99 mV after the change back, against at most 22 mV before the clamp. The clamp's gate stayed below 21 mV during both changes, so the clamp itself did not act.
+
+### Cause
+
+Each unit of a row was drawn in one orientation, with its source connector on the left and its gate connector on the right, also on the right-hand half of the row, where the twins are placed in reverse order. A gate connector therefore faced the source connector of a different neighbour on each side of the axis. The clamp's detectors, added at both ends of the pmos switch row, put the source connector of XMdn (inn) 0.6 um beside the rangeb gate connector of XSslownp, while XMdp at the left end had no gate connector beside it. In the nmos switch row, the inverter's nmos XMin stood at the left end with no twin, and its range gate connector ran 0.6 um beside the inn source connector of XSslowpn up to the band.
+
+Variants of layout/tia.py were drawn and extracted with `signoff extract signoff/tia.toml tia` on 2026-12-21 to find each share. Coupling in fF, summed over every capacitor between the two nets:
+
+| Drawing | range to inp | range to inn | rangeb to inp | rangeb to inn |
+|---|---|---|---|---|
+| Core with the clamp, commit 0d44403 | 1.53 | 3.90 | 1.75 | 2.25 |
+| Right-hand twins drawn as mirror images | 2.09 | 3.90 | 1.48 | 1.57 |
+| The same, with XMin in the top row | 2.09 | 2.10 | 1.48 | 1.48 |
+| The same, with XMin at the left end of the input-pair row and a shorted spare at the right end | 2.51 | 2.51 | 1.82 | 1.83 |
+
+### Fix
+
+layout/tia.py now draws every unit that mirrored() places for a twin, and the right half that halves() gives, as the mirror image of its left-hand counterpart about the unit's own centre. Connectors, straps, the lower end of a resistor and the bottom-plate lead of a capacitor are mirrored with the PCell, so both halves of a row have the same neighbours. The units in the middle of a row keep their orientation.
+
+XMin has no twin, so it is placed in the top row, where no differential pair runs. The range and rangeb trunks now reach that row, and the control tracks of its band lie under its supply tracks like those of the other bands. The spare-device variant in the bottom row was not kept, because its control tracks cross the inputs' connectors and gave more coupling into both inputs.
+
+The cost is wire on the control nets. Range now carries 116.6 fF of wiring and rangeb 136.6 fF, 53.0 fF of it between the two, against 70.7, 81.9 and 30.9 fF before. The edge of rangeb is slower for it, which was not measured on its own. The cell grew from 209.3 um x 302.0 um to 209.3 um x 304.4 um.
+
+### Results
+
+Coupling from the extracted core (fF), before at commit 0d44403 and after at commit e7729d7, both from `signoff extract signoff/tia.toml tia` on 2026-12-21:
+
+| Net | range before | range after | rangeb before | rangeb after |
+|---|---|---|---|---|
+| inp | 1.53 | 2.09 | 1.75 | 1.48 |
+| inn | 3.90 | 2.10 | 2.25 | 1.48 |
+| outp | 0.48 | 0.48 | 0.41 | 0.41 |
+| outn | 0.47 | 0.47 | 0.40 | 0.40 |
+| firstp | 0.45 | 0.45 | 0.38 | 0.38 |
+| firstn | 0.45 | 0.44 | 0.38 | 0.37 |
+| fastp | 0.86 | 0.86 | 0.61 | 0.61 |
+| fastn | 0.86 | 0.86 | 0.61 | 0.61 |
+| slowp | 0.96 | 0.96 | 0.61 | 0.61 |
+| slown | 0.96 | 0.96 | 0.61 | 0.61 |
+| clampp | 0.23 | 0.23 | 0.20 | 0.20 |
+| clampn | 0.23 | 0.23 | 0.20 | 0.20 |
+
+Every pair now differs by at most 0.011 fF (range to outp and outn).
+
+Mirroring the right-hand units also moved how each pair couples to the nets that have no twin. Summed over those nets, the difference between the two halves fell for the inputs (27.2 to 22.7 fF), the shunt nodes of the slow set (19.9 to 13.1 fF) and stage one (37.0 to 30.9 fF), and rose for the shunt nodes of the fast set (8.1 to 13.5 fF, mostly 3.6 fF more from nbias into fastn).
+
+The function runs below are on the extracted core, 2026-12-21. Before is the layout of commit 0d44403 (`signoff sim signoff/essrx.toml function --corner ss_cold,tt,ss_hot,ff_cold -j 2 --out build/sim/f_base_locked` and `signoff sim signoff/crossings.toml function --corner vdda_low,vddd_low -j 2 --out build/sim/f_base_split`). After is the layout of commit e7729d7 (`signoff sim signoff/essrx.toml function --corner ss_cold -j 1 --out build/sim/f_ss_cold_sym`, the same with `--corner tt,ss_hot,ff_cold -j 2 --out build/sim/f_sym_locked`, and `signoff sim signoff/crossings.toml function --corner vdda_low,vddd_low -j 2 --out build/sim/f_sym_split`).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | vdda_low | vddd_low |
+|---|---|---|---|---|---|---|
+| marks (of 8), before and after | 8, 8 | 8, 8 | 8, 8 | 8, 8 | 8, 8 | 8, 8 |
+| extra_marks before | 4 | 2 | 2 | 4 | 2 | 4 |
+| extra_marks after | 0 | 0 | 0 | 0 | 0 | 0 |
+| swing_fast_to_slow_mv before | -103.39 | -82.10 | -113.46 | -129.47 | -91.19 | -124.22 |
+| swing_fast_to_slow_mv after | -13.98 | -12.97 | -14.00 | -8.07 | -14.57 | -10.90 |
+| blank_fast_to_slow_ns after | 2.29 | 3.04 | 3.68 | 2.01 | 2.41 | 2.25 |
+| swing_slow_to_fast_mv before | 84.35 | 61.54 | 68.97 | 98.36 | 68.62 | 98.90 |
+| swing_slow_to_fast_mv after | 10.11 | 9.18 | -4.80 | 11.60 | 8.41 | 11.69 |
+| blank_slow_to_fast_ns after | 3.44 | 2.31 | 0 | 3.19 | 1.99 | 3.47 |
+| supply_mw after | 9.076 | 7.478 | 4.834 | 10.99 | 7.328 | 10.96 |
+
+A blanking time of 0 means that branch A never left the 5 mV band after that change. The largest swing toward the low comparator is 11.7 mV (vddd_low, slow to fast), against 15.9 mV on the core before the clamp.
+
+The small-signal figures moved little. Before is again commit 0d44403 and after commit e7729d7, 2026-12-21:
+
+| Figure | Corner | Before | After | Run |
+|---|---|---|---|---|
+| Fast bandwidth, whole channel (MHz) | tt | 377.05 | 377.73 | `signoff sim signoff/essrx.toml ac_fast stability --corner tt,ss_cold -j 2` |
+| Fast bandwidth, whole channel (MHz) | ss_cold | 359.98 | 360.41 | the same |
+| Lowest phase margin (deg) | tt | 62.06 | 61.72 | the same |
+| Lowest phase margin (deg) | ss_cold | 55.00 | 54.69 | the same |
+| Fast bandwidth of the core alone (MHz) | tt | 495.00 | 495.87 | before `signoff sim signoff/tia.toml ac_tia -j 2`, after `signoff run signoff/tia.toml -j 2` |
+| Fast bandwidth of the core alone (MHz) | ss_hot | 382.47 | 383.15 | the same |
+| Fast bandwidth of the core alone (MHz) | ss_cold | 447.97 | 448.44 | the same |
+| Fast bandwidth of the core alone (MHz) | ff_cold | 554.01 | 555.05 | the same |
+
+The stability runs at ss_cold found the operating point in both ranges on both cores. `signoff run signoff/tia.toml -j 2` passed with zero DRC errors, matching LVS and the input-pair finger fault caught by lvs. The planted faults of signoff/essrx.toml and the other essrx rows were not run on this core.
