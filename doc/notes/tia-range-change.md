@@ -115,7 +115,7 @@ A capacitor carries no current at the operating point, so these elements change 
 
 ### Symptom
 
-Once the input clamp was added to the floorplan, range and rangeb again coupled more into inn than into inp, and the function bench counted extra marks at every corner it was run at. Branch A swung 103 to 129 mV away from rest after the change from the fast to the slow range and 62 to 99 mV after the change back, against at most 22 mV before the clamp. The clamp's gate stayed below 21 mV during both changes, so the clamp itself did not act.
+Once the input clamp was added to the floorplan, range and rangeb again coupled more into inn than into inp, and the function bench counted extra marks at every corner it was run at. Branch A swung 82 to 129 mV away from rest after the change from the fast to the slow range and 62 to 99 mV after the change back, against at most 22 mV before the clamp. The clamp's gate stayed below 21 mV during both changes, so the clamp itself did not act.
 
 ### Cause
 
@@ -159,7 +159,7 @@ Coupling from the extracted core (fF), before at commit 0d44403 and after at com
 
 Every pair now differs by at most 0.011 fF (range to outp and outn).
 
-Mirroring the right-hand units also moved how each pair couples to the nets that have no twin. Summed over those nets, the difference between the two halves fell for the inputs (27.2 to 22.7 fF), the shunt nodes of the slow set (19.9 to 13.1 fF) and stage one (37.0 to 30.9 fF), and rose for the shunt nodes of the fast set (8.1 to 13.5 fF, mostly 3.6 fF more from nbias into fastn).
+Mirroring the right-hand units also moved how each pair couples to the nets that have no twin. Summed over those nets, the difference between the two halves fell for the inputs (27.2 to 22.7 fF), the shunt nodes of the slow set (19.9 to 13.1 fF) and stage one (37.0 to 30.9 fF), and rose for the shunt nodes of the fast set (8.1 to 13.5 fF, mostly 3.55 fF more from nbias into fastn than into fastp).
 
 The function runs below are on the extracted core, 2026-12-21. Before is the layout of commit 0d44403 (`signoff sim signoff/essrx.toml function --corner ss_cold,tt,ss_hot,ff_cold -j 2 --out build/sim/f_base_locked` and `signoff sim signoff/crossings.toml function --corner vdda_low,vddd_low -j 2 --out build/sim/f_base_split`). After is the layout of commit e7729d7 (`signoff sim signoff/essrx.toml function --corner ss_cold -j 1 --out build/sim/f_ss_cold_sym`, the same with `--corner tt,ss_hot,ff_cold -j 2 --out build/sim/f_sym_locked`, and `signoff sim signoff/crossings.toml function --corner vdda_low,vddd_low -j 2 --out build/sim/f_sym_split`).
 
