@@ -115,7 +115,7 @@ A capacitor carries no current at the operating point, so these elements change 
 
 ### Symptom
 
-Once the input clamp was added to the floorplan, range and rangeb again coupled more into inn than into inp, and the function bench counted extra marks at every corner it was run at. Branch A swung 82 to 129 mV away from rest after the change from the fast to the slow range and 62 to 99 mV after the change back, against at most 22 mV before the clamp. The clamp's gate stayed below 21 mV during both changes, so the clamp itself did not act.
+Once the input clamp was added to the floorplan, range and rangeb again coupled more into inn than into inp, and the function bench counted extra marks at every corner it was run at. Branch A swung 82 to 129 mV away from rest after the change from the fast to the slow range and 62 to 99 mV after the change back, against at most 22 mV before the clamp.
 
 ### Cause
 
