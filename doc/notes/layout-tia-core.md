@@ -10,18 +10,18 @@ The devices stand in six rows, each centred on the vertical axis of the cell and
 
 | Row (bottom up) | Contents |
 |---|---|
-| 1 | Input pair as a common-centroid ABBA array of two-finger units with a dummy unit at each end, between the two halves of its tail |
-| 2 | Range inverter NMOS, NMOS shunt switches, stage-two tail halves, gmf tail halves, interdigitated gmf pair and interdigitated stage-two pair |
-| 3 | PMOS shunt switches and the range inverter PMOS, in one NWell |
-| 4 | Every rppd: slow, fast, stage-one, stage-two and sense resistors mirrored about the axis, with the reference resistor on it |
+| 1 | Input pair as a common-centroid ABBA array of two-finger units with a dummy unit at each end, between the two halves of its tail, and the input clamp's nmos shunts at both ends |
+| 2 | NMOS shunt switches, stage-two tail halves, gmf tail halves, interdigitated gmf pair and interdigitated stage-two pair |
+| 3 | PMOS shunt switches, the range inverter PMOS, the clamp reference's two PMOS and the clamp's pmos detectors at both ends, in one NWell |
+| 4 | Every rppd: clamp gate, slow, fast, stage-one, stage-two and sense resistors mirrored about the axis, with the common-mode and clamp reference resistors on it |
 | 5 | Stage-one PMOS loads, common-mode current sources, the replica PMOS and the interdigitated CMFB mirror, in one NWell |
-| 6 | CMFB capacitor, interdigitated CMFB pair, its tail and the replica NMOS |
+| 6 | CMFB capacitor, interdigitated CMFB pair, its tail, the replica NMOS, the range inverter NMOS (away from every differential pair) and the clamp reference capacitor |
 
 The fast and slow shunt sets and their switches are placed as mirror pairs about the axis. The rows follow the signal, so the input nets span rows 1 to 3 and the shunt nets rows 2 to 4.
 
 ## Wiring
 
-Every MOS unit has a Metal2 source strap and drain strap across its fingers and a poly gate bar with a Metal1 strip over the finger ends. The source leaves in a lane left of the active, the gate in a lane right of it, and the drain above its last drain finger. Each terminal rises on a Metal3 connector to its net's track in the band above its row. A net used in more than one band has a vertical Metal5 trunk outside the rows, on the side where most of its connectors are. The capacitor's bottom plate leaves on Metal5 and its top plate on TopMetal1 at the full plate width.
+Every MOS unit has a Metal2 source strap and drain strap across its fingers and a poly gate bar with a Metal1 strip over the finger ends. On the left half of a row the source leaves in a lane left of the active and the gate in a lane right of it, and each twin on the right half is drawn as the mirror image, so that a connector has the same neighbours on both sides of the axis (note "Range change fired both comparators", section "Range coupling with the input clamp drawn"). The drain leaves above its last drain finger. Each terminal rises on a Metal3 connector to its net's track in the band above its row. A net used in more than one band has a vertical Metal5 trunk outside the rows, on the side where most of its connectors are. The capacitor's bottom plate leaves on Metal5 and its top plate on TopMetal1 at the full plate width.
 
 The signal nets (inputs, shunt nodes, first stage, gmf pins, outputs and feedback pins) are ordered by stage in each band and on each side of the trunks. Quiet nets (bias, tails, common-mode nets, and the supplies among the trunks) are placed first between two stages and then between two nets of one stage. The control nets (range, and rangeb, which the script finds as the output of the inverter on range) lie at the bottom of their bands under the band's supply track, which runs as far as they do. Each has a trunk on both sides of the cell, outside every other trunk, so its tracks cross the whole cell and every other trunk once (note "Range change fired both comparators"). Two signal tracks that still meet are 2 um apart instead of 0.8 um, and two signal trunks 6 um instead of 3 um. The lower end of every resistor leaves on a Metal2 jog into the gap beside the body, on the side away from the axis, before it rises, so no connector runs over a resistor body. A connector over the body couples the two ends and puts a capacitor across the shunt resistor.
 
