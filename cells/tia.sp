@@ -60,8 +60,8 @@ XM5n outn cmgate vdda vdda sg13_lv_pmos w=240u l=0.2u ng=15 as=43.52p ad=43.52p 
 * the nmos has under 0.5 V of drive, so the pmos carries the switch.
 XRfastp fbp fastp vssa rppd w=1u l=26.96u b=0 $ 7 kOhm
 XRfastn fbn fastn vssa rppd w=1u l=26.96u b=0 $ 7 kOhm
-XCfastp fbp fastp cap_cmim w=3u l=3u $ about 14 fF, a phase-lead zero near 1.6 GHz that damps the outer loop's ringing after a 20 mA overload at ss_cold
-XCfastn fbn fastn cap_cmim w=3u l=3u $ about 14 fF, a phase-lead zero near 1.6 GHz that damps the outer loop's ringing after a 20 mA overload at ss_cold
+XCfastp fbp fastp cap_cmim w=3u l=3.5u $ about 16 fF, a phase-lead zero near 1.4 GHz that damps the outer loop's ringing after a 20 mA overload at ss_cold
+XCfastn fbn fastn cap_cmim w=3u l=3.5u $ about 16 fF, a phase-lead zero near 1.4 GHz that damps the outer loop's ringing after a 20 mA overload at ss_cold
 XSfastpn fastp rangeb inn vssa sg13_lv_nmos w=16u l=0.13u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u $ little help at 0.75 V, kept for lower common modes
 XSfastpp fastp range inn vdda sg13_lv_pmos w=64u l=0.13u ng=4 as=13.6p ad=13.6p ps=81.7u pd=81.7u $ 103 Ohm with the nmos at tt, 1.5% of 7 kOhm
 XSfastnn fastn rangeb inp vssa sg13_lv_nmos w=16u l=0.13u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u $ little help at 0.75 V, kept for lower common modes
