@@ -88,3 +88,15 @@ ss_hot_bcs,ss_cold_bcs,ff_hot_low,ff_cold_wcs,sf_cold_low`, same date) give:
 | Fast transimpedance (kOhm) | 21.87 | 25.01 | 22.14 | 43.03 | 25.27 |
 | Slow transimpedance (kOhm) | 61.70 | 71.62 | 62.93 | 124.34 | 71.96 |
 | Lowest phase margin (deg) | 71.46 | 58.01 | 68.01 | 62.28 | 62.34 |
+
+## On the core with mirrored twins
+
+Once the layout drew each right-hand twin as the mirror image of its left one (note "Range change fired both comparators", section "Range coupling with the input clamp drawn"), the ghost mark came back at ss_cold with 14 fF: extra_marks 2 in the fast range (`signoff sim signoff/essrx.toml overload --corner ss_cold` on the merged tree of commit 3e9f9b4, 2026-12-21, extracted core). The lead capacitors were then tried at two more sizes on copies of that tree (`signoff sim signoff/essrx.toml overload --corner ss_cold,tt`, `signoff sim signoff/essrx.toml ac_fast stability --corner ss_hot,ss_cold` and `signoff sim signoff/crossings.toml ac_fast --corner ff_cold_wcs,ff_hot_low,ss_hot_bcs`, 2026-12-21, extracted core):
+
+| Lead capacitors | Extra marks at ss_cold | Fast bandwidth at ss_hot (MHz) | Fast bandwidth at ff_cold_wcs (MHz) | Lowest phase margin at ss_cold (deg) |
+|---|---|---|---|---|
+| about 14 fF (3 um by 3 um) | 2 | 280.9 | 289.7 | 57.5 |
+| about 16 fF (3 um by 3.5 um), kept | 0 | 272.0 | 279.4 | 58.9 |
+| about 18 fF (4 um by 3 um) | 0 | 263.6 | 269.2 | 60.2 |
+
+The 16 fF size was kept, as the smallest that removes the mark on this drawing. The ghost mark rests on the outer loop's ringing after the core leaves saturation, and each change of the drawing moves it, so it was not shown for other drawings of the core.
