@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work started, by working concrete cases through it by hand. Each finding below was a fault that could be shown with a failing case. The fix was made in the plan, and the last column names the test or run that covers it now, or the release that will bring that test. A second review of the plan found cases S-1 to S-3. Release 0.1 was then reviewed on its netlists and by runs at corners beyond the locked set (R-1 to R-8), and the updated plan by reading (P-1 to P-6).
+The architecture was reviewed before design work started, by working concrete cases through it by hand. Each finding below was a fault that could be shown with a failing case. The fix was made in the plan, and the last column names the test or run that covers it now, or the release that will bring that test. A second review of the plan found cases S-1 to S-3. Release 0.1 was then reviewed on its netlists and by runs at corners beyond the locked set (R-1 to R-8), and the updated plan by reading (P-1 to P-6). Release 0.3 was reviewed on its netlists, benches and records and by runs beyond the specification's rows, such as pulses up to 20 mA, range changes with no input and start-up from the state with no current (R-9 to R-16), and the plan's update for releases 0.4 and 0.5 by reading (P-7 to P-12). The rows of release 0.5 (R-12, R-13, P-10 to P-12) are not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The architecture was reviewed before design work started, by working concrete ca
      - A fast supply ramp can start the constant-gm reference through capacitive current alone, so a dead start-up circuit would pass a 100 ns ramp.
      - high
      - The startup bench also ramps the supplies over 1 ms, requires every bias line to reach its operating-point value, and reports the worse settling time.
-     - The startup bench (settle_fast_ramp_us, settle_slow_ramp_us, settle_us).
+     - The startup_zero bench and its two planted faults since release 0.4 (R-11). The slow ramp of the startup bench shows that every line tracks a slow supply, not that the start-up devices work.
    * - S-3
      - The plan did not say whether the threshold pins act while the clock is stopped, so registered DAC codes would ignore them.
      - medium
@@ -152,5 +152,75 @@ The architecture was reviewed before design work started, by working concrete ca
      - low
      - The TIA connects to the pad node.
      - ac_fast with the pad cell in the harness.
+   * - R-9
+     - A range change with no input fired both comparators for 2 to 3 ns at every locked corner and at both split supplies (branch A 227 mV above rest at tt), because layout/tia.py ran the range and rangeb tracks beside one half of each differential pair. The function bench counted marks only inside its pulse windows and reported 8 of 8.
+     - high
+     - The range and rangeb tracks lie under each band's supply track with trunks on both sides of the cell at equal distance from the axis. The function bench changes range in both directions and counts every comparator edge after the search that is not a mark, and prints the blanking time after each change (note "Range change fired both comparators").
+     - The row function_extra_marks at every locked corner and at both split supplies, 0 in CI of bb18ffc, and the blanking times of at most 3.35 ns in the datasheet. Covered.
+   * - R-10
+     - A 5 mA pulse lifted the inputs to about 1.8 V and 20 mA to 2.15 V, beyond the 1.32 V that an sg13_lv terminal pair may see, and after about 1 mA the low comparator gave a ghost mark about 1.5 ns after the true one.
+     - high
+     - An active clamp on each input inside the TIA (note "TIA input clamp"). The overload bench runs a small pulse alone, a large one and the small one after it in each range.
+     - The overload bench's rows overload_input (1.232 V at most), overload_extra_marks (0) and recovery_shift (15.8 ps at most) at every locked corner in CI of bb18ffc, and make recovery (doc/results/recovery.md). Covered. The clamp's current at rest adds untrimmed offset, which stands as the pending aim aim_clamp_offset.
+   * - R-11
+     - The startup bench could not fail on a dead start-up circuit, because its slow ramp starts from an operating point that already carries current and its settling counts from the end of the ramp. Each DAC's switch level was not checked.
+     - medium
+     - The startup_zero bench starts the constant-gm reference and both DAC replica loops from their state with no current (uic) and counts the loops that reach their operating point. Two planted faults hold the bias kick device and the DAC replica's start-up device off.
+     - The row startup_zero at every locked corner (3 of 3 in CI of bb18ffc) and the planted faults bias_kick_off and dac_start_off, both caught in that run. Covered. The DAC replica's first start-up device did not start it within 2 us at ss_cold and became a kick device (note "Start-up from the zero state").
+   * - R-12
+     - The model's midband transimpedance is the product of two midband fits of the same netlist, so model_agreement is met by construction, while the slow bandwidth differs by 10 to 11%.
+     - medium
+     - Rows on figures that the fits do not pin (both bandwidths and the leading-edge delays).
+     - Not covered yet (release 0.5).
+   * - R-13
+     - The threshold error row is met without noise. The plan's 1.6 mV at 3 sigma for rounding and noise is missed in the model record (1.78 to 1.89 mV), which runs at threshold code 0 and so leaves out the DAC step error at codes 27 and 40.
+     - medium
+     - A pending row for the missed aim now; the record at codes 27 and 40 and more votes on the last bits in release 0.5.
+     - The pending row aim_calibration_noise. The record is not rerun yet (release 0.5).
+   * - R-14
+     - The bias block held an ideal zero-volt source between its opamp output and the pass-device gates, with no counterpart in a layout.
+     - low
+     - The opamp output and the gates are pins of the bias block, joined at the level above, and the stability bench's probe sits in the harness.
+     - The stability bench's bias loop, 69.9 deg at tt as before the change (CI of bb18ffc). Covered.
+   * - R-15
+     - The README said that every row is met at every crossing, while the crossings run no walk, threshold, noise or power bench, and the plan-aim figures in the pending list named no commit and some came from older cells.
+     - low
+     - The README no longer makes that claim. The pole, DAC step and DAC capacitance jigs were rerun on the current cells, and each plan-aim figure names its run and commit.
+     - Reading of the README and signoff/pending. The jig runs of commit 17ea10f (notes "Post-amplifier gain spread beyond 10%" and "DAC output capacitance").
+   * - R-16
+     - The README repeated the datasheet's results and the release history, and several notes held paragraphs that later notes superseded.
+     - low
+     - The README holds what essrx is, the block diagram, a short results table, the two commands and the folder table. The datasheet is the one home of the results, the release history is in doc/changes.md, and a superseded note says so in its first line.
+     - Reading.
+   * - P-7
+     - A clamp that adds at most 30 fF and 5% of noise while holding the input within 0.35 V of rest at 20 mA cannot be built, since a passive device needs a current ratio near 4,750 within 0.35 V.
+     - high
+     - The limit is the absolute input range of 0 to 1.25 V, with aims of 100 fF and 10% of noise, and an active clamp.
+     - The overload bench's input_max_v. The clamp adds 72 fF to each input before wiring, and noise_fast gives 107.4 nA at tt in CI of bb18ffc against the aim of 115 nA. Covered.
+   * - P-8
+     - Feedback limiting cannot keep the outer loop closed in overload, because the current through a limiter across a shunt resistor must leave through the other output, which stage two pulls by only about 1 mA.
+     - medium
+     - The clamp carries the current.
+     - The overload bench's input_max_v.
+   * - P-9
+     - The plan's CPU table summed to 230 minutes against a ceiling of 150, which a 2-core machine would not finish within CI's 120 minutes.
+     - high
+     - The new benches are short, the start-up faults aim at the short startup_zero bench, and the calibration runs pay for them. make check prints the CPU time of the whole run.
+     - make check prints the CPU time of each sign-off run and of the whole run. The whole `.ci/run` of CI of bb18ffc took 4,312 s of CPU (4,307 s in make check) against 6,189 s for the whole `.ci/run` of commit 92aa9d1 on the same machine (note "CPU time of CI in release 0.4"). Covered.
+   * - P-10
+     - A 150 ps walk spread at every corner with the tt table is contradicted by release 0.3, which leaves 110 to 210 ps away from tt.
+     - medium
+     - A 30 ps aim at tt in CI, the other corners printed without a limit, and a record of per-process tables at 27 C.
+     - Not covered yet (release 0.5).
+   * - P-11
+     - The slow-range walk table began at 20 uA, where the slow range already clips, and six of its points exceeded the 5 mA overload rating.
+     - medium
+     - Each table runs from the smallest pulse that crosses the low threshold at every corner to the proven overload.
+     - Not covered yet (release 0.5).
+   * - P-12
+     - 16-bit TDC stamps at 5 ps wrap every 327.68 ns, so a leading stamp near zero less its delay gives a time near the top of the range.
+     - medium
+     - The width is taken modulo 2^16 and the corrected time carries a borrow bit.
+     - Not covered yet (release 0.5).
 
 Headroom at the ss_cold corner was not shown in the review. The block notes in doc/notes record the threshold voltages at ss and -40 C and the headroom of every stacked device.

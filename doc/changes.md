@@ -2,6 +2,19 @@
 
 The results of the current release are in the datasheet. This page lists what each release changed, newest first.
 
+## Release 0.4
+
+- Each TIA input has an active clamp. An 80 um nmos shunt to vssa is turned on by a 48 um pmos detector whose source is the input, once the input rises about 0.25 V above rest, so inp and inn stay within 0 to 1.25 V up to 20 mA in 300 ps (fast range) and 5 mA in 3 ns (slow range) (note "TIA input clamp"). The clamp jig benches/jigs/tia_clamp.sp sizes it.
+- The lead capacitors across the fast shunt resistors went from 9.4 fF to about 16 fF, which damps the outer loop's ringing after a 20 mA pulse, the cause of a ghost mark at ss_cold (note "Ghost mark after 20 mA at ss_cold").
+- The layout script shields the range and rangeb tracks under each band's supply track, gives each a trunk on both sides of the cell, draws each right-hand twin as the mirror image of its left one and moves the range inverter's nmos away from the differential pairs, so that a range change couples alike into both halves of the core (note "Range change fired both comparators").
+- The overload bench (rows overload_input, overload_extra_marks and recovery_shift) and the startup_zero bench (row startup_zero, with the planted faults bias_kick_off and dac_start_off) are new. The function bench changes the range in both directions with no input and counts every comparator edge after the search that is not a mark (row function_extra_marks, also at the split supplies of the crossings).
+- Each DAC replica loop starts from a kick device like the bias block's, because the diode from the mirror node left it unstarted for over 2 us at ss_cold (note "Start-up from the zero state").
+- The bias opamp's output and its pass-device gates are pins of the bias block, and the stability bench's probe of that loop sits in the harness.
+- The harness starts the TIA's stage-one nodes at 0.9 V, which finds the operating point of the redrawn core at the cold corners with both solvers (note "Operating point of the redrawn core").
+- The logic in the benches is clocked from a digital oscillator, and the calibration bench lets its step grow to 10 ns outside the search, which cut CI's CPU time by about 40% (note "CPU time of CI in release 0.4"). make check prints the CPU time of each sign-off run and of the whole run.
+- `make recovery` records the recovery after 20 mA and the clamp's reach (doc/results/recovery.md). The jigs of the post-amplifier's poles and gain, the DAC step and a new jig of the DAC's output capacitance were rerun on the current cells.
+- The README is now the front door, and the release history moved here.
+
 ## Release 0.3
 
 - The Verilog-A channel model (model/essrx.va, guide in model/README.md) describes the TIA as a second-order transimpedance with an output limit in each range, the post-amplifier as a gain with two poles, each DAC as a code-controlled current into its branch and each comparator as a tanh gain stage with one pole and an input offset. The command bench model fits every parameter at the corner of its run from block simulations through signoff's header and netlist (TIA core extracted), then compiles the model with OpenVAF and compares its midband transimpedance in both ranges with the transistor channel's, as the row model_agreement. It also makes the channel's branch noise with .noise for the model record, from a nodeset of the operating point that KLU finds (note "No operating point for the noise run at ss_cold").

@@ -50,3 +50,7 @@ The function bench includes the same logic. `signoff sim signoff/essrx.toml func
 `signoff run signoff/essrx.toml -j 2 --only faults` (2026-12-21, commit 08bbe2d) ran every essrx row once without a fault and then the six faults, and took 2,532 CPU seconds (42 minutes, user and system time of the command) beside other simulations. That covers the whole essrx configuration with the new bench and its faults, against about 4,800 s for essrx in the baseline (4,456 s seen). Every row except startup_zero met its limit with the baseline's figures within the spread of the extraction (fast bandwidth 309.38 against 309.41 MHz and walk 0.4015 ns at ss_hot, function edges within 1.1 ps at every corner). The crossings and tia configurations were not run. The parts, estimated from the runs above: the calibration runs came down from 2,709 s to about 560 s, and the six function runs from 834 s to about 230 s, a saving of about 2,750 CPU seconds (46 minutes). The start-up bench from the zero state adds four runs of 20 to 40 s and its two faults eight more, about 5 CPU minutes in all. That leaves about 40 CPU minutes for the overload bench and the longer function bench of this release.
 
 Further savings that were seen but not made: the supply-ramp bench's slow ramp spends about 10,000 time points of 100 ns on its 1 ms (859 s over six runs), and the stability bench solves a fresh operating point for each of its 13 AC analyses.
+
+## Whole run of the release
+
+One `.ci/run` of commit bb18ffc in a clean clone with an empty HOME on 2026-12-21, under `/usr/bin/time` and with nothing else on the machine, took 10 min 54 s of wall time and 4,312 s of CPU (4,239 s user, 74 s system), against 6,189 s for the baseline on the same machine. `make check` printed 4,307 s of CPU in all: essrx 3,324 s over 595 s of wall time, crossings 879 s over 302 s, tia 49 s over 43 s. All three configurations ended SIGNOFF PASS, with the overload and startup_zero benches at every locked corner, the two start-up faults and the longer function bench included. Note that the baseline shared the machine with other simulations for most of its run and this run did not, so part of the difference in CPU may come from the load on the machine. The saving is mostly the calibration and function runs above.
