@@ -11,7 +11,7 @@ The results of the current release are in the datasheet. This page lists what ea
 - Each DAC replica loop starts from a kick device like the bias block's, because the diode from the mirror node left it unstarted for over 2 us at ss_cold (note "Start-up from the zero state").
 - The bias opamp's output and its pass-device gates are pins of the bias block, and the stability bench's probe of that loop sits in the harness.
 - The harness starts the TIA's stage-one nodes at 0.9 V, which finds the operating point of the redrawn core at the cold corners with both solvers (note "Operating point of the redrawn core").
-- The logic in the benches is clocked from a digital oscillator, and the calibration bench lets its step grow to 10 ns outside the search, which cut CI's CPU time by about 40% (note "CPU time of CI in release 0.4"). make check prints the CPU time of each sign-off run and of the whole run.
+- The logic in the benches is clocked from a digital oscillator, and the calibration bench lets its step grow to 10 ns outside the search, which saved about 2,750 CPU seconds, so the whole CI run took 4,312 CPU seconds against 6,189 s for release 0.3 on the same machine with the new benches included (note "CPU time of CI in release 0.4"). make check prints the CPU time of each sign-off run and of the whole run.
 - `make recovery` records the recovery after 20 mA and the clamp's reach (doc/results/recovery.md). The jigs of the post-amplifier's poles and gain, the DAC step and a new jig of the DAC's output capacitance were rerun on the current cells.
 - The README is now the front door, and the release history moved here.
 
