@@ -275,7 +275,7 @@ def pulse_edges(time, output, level, peaks, before, after, settle):
     """
     rises = [t for t in crossings(time, output, level, 1) if t >= settle]
     falls = [t for t in crossings(time, output, level, -1) if t >= settle]
-    edges = []
+    pairs = []
     for peak in peaks:
         start, stop = peak - before, peak + after
         leading = next((t for t in rises if start <= t <= stop), None)
@@ -286,8 +286,8 @@ def pulse_edges(time, output, level, peaks, before, after, settle):
             raise DataError(f"no trailing edge for the pulse at {peak * 1e9:g} ns")
         rises.remove(leading)
         falls.remove(trailing)
-        edges.append((leading, trailing))
-    return edges, len(rises) + len(falls)
+        pairs.append((leading, trailing))
+    return pairs, len(rises) + len(falls)
 
 
 def overload_figures(table, path, pulse_set):
@@ -303,14 +303,14 @@ def overload_figures(table, path, pulse_set):
     for side in ("lo", "hi"):
         output = column(table, f"v(tdc_{side})", path)
         try:
-            edges, others = pulse_edges(
+            pairs, others = pulse_edges(
                 time, output, level, pulse_set["peaks_s"], 2 * pulse_set["fwhm_s"],
                 pulse_set["after_s"], OVERLOAD_SETTLE_S,
             )
         except DataError as error:
             raise DataError(f"{path}: {side} comparator: {error}") from None
         extra += others
-        leading[side] = [edge[0] for edge in edges]
+        leading[side] = [pair[0] for pair in pairs]
     shift = (leading["lo"][2] - after) - (leading["lo"][0] - alone)
     return float(inputs.max()), extra, shift
 
