@@ -26,12 +26,14 @@ set wr_vecnames
 save tdc_lo tdc_hi vddd inp inn
 
 * The record stops about 6 ns (fast) or 10 ns (slow) after the last peak, once the
-* small pulse's trailing edges are in.
+* small pulse's trailing edges are in. The step may grow to 50 ps (fast) or 100 ps
+* (slow) away from the edges, where the truncation error holds it.
 foreach slow 0 1
   alterparam slow=$slow
   reset
   let stop = 34n + $slow * 51n
-  tran 5p $&stop 0 20p
+  let longest = 50p + $slow * 50p
+  tran 5p $&stop 0 $&longest
   wrdata overload_{$slow}.txt v(tdc_lo) v(tdc_hi) v(inp) v(inn) v(vddd)
 end
 .endc

@@ -28,12 +28,12 @@ wrdata startup_fast.txt v(vdda) v(xdut.nbias) v(xdut.pbias) v(xdut.ndac) cm v(td
 * the antenna diode of the pad cell's secondary protection, where the kit's
 * model steps from 0.2 to 37 pA, and ngspice stops on it when the node creeps
 * there.
-* Hold the step to 100 ns. With 500 ns, the ramp stopped at 884 us at ss_cold
+* Hold the step to 200 ns. With 500 ns, the ramp stopped at 884 us at ss_cold
 * in the pad cell's large antenna diode with the pad near 0.65 V.
 alterparam supply_v0=0.15
 alterparam supply_ramp=1m
 reset
-tran 100n 1.006m 0 100n
+tran 200n 1.006m 0 200n
 let cm = (v(tiap) + v(tian)) / 2
 wrdata startup_slow.txt v(vdda) v(xdut.nbias) v(xdut.pbias) v(xdut.ndac) cm v(tdc_lo) v(tdc_hi)
 .endc
