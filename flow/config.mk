@@ -1,10 +1,11 @@
-# Calibration logic on ihp-sg13g2
-export DESIGN_NAME = calibration
-export DESIGN_NICKNAME = calibration
+# Calibration and walk correction logic on ihp-sg13g2
+export DESIGN_NAME = essrx_logic
+export DESIGN_NICKNAME = essrx_logic
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(ESSRX_ROOT)/rtl/calibration.sv
-export SDC_FILE = $(ESSRX_ROOT)/flow/calibration.sdc
+export VERILOG_FILES = $(ESSRX_ROOT)/flow/essrx_logic.sv $(ESSRX_ROOT)/rtl/calibration.sv $(ESSRX_ROOT)/rtl/walk_correction.sv
+export VERILOG_INCLUDE_DIRS = $(ESSRX_ROOT)/rtl
+export SDC_FILE = $(ESSRX_ROOT)/flow/logic.sdc
 export SYNTH_HDL_FRONTEND = slang
 
 # slow and fast corners

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Stock OpenROAD flow of the calibration logic
+# Stock OpenROAD flow of the channel's logic
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -12,13 +12,13 @@ rm -rf results logs reports objects
 
 export ESSRX_ROOT=$root
 flow=(make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
-design=ihp-sg13g2/calibration/base
+design=ihp-sg13g2/essrx_logic/base
 export FLOW_RESULTS=$work/results/$design
 export FLOW_REPORTS=$work/reports/$design
-export FLOW_SDC=$root/flow/calibration.sdc
+export FLOW_SDC=$root/flow/logic.sdc
 
 # run each stage of the flow
-echo "flow: rtl/calibration.sv on ihp-sg13g2 in $work"
+echo "flow: rtl/calibration.sv and rtl/walk_correction.sv on ihp-sg13g2 in $work"
 for stage in synth floorplan place cts route finish; do
   echo "flow: $stage"
   if ! "${flow[@]}" "$stage" >> flow.log 2>&1; then

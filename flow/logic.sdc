@@ -1,5 +1,5 @@
-# Calibration logic constraints
-current_design calibration
+# Constraints of the channel's logic
+current_design essrx_logic
 
 # 200 MHz clock from the bench
 create_clock -name clk -period 5.0 [get_ports clk]
@@ -22,6 +22,10 @@ set_false_path -from [get_ports {rst_n calibrate cmp_lo cmp_hi}]
 # calibration, and reach the DAC codes through the adder alone.
 set_false_path -from [get_ports {thr_lo[*] thr_hi[*]}]
 
+# The TDC's stamps, their strobe and the range come from flops on clk.
+set_input_delay 1.0 -clock clk [get_ports {range stamp_valid lead_stamp[*] trail_stamp[*]}]
+
 # The DAC codes and cal_busy must settle within a cycle, leaving the search its
 # settling cycles; the codes and cal_sat are read by the host after a search.
+# The corrected stamps are taken by the ranging logic on the next edge.
 set_output_delay 1.0 -clock clk [all_outputs]
