@@ -17,7 +17,8 @@ module walk_correction (
     `include "walk_table.svh"
 
     localparam int POINTS = WALK_FAST_POINTS > WALK_SLOW_POINTS ? WALK_FAST_POINTS : WALK_SLOW_POINTS;
-    localparam int SUM_BITS = WALK_FRACTION_BITS + 19;
+    localparam int PRODUCT_BITS = WALK_OFFSET_BITS + WALK_SLOPE_BITS + 2;
+    localparam int ROUND = (1 << (WALK_FRACTION_BITS - 1)) - 1;
 
     // Assert the reset at once and release it on the clock, so that no flop
     // sees rst_n rise close to a clock edge.
@@ -123,11 +124,29 @@ module walk_correction (
         end
     end
 
-    // stage 3: subtract the interpolated part of the delay in one sum. The sum is
-    // in units of 2^-WALK_FRACTION_BITS steps, and its constant part makes the
-    // shift below round the delay half up.
-    wire signed [SUM_BITS-1:0] sum = $signed({lead_less_point_2, WALK_FRACTION_BITS'((1 << (WALK_FRACTION_BITS - 1)) - 1)})
-                                     - $signed({1'b0, offset_2}) * slope_2;
+    // stage 3: the interpolated part of the delay, rounded half up and negated,
+    // as (2^(F-1) - 1 - offset * slope) >> F
+    logic                          valid_3;
+    logic                          flag_3;
+    logic signed [WALK_SLOPE_BITS:0] step_3;
+    logic signed [16:0]            lead_less_point_3;
+    wire signed [PRODUCT_BITS-1:0] step = (PRODUCT_BITS'(ROUND) - $signed({1'b0, offset_2}) * slope_2) >>> WALK_FRACTION_BITS;
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            valid_3 <= 1'b0;
+            flag_3 <= 1'b0;
+            step_3 <= '0;
+            lead_less_point_3 <= '0;
+        end else begin
+            valid_3 <= valid_2;
+            flag_3 <= flag_2;
+            step_3 <= step[WALK_SLOPE_BITS:0];
+            lead_less_point_3 <= lead_less_point_2;
+        end
+    end
+
+    // stage 4: corrected time with its borrow
+    wire signed [17:0] sum = lead_less_point_3 + step_3;
 
     // The result outputs hold between results.
     always_ff @(posedge clk or negedge rst_sync_n) begin
@@ -137,11 +156,11 @@ module walk_correction (
             borrow <= 1'b0;
             off_table <= 1'b0;
         end else begin
-            result_valid <= valid_2;
-            if (valid_2) begin
-                corrected <= sum[WALK_FRACTION_BITS +: 16];
-                borrow <= sum[SUM_BITS-1];
-                off_table <= flag_2;
+            result_valid <= valid_3;
+            if (valid_3) begin
+                corrected <= sum[15:0];
+                borrow <= sum[17];
+                off_table <= flag_3;
             end
         end
     end
