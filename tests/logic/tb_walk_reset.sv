@@ -21,7 +21,7 @@ module tb_walk_reset;
     integer checks = 0;
     integer unknown_outputs = 0;
     integer seed = 1;
-    int cycle_list[5] = '{1, 3, 4, 7, 30};
+    int cycle_list[7] = '{1, 2, 3, 4, 5, 7, 30};
 
     walk_correction dut (.*);
 

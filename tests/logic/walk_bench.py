@@ -14,9 +14,9 @@ from measure.walk_table import RANGES, STAMP_BITS, correct, load_block_table, lo
 CLOCK_PERIOD_NS = 5
 STAMPS = 2 ** STAMP_BITS
 
-# A result is on the outputs at the fourth rising edge after the falling edge that
+# A result is on the outputs at the fifth rising edge after the falling edge that
 # drives its stamps, and the bench reads it at the falling edge after that.
-LATENCY_CYCLES = 4
+LATENCY_CYCLES = 5
 RESET_RELEASE_CYCLES = 2
 IDLE_CYCLES = 40
 

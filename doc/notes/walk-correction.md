@@ -16,7 +16,7 @@ rtl/walk_correction.sv takes the TDC's leading and trailing stamps of mark_lo an
 | borrow | out | high when the delay exceeded the leading stamp |
 | off_table | out | high when the width lay below the table's first point or above its last |
 
-The stamps, the strobe and the range are taken on the rising edge of clk. The result of a stamp pair taken at one edge is on the outputs after the third edge that follows (a latency of three cycles after the capture, four registers in all), and a strobe in every cycle gives a result in every cycle. Between results the outputs hold the last result and result_valid is low. The reset clears every register at once and is released on the second rising edge after rst_n rises, as in the calibration logic, so stamps in flight at a reset are lost.
+The stamps, the strobe and the range are taken on the rising edge of clk. The result of a stamp pair taken at one edge is on the outputs after the fourth edge that follows (a latency of four cycles after the capture, five registers in all), and a strobe in every cycle gives a result in every cycle. Between results the outputs hold the last result and result_valid is low. The reset clears every register at once and is released on the second rising edge after rst_n rises, as in the calibration logic, so stamps in flight at a reset are lost.
 
 For example, a leading stamp of 100 with a delay of 182 steps gives corrected = 65,454 with borrow high, which is 100 - 182 + 65,536.
 
@@ -25,9 +25,12 @@ For example, a leading stamp of 100 with a delay of 182 steps gives corrected = 
 | Stage | Work |
 |---|---|
 | 1 | register the stamps and the width (trailing less leading, 16 bits) |
-| 2 | compare the width with every point of both tables, mark the last point reached in the selected range, and read its width, delay and slope; register the offset into the segment, the slope and the leading stamp less the point's delay |
-| 3 | multiply offset and slope, and register the rounded and negated step of the delay |
-| 4 | add the step to the leading stamp less the point's delay, and register the corrected time and its borrow (the sign of the sum) |
+| 2 | compare the width with every point of both tables, and register the number of the last point reached in the selected range |
+| 3 | read that point's width, delay and slope, and register the offset into the segment, the slope and the leading stamp less the point's delay |
+| 4 | multiply the slope by the low and the high half of the offset, in two multipliers |
+| 5 | subtract both products and a rounding constant from the leading stamp less the delay, and register the corrected time and its borrow (the sign of the sum) |
+
+Each stage is kept to what the slow corner (1.08 V, 125 C) allows in 5 ns once the global router's wire loads are known. One multiplier of the whole offset, or the search and the read in one stage, each missed setup there by 0.7 to 1.0 ns (note "OpenROAD flow of the logic").
 
 The delay at width w in the segment from point i to point i + 1 is
 
@@ -47,7 +50,7 @@ python3 -m measure.walk_table rtl measure/walk_table.csv rtl/walk_table.svh
 
 Its first lines name the command and copy the table's first line, which names the table's run. It holds the fixed-point widths and, for each range, the point count and the widths, delays and slopes as packed localparam vectors with entry 0 in the lowest bits. Icarus needs `-I rtl` to find it, and the flow gives the same folder as VERILOG_INCLUDE_DIRS.
 
-measure.walk_table.correct(block, range, leading, trailing) is the reference of the block's arithmetic, bit for bit. `block` comes from load_block_table(path), which builds the same fixed point from the table as the include writer. It returns the corrected time, the borrow bit and the flag. The block rounds the negated step as (2^(F-1) - 1 - offset x S[i]) >> F, which equals minus the reference's rounded step, and adds it to the leading stamp less D[i].
+measure.walk_table.correct(block, range, leading, trailing) is the reference of the block's arithmetic, bit for bit. `block` comes from load_block_table(path), which builds the same fixed point from the table as the include writer. It returns the corrected time, the borrow bit and the flag. The block computes ((leading - D[i]) x 2^F + 2^(F-1) - 1 - offset x S[i]) >> F, which equals the reference's leading stamp less its rounded delay.
 
 ## Testbench and reset test
 
@@ -59,7 +62,7 @@ python3 tests/logic/run_walk_bench.py
 
 It works in $SIGNOFF_DIR, or in build/logic/walk when you run it by hand, and it is the command bench `walk_correction` of signoff/essrx.toml. It first reads the table named in the include's generator line and regenerates the include from it. An include that differs from its table ends the command with an error and no figure, as does a failed build or run of Icarus or cocotb, a case that stops, or a missing or garbled record.
 
-The cocotb bench drives a stamp pair or nothing on every falling edge and checks every output on every falling edge against the reference: result_valid, and then either the result due four edges after the pair was driven, or the held outputs. Each result is also checked against the straight line between the table's points computed with numpy, within 0.75 steps, which does not rest on the reference's arithmetic.
+The cocotb bench drives a stamp pair or nothing on every falling edge and checks every output on every falling edge against the reference: result_valid, and then either the result due five edges after the pair was driven, or the held outputs. Each result is also checked against the straight line between the table's points computed with numpy, within 0.75 steps, which does not rest on the reference's arithmetic.
 
 | Case | What is driven | What is checked besides the reference |
 |---|---|---|
@@ -75,4 +78,4 @@ tests/logic/tb_walk_reset.sv resets the block at power-up with the clock stopped
 
 ## Planted fault
 
-tests/faults/walk_table_index.patch makes the block read the table one entry off: a width in segment N reads entry N - 1, and a width in segment 0 reads zeros. signoff applies it to a copy of the project, and the row walk_correction_bench must fail.
+tests/faults/walk_table_index.patch makes the block read the table one entry off: a width in segment N (N of 1 or more) reads entry N - 1, while segment 0 still reads entry 0. signoff applies it to a copy of the project, and the row walk_correction_bench must fail.
