@@ -73,9 +73,10 @@ def test_ranges_differ(block):
     assert correct(block, 0, 1000, 1200) == correct(block, "fast", 1000, 1200)
 
 
-def test_interpolation_on_the_table_line():
-    tables = load_table(STANDIN)
-    block = load_block_table(STANDIN)
+@pytest.mark.parametrize("path", [STANDIN, ROOT / "measure/walk_table.csv"])
+def test_interpolation_on_the_table_line(path):
+    tables = load_table(path)
+    block = load_block_table(path)
     for name in ("fast", "slow"):
         widths = np.arange(0, tables[name].width_lsb[-1] + 50)
         line = np.interp(widths, tables[name].width_lsb, tables[name].delay_lsb)
