@@ -1,6 +1,6 @@
-# OpenROAD flow of the calibration logic
+# OpenROAD flow of the logic
 
-The calibration logic goes through the stock OpenROAD flow for ihp-sg13g2 by one script:
+Both logic blocks, the calibration logic (rtl/calibration.sv) and the walk correction (rtl/walk_correction.sv), go through the stock OpenROAD flow for ihp-sg13g2 in one run, under the wrapper flow/essrx_logic.sv, which only instantiates both. They share clk and rst_n, and every other port of each block is a port of the wrapper. The flow is run by one script:
 
 ```
 bash flow/run.sh        # or: make flow
@@ -12,21 +12,23 @@ The script runs the flow's synth, floorplan, place, cts, route and finish stages
 
 | Setting | Value | Reason |
 |---|---|---|
-| Synthesis | the flow's Yosys with read_slang (SYNTH_HDL_FRONTEND = slang) | SystemVerilog source |
+| Synthesis | the flow's Yosys with read_slang (SYNTH_HDL_FRONTEND = slang), rtl/ as VERILOG_INCLUDE_DIRS | SystemVerilog source, and the walk table's include |
+| ABC_AREA, SYNTH_OPERATIONS_ARGS | 1, and Booth multipliers (-booth) beside the flow's own Kogge-Stone adders | fewer cells to place and route, which is most of the run's CPU |
 | CORNERS | slow (1.08 V, 125 C) and fast (1.32 V, -40 C), the platform's Liberty files | repair and timing at both ends |
 | HOLD_SLACK_MARGIN | 0.1 ns | the flow repairs one set of corners, so hold is left some margin |
-| Die and core | 160 by 160 um die, core 119.52 by 117.18 um after snapping to rows | the power ring needs a core of 100 um or more |
+| Die and core, PLACE_DENSITY | 270 by 270 um die, core 229.44 by 226.8 um after snapping to rows, 0.62 | about 67% utilisation; the power ring needs a core of 100 um or more |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8 and 100 um | Liberty's fanout limit of 8 binds the clock tree |
 | MAKE_TRACKS | flow/make_tracks.tcl, 0.48 um across and 0.42 um up on Metal1 to Metal5 | the platform's tracks miss the cells' grid |
-| FASTROUTE_TCL | flow/fastroute.tcl, layer adjustment 0.3 | |
+| FASTROUTE_TCL | flow/fastroute.tcl, layer adjustment 0.7 on Metal2 and 0.3 on Metal3 to Metal5 | the detailed router needs Metal2 for the cells' pin access |
 | FILL_CELLS | sg13g2_fill_1 and sg13g2_fill_2, placed before detailed routing (flow/fill.tcl) | no decap cells, and the router's final check covers the fill |
 | NUM_CORES | 2 | |
+| SKIP_REPORT_METRICS | 1 | the final checks give the figures |
 
 The flow's `make lvs` fails as installed and is not called.
 
 ## Constraints
 
-flow/calibration.sdc holds the 200 MHz clock on clk with 0.1 ns of uncertainty and a 5% derate (`set_timing_derate -early 0.95` and `-late 1.05`), which both the flow and the final checks apply.
+flow/logic.sdc holds the 200 MHz clock on clk with 0.1 ns of uncertainty and a 5% derate (`set_timing_derate -early 0.95` and `-late 1.05`), which both the flow and the final checks apply.
 
 | Port | Constraint | Reason |
 |---|---|---|
@@ -34,7 +36,8 @@ flow/calibration.sdc holds the 200 MHz clock on clk with 0.1 ns of uncertainty a
 | rst_n | false path | released through the two-flop reset synchroniser. The release of the synchronised reset to every other flop is timed (recovery and removal) |
 | calibrate, cmp_lo, cmp_hi | false path | asynchronous, each enters through two flops |
 | thr_lo, thr_hi | false path | static pins, set while the logic is idle and held through a calibration, that reach the DAC codes through the adder alone |
-| every output | 1.0 ns output delay, 10 fF load | the DAC codes and cal_busy must settle within a cycle, and the codes are read after a search |
+| range, stamp_valid, lead_stamp, trail_stamp | 1.0 ns input delay | the TDC's stamps, their strobe and the range come from flops on clk |
+| every output | 1.0 ns output delay, 10 fF load | the DAC codes and cal_busy must settle within a cycle, the codes are read after a search, and the corrected stamps are taken on the next edge |
 
 ## Checks of the final design
 
@@ -42,17 +45,33 @@ flow/final_checks.tcl loads 6_final.odb with the SPEF that the flow extracted at
 
 ## Results
 
-From `HOME=$(mktemp -d) signoff sim signoff/essrx.toml flow --out build/logic/flow_sim` on 2026-12-21, on the RTL with the reset synchroniser:
+From `HOME=$(mktemp -d) signoff sim signoff/essrx.toml flow --out build/logic/flow_sim` on 2026-12-21, with the simulated walk table:
 
 | Figure | slow | fast | Reported |
 |---|---|---|---|
-| Worst setup slack (ns) | 0.6116 | 2.5959 | setup_slack_ns = 0.6116 |
-| Worst hold slack (ns) | 0.3684 | 0.0925 | hold_slack_ns = 0.0925 |
+| Worst setup slack (ns) | 0.3008 | 2.4449 | setup_slack_ns = 0.3008 |
+| Worst hold slack (ns) | 0.2862 | 0.0927 | hold_slack_ns = 0.0927 |
 | Routing violations | | | 0 |
 | Nets with antenna violations | | | 0 |
 
-The design has 661 cells besides fill (72 flops, 422 multi-input gates, 107 timing repair buffers, 25 clock buffers and inverters, 35 inverters) and 9,056 um2 of cell area. The worst setup path runs from cal_hi through the saturating adder to cal_sat at the slow corner, and the worst hold path is a vote counter's own feedback at the fast corner. The run took 246 s of CPU.
+The design has 2,632 cells besides fill (233 flops, 1,740 multi-input gates, 345 buffers, 313 inverters and a tie cell) and 34,671 um2 of cell area. The worst setup path runs from cal_lo through the saturating adder to the output dac_lo at the slow corner, where the clock tree's insertion delay of about 1.06 ns counts against the output delay. The walk correction's own stages keep 0.73 to 1.35 ns (note "Walk correction setup at the slow corner"). Yosys merges the two blocks' reset synchronisers, which are alike, into one.
+
+## CPU time
+
+The flow prints its CPU time at its end. The detailed router takes most of it, and its passes are set by the Metal2 violations of its first pass.
+
+| Run | Design | First-pass violations | CPU |
+|---|---|---|---|
+| flow bench of `make check` at commit 4568441, 2026-12-21 | calibration logic alone, 661 cells | 194 | 231 s |
+| `SIGNOFF_DIR=build/flow_f bash flow/run.sh`, 300 um die, Metal2 adjustment 0.3 | both blocks | 677 | 605 s |
+| `SIGNOFF_DIR=build/flow_g bash flow/run.sh`, Metal2 adjustment 0.5 | both blocks | 602 | 489 s |
+| the same with Metal2 adjustment 0.7 (build/flow_i) | both blocks | 363 | 374 s |
+| the same with Metal2 adjustment 0.85 (build/flow_k) | both blocks | 59 | 378 s |
+| the same with 0.7 on a 270 um die (build/flow_m) | both blocks | 382 | 358 s |
+| the results above (build/logic/flow_sim) | both blocks | 382 | 361 s |
+
+So one run of both blocks costs about 130 s of CPU more than the calibration logic alone did. Leaving out the incremental repair after global routing (SKIP_INCREMENTAL_REPAIR=1) saved another 46 s at a Metal2 adjustment of 0.5 (build/flow_j) but lowered the setup slack from 0.37 to 0.16 ns, so it is not used. Routing through Metal1 pins (VIA_IN_PIN_MIN_LAYER and VIA_IN_PIN_MAX_LAYER set to Metal1) stopped the global router with no access point for two cells (build/flow_h).
 
 ## What the figures leave out
 
-The kit's minimal KLayout deck is not part of the figures. Run once by hand on the final GDS of the run above (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk drc` in build/flow, 2026-12-21, 10 s of CPU), it reported 15 items, each a density or coverage rule over the whole 160 um block: Activ, GatPoly and Metal1 to Metal5 density, the 800 um coverage windows and TopMetal1 and TopMetal2. The block has no metal or active fill (USE_FILL is not set), so those rules are left to the fill of the chip around it. The deck reported no width, spacing or via item. Hold and setup are timed with the one SPEF at both corners, and the flow's LVS is not run.
+The kit's minimal KLayout deck is not part of the figures. Run once by hand on the final GDS of the results above (`make -f $FLOW_HOME/Makefile DESIGN_CONFIG=flow/config.mk WORK_HOME=$PWD drc` in build/logic/flow_sim/spec/flow/tt, 2026-12-21, 17 s of CPU), it reported 14 items, each a density or coverage rule over the whole block: Activ and GatPoly fill, Metal1 to Metal5 density and fill, TopMetal1 and TopMetal2. The calibration logic alone had given 15 such items on its 160 um block. The block has no metal or active fill (USE_FILL is not set), so those rules are left to the fill of the chip around it. The deck reported no width, spacing or via item. Hold and setup are timed with the one SPEF at both corners, and the flow's LVS is not run.

@@ -16,4 +16,4 @@ With area mapping, the multiplier of the whole offset took about 37 cells from t
 
 ## Fix
 
-The block now has five registers (note "Walk correction logic"): the search alone, the read of the point with its two subtractions, two multipliers of half the offset each, and the final sum. On the simulated table the walk correction's stages then have between 0.65 ns (read and subtraction) and 3.8 ns of setup slack at the slow corner in the final checks, and the worst path of the whole run is a DAC code of the calibration logic (`SIGNOFF_DIR=build/flow_f bash flow/run.sh`, 2026-12-21, note "OpenROAD flow of the logic").
+The block now has five registers (note "Walk correction logic"): the search alone, the read of the point with its two subtractions, two multipliers of half the offset each, and the final sum. On the simulated table the walk correction's stages then have between 0.73 ns (read and subtraction) and 1.35 ns (final sum) of setup slack at the slow corner, timed on the final design with its SPEF, and the worst path of the whole run is a DAC code of the calibration logic at 0.30 ns (`HOME=$(mktemp -d) signoff sim signoff/essrx.toml flow --out build/logic/flow_sim`, 2026-12-21, note "OpenROAD flow of the logic").

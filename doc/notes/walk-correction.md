@@ -76,6 +76,17 @@ The cocotb bench drives a stamp pair or nothing on every falling edge and checks
 
 tests/logic/tb_walk_reset.sv resets the block at power-up with the clock stopped and the stamps unknown, in a stream between clock edges at each pipeline stage and later, on a clock edge, as a pulse shorter than a cycle, with the clock stopped low, and with the clock stopped high and the stamps unknown. After each it checks every output for x or z at once and over the following cycles and counts each in `unknown_outputs`.
 
+## Results
+
+From `HOME=$(mktemp -d) signoff sim signoff/essrx.toml walk_correction --out build/logic/walk_sim` on 2026-12-21, on the simulated table (23 fast and 38 slow points, 7-bit offsets and 9-bit slopes with 8 fraction bits):
+
+| Figure | Value | Limit |
+|---|---|---|
+| failures | 0 of 15,563 checks | at most 0 |
+| unknown_outputs | 0 in 164 checks of the four outputs | at most 0 |
+
+The whole command took 3.6 s of CPU as it prints it.
+
 ## Planted fault
 
-tests/faults/walk_table_index.patch makes the block read the table one entry off: a width in segment N (N of 1 or more) reads entry N - 1, while segment 0 still reads entry 0. signoff applies it to a copy of the project, and the row walk_correction_bench must fail.
+tests/faults/walk_table_index.patch makes the block read the table one entry off: a width in segment N (N of 1 or more) reads entry N - 1, while segment 0 still reads entry 0. signoff applies it to a copy of the project, and the row walk_correction_bench must fail. In `signoff run build/walk_check/walk.toml --only spec,faults`, a configuration written for the check in build/ that holds only this bench, its two rows and the fault (2026-12-21, simulated table), the patched copy gave failures = 3523 and the fault was caught.
