@@ -30,7 +30,7 @@ For example, a leading stamp of 100 with a delay of 182 steps gives corrected = 
 | 4 | multiply the slope by the low and the high half of the offset, in two multipliers |
 | 5 | subtract both products and a rounding constant from the leading stamp less the delay, and register the corrected time and its borrow (the sign of the sum) |
 
-Each stage is kept to what the slow corner (1.08 V, 125 C) allows in 5 ns once the global router's wire loads are known. One multiplier of the whole offset, or the search and the read in one stage, each missed setup there by 0.7 to 1.0 ns (note "OpenROAD flow of the logic").
+Each stage is kept to what the slow corner (1.08 V, 125 C) allows in 5 ns once the global router's wire loads are known. One multiplier of the whole offset, or the search and the read in one stage, each missed setup there by 0.7 to 1.0 ns (note "Walk correction setup at the slow corner").
 
 The delay at width w in the segment from point i to point i + 1 is
 
