@@ -70,7 +70,7 @@ The flow prints its CPU time at its end. The detailed router takes most of it, a
 | the same with 0.7 on a 270 um die (build/flow_m) | both blocks | 382 | 358 s |
 | the results above (build/logic/flow_sim) | both blocks | 382 | 361 s |
 
-So one run of both blocks costs about 130 s of CPU more than the calibration logic alone did. Leaving out the incremental repair after global routing (SKIP_INCREMENTAL_REPAIR=1) saved another 46 s at a Metal2 adjustment of 0.5 (build/flow_j) but lowered the setup slack from 0.37 to 0.16 ns, so it is not used. Routing through Metal1 pins (VIA_IN_PIN_MIN_LAYER and VIA_IN_PIN_MAX_LAYER set to Metal1) stopped the global router with no access point for two cells (build/flow_h).
+So one run of both blocks costs about 130 s of CPU more than the calibration logic alone did. Leaving out the incremental repair after global routing (SKIP_INCREMENTAL_REPAIR=1) saved another 46 s at a Metal2 adjustment of 0.5 (build/flow_j) but lowered the setup slack from 0.37 to 0.16 ns, so it is not used. Routing through Metal1 pins (VIA_IN_PIN_MIN_LAYER and VIA_IN_PIN_MAX_LAYER set to Metal1) stopped the global router with no access point for two cells (build/flow_h). One thread (NUM_CORES = 1 and the final checks on one thread) gave the same design and figures for 419 s of CPU (build/flow_n), so two are kept.
 
 ## What the figures leave out
 
