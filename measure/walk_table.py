@@ -142,7 +142,7 @@ def first_line(path):
 # Fixed point of the walk correction block
 
 RTL_COMMAND = "python3 -m measure.walk_table rtl"
-SLOPE_NAME = {"fast": "FAST", "slow": "SLOW"}
+RANGE_LABEL = {"fast": "FAST", "slow": "SLOW"}
 
 
 @dataclass
@@ -261,7 +261,7 @@ def rtl_text(block, table_path, include_path):
         f"localparam int WALK_INDEX_BITS = {block.index_bits};",
     ]
     for name in RANGES:
-        label = SLOPE_NAME[name]
+        label = RANGE_LABEL[name]
         count = len(block.width[name])
         lines += [
             "",
