@@ -19,22 +19,27 @@ SPAN_MV = 96.0
 # Logic timing, in cycles of the 200 MHz clock
 CLOCK_PERIOD_NS = 5
 SETTLE_CYCLES = 4
+COARSE_LEAD = 8
+COARSE_VOTES = (24, 16, 16, 12, 12)
 QUICK_VOTES = 16
 FULL_VOTES = 128
-BITS = 7
-QUICK_SEARCH_CYCLES = BITS * (SETTLE_CYCLES + QUICK_VOTES)
-LONGEST_SEARCH_CYCLES = BITS * (SETTLE_CYCLES + FULL_VOTES)
+QUICK_SEARCH_CYCLES = len(COARSE_VOTES) * (SETTLE_CYCLES + COARSE_LEAD) + 2 * (SETTLE_CYCLES + QUICK_VOTES)
+LONGEST_SEARCH_CYCLES = sum(SETTLE_CYCLES + votes for votes in COARSE_VOTES) + 2 * (SETTLE_CYCLES + FULL_VOTES)
 START_CYCLES = 6
 RESET_RELEASE_CYCLES = 2
 IDLE_CYCLES = 40
 
-# A majority of 128 samples decides with about sqrt(pi/2) / sqrt(128) of the
-# comparator noise. A wrong bit moves the residual by its margin, so noisy searches
-# may end four of those beyond half an LSB.
+# A majority of 128 samples decides with about sqrt(pi/2) / sqrt(128) of the comparator
+# noise, and a wrong bit moves the residual by its margin, so a search whose bits go to
+# such majorities ends within four of those beyond half an LSB. The search's last two
+# trials place the offset with their 256 votes together, and a noisy search must end
+# within that allowance too.
 DECISION_NOISE_MV = COMPARATOR_NOISE_MV * math.sqrt(math.pi / 2) / math.sqrt(FULL_VOTES)
 NOISE_ALLOWANCE_MV = 4 * DECISION_NOISE_MV
 RESIDUAL_LIMIT_MV = LSB_MV / 2 + 1e-9
 NOISY_RESIDUAL_LIMIT_MV = LSB_MV / 2 + NOISE_ALLOWANCE_MV
+# Rounding and noise together at 3 sigma, the plan's budget for them
+NOISY_THREE_SIGMA_MV = 1.6
 
 RECORD = os.environ.get("LOGIC_RECORD")
 
@@ -317,7 +322,8 @@ async def noisy_searches(dut):
     near += [threshold_mv(code, True) + 0.1 for code in (21, 22, 43, 86, 107)]
     worst = 0.0
     longest = 0
-    for offset in list(offsets) + near:
+    drawn = []
+    for index, offset in enumerate(list(offsets) + near):
         bench.channel.offset_lo = offset
         bench.channel.offset_hi = -offset
         length = await search(bench)
@@ -326,8 +332,17 @@ async def noisy_searches(dut):
         longest = max(longest, length)
         residuals = check_codes(bench, NOISY_RESIDUAL_LIMIT_MV, "noisy")
         worst = max(worst, *(abs(value) for value in residuals))
-    dut._log.info("noisy_searches: %d searches with %.1f mV rms, worst residual %.3f mV against %.3f mV, longest %d cycles",
-                  len(offsets) + len(near), COMPARATOR_NOISE_MV, worst, NOISY_RESIDUAL_LIMIT_MV, longest)
+        if index < len(offsets):
+            drawn.extend(residuals)
+
+    # spread of the residuals of the drawn offsets
+    drawn = np.array(drawn)
+    three_sigma = abs(drawn.mean()) + 3 * drawn.std(ddof=1) if len(drawn) > 1 else math.inf
+    bench.check(three_sigma <= NOISY_THREE_SIGMA_MV,
+                f"3-sigma residual {three_sigma:.3f} mV of {len(drawn)} against {NOISY_THREE_SIGMA_MV} mV")
+    dut._log.info("noisy_searches: %d searches with %.1f mV rms, worst residual %.3f mV against %.3f mV, "
+                  "3 sigma %.3f mV, longest %d cycles",
+                  len(offsets) + len(near), COMPARATOR_NOISE_MV, worst, NOISY_RESIDUAL_LIMIT_MV, three_sigma, longest)
     bench.close()
 
 
@@ -380,7 +395,7 @@ async def calibrate_during_search(dut):
     wanted = (bench.read(dut.cal_lo), bench.read(dut.cal_hi))
 
     # pulse calibrate at points in each phase of the search
-    for delay in (1, 3, 10, 30, 70, 100, 125):
+    for delay in (1, 3, 10, 30, 50, 70, 90):
         length = await search(bench, during=pulse_calibrate(dut, delay, 3))
         where = f"pulse {delay} cycles into the search"
         bench.check(length == reference, f"search took {length} cycles against {reference} ({where})")
@@ -410,7 +425,7 @@ async def reset_mid_search(dut):
     offsets = [(12.3, -7.7), (-55.1, 61.9), (3.3, 3.4), (80.2, -80.8), (-0.5, 0.6)]
 
     # Assert rst_n between edges at points in each phase of a search.
-    for index, delay in enumerate((2, 15, 44, 111, 130)):
+    for index, delay in enumerate((2, 15, 44, 70, 90)):
         bench.channel.offset_lo, bench.channel.offset_hi = offsets[index]
         await start_search(bench)
         await ClockCycles(dut.clk, delay)

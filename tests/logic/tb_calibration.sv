@@ -96,17 +96,18 @@ module tb_calibration;
         $display("sweep: worst residual %0.3f mV", worst_residual);
 
         // Trip 1.5 mV beyond the first trial with 3 mV rms of noise: a bit
-        // decided by a split vote of 16 would end 2.25 mV off in some 3%.
+        // decided by a split vote of 16 would end 2.25 mV off in some 3%, 12
+        // of 400 ends. The search's coarse decisions leave about 0.1%.
         noise_mv = 3.0;
-        for (step = 0; step < 40; step++) begin
+        for (step = 0; step < 200; step++) begin
             offset_lo_mv = threshold_mv(7'd64, 1'b1) + 1.5;
             offset_hi_mv = threshold_mv(7'd64, 1'b1) - 1.5;
             search();
             if (threshold_mv(dac_lo, 1'b0) - offset_lo_mv > 1.5 || offset_lo_mv - threshold_mv(dac_lo, 1'b0) > 1.5) far_off++;
             if (threshold_mv(dac_hi, 1'b0) - offset_hi_mv > 1.5 || offset_hi_mv - threshold_mv(dac_hi, 1'b0) > 1.5) far_off++;
         end
-        $display("noisy searches: %0d of 80 ended more than 1.5 mV off", far_off);
-        check(far_off == 0, "noisy searches near the first trial");
+        $display("noisy searches: %0d of 400 ended more than 1.5 mV off", far_off);
+        check(far_off <= 2, "noisy searches near the first trial");
         noise_mv = 0.0;
 
         // an unknown comparator leaves known codes

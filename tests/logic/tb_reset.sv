@@ -4,7 +4,7 @@
 module tb_reset;
     localparam real PERIOD = 5.0;
     localparam int START_CYCLES = 6;
-    localparam int LONGEST_SEARCH_CYCLES = 7 * (4 + 128);
+    localparam int LONGEST_SEARCH_CYCLES = 5 * 4 + 24 + 16 + 16 + 12 + 12 + 2 * (4 + 128);
     localparam int CYCLE_LIMIT = 20000;
 
     logic clk = 1'b0;
@@ -26,7 +26,7 @@ module tb_reset;
     integer checks = 0;
     integer unknown_outputs = 0;
     integer cycle;
-    int cycle_list[5] = '{2, 15, 44, 111, 200};
+    int cycle_list[5] = '{2, 15, 44, 70, 90};
 
     calibration dut (.*);
 
