@@ -142,15 +142,18 @@ datasheet:
 	  $(foreach run,$(CORNER_TABLES),--corner-table $(run))
 
 # calibration record around the Verilog-A model, outside CI, written to doc/results
+# The model bench runs its noise deck only for the record (MODEL_NOISE=1). Icarus checks
+# the first MODEL_CHECKED searches of each corner, and the corners run two at a time.
 .PHONY: model-record
 MODEL_RECORD := build/model/record
 MODEL_CORNERS := tt ss_hot ss_cold ff_cold
 MODEL_SEARCHES := 1000
-MODEL_CHECKED := 1000
+MODEL_CHECKED := 100
 model-record: all
 	mkdir -p doc/results $(MODEL_RECORD)
 	for corner in $(MODEL_CORNERS); do \
-	  signoff sim signoff/essrx.toml model --corner $$corner --out $(MODEL_RECORD)/fit_$$corner || exit 1; \
+	  MODEL_NOISE=1 signoff sim signoff/essrx.toml model --corner $$corner --out $(MODEL_RECORD)/fit_$$corner || exit 1; \
 	done
-	$(PYTHON) -m measure.model record $(MODEL_RECORD) doc/results/model_record.md \
-	  --corners $(MODEL_CORNERS) --searches $(MODEL_SEARCHES) --checked $(MODEL_CHECKED)
+	$(PYTHON) -m measure.model_record $(MODEL_RECORD) doc/results/model_record.md \
+	  --corners $(MODEL_CORNERS) --searches $(MODEL_SEARCHES) --checked $(MODEL_CHECKED) --jobs 2 \
+	  --commit $$(git rev-parse --short HEAD)

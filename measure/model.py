@@ -7,11 +7,11 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from .benches import input_noise, progress, read_operating_point, report
 from .data import DataError, column, read_table
-from .signals import ac_figures
+from .signals import ac_figures, crossings
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "benches" / "model"
@@ -23,24 +23,44 @@ RANGES = ("fast", "slow")
 MIDBAND_HZ = 10e6
 # Fits of the TIA stop where its response has fallen to this share of midband.
 TIA_FIT_FLOOR = 0.2
+# The TIA's DC sweep spans the input current where each range limits. The slow range
+# limits within 100 uA, and deeper points cost it seconds each.
+TIA_FAST_PARAMS = {"dc_span": 200e-6}
+TIA_SLOW_PARAMS = {"range_start": 1, "range_end": 1, "dc_span": 100e-6}
 # Fits of the post-amplifier and the comparator's preamplifier stop where their response
 # has fallen to these shares of its low-frequency value.
 POSTAMP_FIT_FLOOR = 0.3
 PREAMP_FIT_FLOOR = 0.5
+# poles in the model comparator for the delay of its later stages and the TDC buffer
+CHAIN_POLES = 3
 DAC_CODES = 127
 PARAMETERS_FILE = "model_parameters.json"
+
+# Bandwidths are taken against the midband of the channel's own AC benches.
+BANDWIDTH_MIDBAND_HZ = {"fast": 10e6, "slow": 1e6}
+# Leading-edge delay decks: each pulse's peak (uA) and its time, the same in both decks.
+# An edge is searched from two FWHM before its pulse's peak.
+DELAY_PEAKS_S = {20: 1e-9, 250: 5.5e-9}
+DELAY_PEAKS_UA = tuple(DELAY_PEAKS_S)
+DELAY_WINDOW_S = 0.6e-9
 
 
 # Fits
 
-def second_order(frequency, zt, f0, q):
+def pade_delay(frequency, tau):
+    """Second-order Pade all-pass for a delay of tau."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float) * tau
+    return (1 - s / 2 + s * s / 12) / (1 + s / 2 + s * s / 12)
+
+
+def second_order(frequency, zt, f0, q, tau=0.0):
     s = 1j * np.asarray(frequency, dtype=float) / f0
-    return zt / (1 + s / q + s * s)
+    return zt / (1 + s / q + s * s) * pade_delay(frequency, tau)
 
 
-def two_poles(frequency, gain, f1, f2):
+def two_poles(frequency, gain, f1, f2, tau=0.0):
     f = np.asarray(frequency, dtype=float)
-    return gain / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
+    return gain / ((1 + 1j * f / f1) * (1 + 1j * f / f2)) * pade_delay(frequency, tau)
 
 
 def one_pole(frequency, gain, f1):
@@ -90,20 +110,22 @@ def _start_bandwidth(frequency, response):
 
 
 def fit_second_order(frequency, response, floor=TIA_FIT_FLOOR):
-    """Transimpedance, natural frequency and Q of a second-order low-pass response."""
+    """Transimpedance, natural frequency, Q and delay of a second-order low-pass response."""
     frequency, response = _down_to(frequency, response, floor)
     bandwidth = _start_bandwidth(frequency, response)
-    zt, (f0, q), worst = _complex_fit(second_order, frequency, response, (bandwidth, 0.7))
-    return {"zt": zt, "f0": float(f0), "q": float(q), "fit_error": worst}
+    zt, (f0, q, tau), worst = _complex_fit(second_order, frequency, response, (bandwidth, 0.7, 0.1 / bandwidth))
+    return {"zt": zt, "f0": float(f0), "q": float(q), "tau": float(tau), "fit_error": worst}
 
 
 def fit_two_poles(frequency, response, floor=POSTAMP_FIT_FLOOR):
-    """DC gain and the two poles of a response, lower pole first."""
+    """DC gain, the two poles of a response, lower pole first, and its delay."""
     frequency, response = _down_to(frequency, response, floor)
     bandwidth = _start_bandwidth(frequency, response)
-    gain, poles, worst = _complex_fit(two_poles, frequency, response, (bandwidth, 3 * bandwidth))
-    f1, f2 = sorted(float(pole) for pole in poles)
-    return {"gain": gain, "f1": f1, "f2": f2, "fit_error": worst}
+    gain, (first, second, tau), worst = _complex_fit(
+        two_poles, frequency, response, (bandwidth, 3 * bandwidth, 0.1 / bandwidth)
+    )
+    f1, f2 = sorted((float(first), float(second)))
+    return {"gain": gain, "f1": f1, "f2": f2, "tau": float(tau), "fit_error": worst}
 
 
 def fit_one_pole(frequency, response, floor=PREAMP_FIT_FLOOR):
@@ -178,6 +200,54 @@ def fit_comparator(x, y, swing):
     log_gain, offset = best.x
     return {"gain": float(np.exp(log_gain)), "offset": float(offset),
             "fit_error": float(np.max(np.abs(residual(best.x))))}
+
+
+def comparator_response(time, differential, gain, fpole, tchain, voffset, swing, step=0.25e-12):
+    """Output of the model's comparator, less half of vddd, for a differential input in time."""
+    grid = np.arange(time[0], time[-1], step)
+    drive = swing * np.tanh(gain * (np.interp(grid, time, differential) - voffset) / swing)
+    stage_share = -np.expm1(-step * 2 * np.pi * fpole)
+    chain_share = -np.expm1(-step / tchain)
+    stage = float(drive[0])
+    chain = [stage] * CHAIN_POLES
+    output = np.empty(grid.shape)
+    for index, target in enumerate(drive):
+        output[index] = chain[-1]
+        stage += stage_share * (target - stage)
+        previous = stage
+        for pole in range(CHAIN_POLES):
+            chain[pole] += chain_share * (previous - chain[pole])
+            previous = chain[pole]
+    return grid, output
+
+
+def ramp_delay(time, differential, output, voffset, level):
+    """Time from the input's rise through voffset to the output's rise through level."""
+    start = crossings(time, differential, voffset, 1)
+    if len(start) == 0:
+        raise DataError("the ramp does not cross the comparator's trip point")
+    rises = crossings(time, output, level, 1)
+    rises = rises[rises > start[0]]
+    if len(rises) == 0:
+        raise DataError("the comparator output does not rise after the ramp")
+    return float(rises[0] - start[0])
+
+
+def fit_chain(time, differential, delay, gain, fpole, voffset, swing):
+    """Time constant of the model comparator's delay poles that gives the measured ramp delay."""
+    def excess(tchain):
+        grid, output = comparator_response(time, differential, gain, fpole, tchain, voffset, swing)
+        if output[-1] <= 0:
+            # no rise within the record: slower than any delay it can show
+            return time[-1] - time[0]
+        return ramp_delay(grid, np.interp(grid, time, differential), output, voffset, 0.0) - delay
+
+    low, high = 1e-13, 0.5e-9
+    if excess(low) > 0:
+        raise DataError(f"the model comparator alone is slower than the measured {delay * 1e12:.0f} ps")
+    if excess(high) < 0:
+        raise DataError(f"a ramp delay of {delay * 1e12:.0f} ps lies beyond the chain's reach")
+    return brentq(excess, low, high, xtol=1e-14)
 
 
 def zt_error_pct(model, transistors):
@@ -268,7 +338,7 @@ def environment():
 def fit_tia(folder, includes, vdd):
     parameters = {}
     for name in RANGES:
-        params = {"range_start": 1, "range_end": 1} if name == "slow" else None
+        params = TIA_SLOW_PARAMS if name == "slow" else TIA_FAST_PARAMS
         log = ngspice(folder, f"tia_{name}", compose(DECKS / "tia.sp", includes, params))
         os.replace(folder / "tia_ac.txt", folder / f"tia_{name}_ac.txt")
         os.replace(folder / "tia_dc.txt", folder / f"tia_{name}_dc.txt")
@@ -280,6 +350,7 @@ def fit_tia(folder, includes, vdd):
         parameters[f"zt_{name}"] = fit["zt"]
         parameters[f"f0_{name}"] = fit["f0"]
         parameters[f"q_{name}"] = fit["q"]
+        parameters[f"tau_{name}"] = fit["tau"]
         report(f"tia_{name}_fit_error", fit["fit_error"])
 
         # output limit
@@ -312,7 +383,7 @@ def fit_postamp(folder, includes, tia_cm, vddd):
     # The model's DAC sinks its whole current from the loads, so the common mode without
     # it lies above the one measured at code 64 by the load times half that current.
     vcm = values["branch_cm"] + rload * lsb * (DAC_CODES + 0.5) / 2
-    postamp = {"gain": fit["gain"], "f1": fit["f1"], "f2": fit["f2"], "rload": rload, "vcm": vcm}
+    postamp = {"gain": fit["gain"], "f1": fit["f1"], "f2": fit["f2"], "tau": fit["tau"], "rload": rload, "vcm": vcm}
     dac = {"lsb": lsb, "vddd": vddd}
     return postamp, dac, values["branch_cm"], volts_per_code
 
@@ -326,7 +397,17 @@ def fit_comparator_block(folder, includes, branch_cm, vddd):
     table = read_table(path)
     pole = fit_one_pole(column(table, "frequency", path), column(table, "preamp", path))
     report("comparator_fit_error", max(transfer["fit_error"], pole["fit_error"]))
-    return {"gain": transfer["gain"], "fpole": pole["f1"], "voffset": transfer["offset"], "vddd": vddd}
+
+    # delay of a ramp to the TDC buffer, matched by the model's delay poles
+    path = folder / "comparator_tran.txt"
+    table = read_table(path)
+    time = column(table, "time", path)
+    ramp = column(table, "ramp", path)
+    delay = ramp_delay(time, ramp, column(table, "v(tdc_lo)", path), transfer["offset"], vddd / 2)
+    report("comparator_ramp_delay_ps", delay * 1e12)
+    tchain = fit_chain(time, ramp, delay, transfer["gain"], pole["f1"], transfer["offset"], vddd / 2)
+    return {"gain": transfer["gain"], "fpole": pole["f1"], "tchain": tchain, "voffset": transfer["offset"],
+            "vddd": vddd}
 
 
 # Model
@@ -367,30 +448,88 @@ def model_deck(template, osdi, parameters, params=None):
 
 
 def simulate_model(folder, osdi, parameters, vdd, vddd):
-    results = {}
+    """AC response of the model at branch A in each range, as (frequency, transimpedance)."""
+    responses = {}
     for name in RANGES:
         params = {"vdd": vdd, "vddd": vddd, "model_range": vdd if name == "slow" else 0.0}
         ngspice(folder, f"model_{name}", model_deck(DECKS / "model_ac.sp", osdi, parameters, params))
-        path = folder / "model_ac.txt"
-        os.replace(path, folder / f"model_{name}_ac.txt")
         path = folder / f"model_{name}_ac.txt"
+        os.replace(folder / "model_ac.txt", path)
         table = read_table(path)
-        results[name] = midband(column(table, "frequency", path), column(table, "zt", path))
-    return results
+        responses[name] = (column(table, "frequency", path), column(table, "zt", path))
+    return responses
 
 
 def simulate_channel(folder, includes):
-    results = {}
+    """AC response of the transistor channel at branch A in each range."""
+    responses = {}
     for name in RANGES:
         ngspice(folder, f"channel_{name}", compose(CHANNEL_DECKS[name], includes))
         path = folder / CHANNEL_RECORDS[name]
         table = read_table(path)
-        results[name] = midband(column(table, "frequency", path), column(table, "zt", path))
-    return results
+        responses[name] = (column(table, "frequency", path), column(table, "zt", path))
+    return responses
+
+
+def bandwidths(responses):
+    """-3 dB bandwidth and peaking of each range, against the midband of its own bench."""
+    figures = {}
+    for name in RANGES:
+        if name not in responses:
+            raise DataError(f"no response of the {name} range")
+        _, bandwidth, peaking = ac_figures(*responses[name], BANDWIDTH_MIDBAND_HZ[name])
+        figures[name] = {"bandwidth": bandwidth, "peaking": peaking}
+    return figures
+
+
+def signed_error_pct(model, transistors, what):
+    if not np.isfinite(transistors) or transistors <= 0 or not np.isfinite(model) or model <= 0:
+        raise DataError(f"{what}: model {model!r} against transistors {transistors!r}")
+    return (model - transistors) / transistors * 100
+
+
+def leading_delays(path, trace, peaks=DELAY_PEAKS_S):
+    """Delay of the first rising edge of trace at half of vddd after each input peak.
+
+    The edge of a pulse is searched from two FWHM before its peak, where the output
+    must still be low, to the next pulse's window.
+    """
+    table = read_table(path)
+    time = column(table, "time", path)
+    output = column(table, trace, path)
+    level = float(np.median(column(table, "v(vddd)", path))) / 2
+    starts = [peak_time - DELAY_WINDOW_S for peak_time in peaks.values()]
+    delays = {}
+    for number, (peak, peak_time) in enumerate(peaks.items()):
+        start = starts[number]
+        stop = starts[number + 1] if number + 1 < len(starts) else time[-1]
+        if not time[0] <= start < time[-1]:
+            raise DataError(f"{path}: the record does not reach the {peak} uA pulse")
+        if np.interp(start, time, output) > level:
+            raise DataError(f"{path}: {trace} is high before the {peak} uA pulse")
+        rises = crossings(time, output, level, 1)
+        rises = rises[(rises > start) & (rises < stop)]
+        if len(rises) == 0:
+            raise DataError(f"{path}: no leading edge of {trace} for the {peak} uA pulse")
+        delays[peak] = float(rises[0] - peak_time)
+    return delays
+
+
+def worst_delay_error(model, transistors):
+    """Largest magnitude of model less transistor delay over the peaks, and each signed difference."""
+    differences = {}
+    for peak in DELAY_PEAKS_UA:
+        if peak not in model or peak not in transistors:
+            raise DataError(f"no delay at {peak} uA")
+        if not (np.isfinite(model[peak]) and np.isfinite(transistors[peak])):
+            raise DataError(f"{peak} uA: delay {model[peak]!r} against {transistors[peak]!r}")
+        differences[peak] = model[peak] - transistors[peak]
+    return max(abs(value) for value in differences.values()), differences
 
 
 NOISE_DECK = ROOT / "benches" / "noise_fast.sp"
 NODESET_FILE = "noise_nodeset.inc"
+NOISE_SWITCH = "MODEL_NOISE"
 
 
 def nodesets(path):
@@ -430,9 +569,12 @@ def fit_blocks(folder, settings):
     postamp, dac, branch_cm, volts_per_code = fit_postamp(folder, includes, tia["vcm"], vddd)
     comparator = fit_comparator_block(folder, includes, branch_cm, vddd)
     report("dac_step_mv", volts_per_code * 1e3)
-    # The model makes no noise; the record draws the comparator input noise from this figure.
-    noise = {"branch_rms": branch_noise(folder, includes)}
-    return {"tia": tia, "postamp": postamp, "dac": dac, "comparator": comparator, "noise": noise}
+    parameters = {"tia": tia, "postamp": postamp, "dac": dac, "comparator": comparator}
+    # The model makes no noise. Only the calibration record draws noise, from this figure,
+    # so the bench runs the noise deck when the record asks for it.
+    if os.environ.get(NOISE_SWITCH) == "1":
+        parameters["noise"] = {"branch_rms": branch_noise(folder, includes)}
+    return parameters
 
 
 def print_parameters(parameters):
@@ -441,411 +583,10 @@ def print_parameters(parameters):
             report(f"{block}_{name}", value)
 
 
-# Record of the search around the model
-
-CLOCK_PERIOD_S = 5e-9
-# A slot holds one search: the calibrate edge at 20 ns, the synchroniser and at most
-# seven trials of 4 settling cycles and 128 votes (924 cycles), with cycles to spare.
-SLOT_CYCLES = 945
-SLOT_S = SLOT_CYCLES * CLOCK_PERIOD_S
-# The calibrate edge at 20 ns into a slot reaches the logic as a start on this clock edge.
-START_EDGE = 6
-RECORD_SEED = 20261221
-RECORD_SPAN_V = 0.090
-BOUNDARY_BITS = (6, 5, 4, 3, 2)
-# Offsets near a boundary lie within this distance of it, so that the quick votes split.
-BOUNDARY_SPREAD_V = 0.5e-3
-CODE_BITS = 7
-SETTLE_CYCLES = 4
-QUICK_VOTES = 16
-FULL_VOTES = 128
-SIDES = ("lo", "hi")
-
-
-def boundary_codes(bits=BOUNDARY_BITS):
-    """Calibration codes whose trial decides each of the given bits."""
-    codes = []
-    for bit in bits:
-        codes.extend(unsigned - 64 for unsigned in range(1 << bit, 128, 1 << (bit + 1)))
-    return sorted(codes)
-
-
-def record_offsets(searches, step_v, comparator_offset_v, rng):
-    """Offsets at a comparator input: half spread over the span, half near decision boundaries.
-
-    During the search the half cell adds a quarter step, so the trial of code c is decided
-    where the offset less the comparator's own is (c + 0.25) steps.
-    """
-    spread = searches // 2
-    offsets = list(rng.uniform(-RECORD_SPAN_V, RECORD_SPAN_V, spread))
-    codes = boundary_codes()
-    for index in range(searches - spread):
-        code = codes[index % len(codes)]
-        centre = comparator_offset_v + (code + 0.25) * step_v
-        offsets.append(centre + rng.uniform(-BOUNDARY_SPREAD_V, BOUNDARY_SPREAD_V))
-    kinds = np.array(["span"] * spread + ["boundary"] * (searches - spread))
-    order = rng.permutation(searches)
-    return np.asarray(offsets)[order], kinds[order]
-
-
-def search(margins):
-    """The search of the calibration logic, clock edge by clock edge, for one comparator pair.
-
-    margins[side](edge, trial) is the comparator input at that clock edge less its trip
-    point, with the DAC at the given offset-binary trial code. Returns the calibration
-    codes in two's complement and the edge on which cal_busy fell, or None if it did not.
-    """
-    trial = {side: 64 for side in SIDES}
-    synced = {side: [0, 0] for side in SIDES}
-    ones = {side: 0 for side in SIDES}
-    decided = {side: False for side in SIDES}
-    keep = {side: False for side in SIDES}
-    state, bit, settle, votes = "settle", 6, 0, 0
-    for edge in range(START_EDGE + 1, SLOT_CYCLES):
-        # comparator outputs on this edge, before the registers move
-        outputs = {side: int(margins[side](edge, trial[side]) > 0) for side in SIDES}
-        if state == "settle":
-            settle += 1
-            if settle == SETTLE_CYCLES:
-                state, votes = "vote", 0
-                ones = {side: 0 for side in SIDES}
-                decided = {side: False for side in SIDES}
-        elif state == "vote":
-            votes += 1
-            for side in SIDES:
-                ones[side] += synced[side][1]
-                if decided[side]:
-                    continue
-                if votes == QUICK_VOTES and ones[side] in (0, QUICK_VOTES):
-                    decided[side], keep[side] = True, ones[side] > 0
-                elif votes == FULL_VOTES:
-                    decided[side], keep[side] = True, ones[side] > FULL_VOTES // 2
-            if all(decided.values()):
-                mask = 1 << bit
-                for side in SIDES:
-                    if not keep[side]:
-                        trial[side] &= ~mask
-                if bit == 0:
-                    return {side: trial[side] - 64 for side in SIDES}, edge
-                bit -= 1
-                for side in SIDES:
-                    trial[side] |= 1 << bit
-                state, settle = "settle", 0
-        for side in SIDES:
-            synced[side] = [outputs[side], synced[side][0]]
-    return None, None
-
-
-def static_margins(offset, noise, step_v, comparator_offset_v):
-    """Comparator input less its trip point, from the model's DAC step and comparator offset.
-
-    The model's poles settle within a clock cycle, so each edge sees the trial set on the
-    edge before and the noise sample held since the falling edge between them.
-    """
-    def margin(edge, trial):
-        code = trial - 64
-        return offset + noise[edge] - comparator_offset_v - step_v * (code + 0.25)
-    return margin
-
-
-def write_offset_source(path, offsets, noise):
-    """filesource table: each comparator's offset plus its noise sample of each clock cycle.
-
-    Sample n is held from the falling edge before clock edge n, so that the comparator has
-    settled before the edge on which the logic samples it.
-    """
-    lines = []
-    for slot in range(len(offsets["lo"])):
-        start = slot * SLOT_S
-        for cycle in range(SLOT_CYCLES):
-            values = [offsets[side][slot] + noise[side][slot, cycle] for side in SIDES]
-            time = start + cycle * CLOCK_PERIOD_S
-            lines.append(f"{time:.6e} {values[0]:.6e} {values[1]:.6e}")
-    path.write_text("\n".join(lines) + "\n")
-
-
-def codes_from_record(path, searches, vddd):
-    """Code of each comparator at the end of each slot, in two's complement."""
-    table = read_table(path)
-    time = column(table, "time", path)
-    level = vddd / 2
-    codes = {side: [] for side in SIDES}
-    for slot in range(searches):
-        when = (slot + 1) * SLOT_S
-        index = int(np.argmin(np.abs(time - when)))
-        if abs(time[index] - when) > 1e-12:
-            raise DataError(f"{path}: no point at the end of slot {slot} ({when:g} s)")
-        if column(table, "busy", path)[index] > level:
-            raise DataError(f"{path}: search {slot} still busy at the end of its slot")
-        for side, prefix in (("lo", "clo"), ("hi", "chi")):
-            unsigned = 0
-            for bit in range(CODE_BITS):
-                value = column(table, f"{prefix}{bit}", path)[index]
-                if abs(value - level) < level / 2:
-                    raise DataError(f"{path}: bit {prefix}{bit} at {value:.3f} V after search {slot}")
-                unsigned |= int(value > level) << bit
-            codes[side].append(unsigned - 128 if unsigned & 64 else unsigned)
-    return {side: np.asarray(values) for side, values in codes.items()}
-
-
-def threshold_errors(codes, offsets, step_v, comparator_offset_v):
-    """Trip point at the post-amplifier output after calibration, with threshold code 0.
-
-    After the search the half cell moves to the other side, which adds half a step.
-    """
-    return step_v * (np.asarray(codes) + 0.75) - (np.asarray(offsets) - comparator_offset_v)
-
-
-def record_statistics(errors_v):
-    errors = np.asarray(errors_v, dtype=float) * 1e3
-    if errors.size < 2 or not np.all(np.isfinite(errors)):
-        raise DataError("too few threshold errors, or one that is not finite")
-    mean = float(np.mean(errors))
-    sigma = float(np.std(errors, ddof=1))
-    return {
-        "searches": int(errors.size),
-        "mean_mv": mean,
-        "sigma_mv": sigma,
-        "three_sigma_mv": abs(mean) + 3 * sigma,
-        "worst_mv": float(errors[np.argmax(np.abs(errors))]),
-    }
-
-
-def record_deck(osdi, parameters, searches, vddd):
-    params = {"vdd": parameters["tia"]["vdd"], "vddd": vddd, "slot": SLOT_S}
-    text = compose(DECKS / "record.sp", [], params)
-    lines = text.splitlines()
-    # The last point lies a cycle past the end of the last slot, so interp writes that slot's end.
-    lines[1:1] = [model_cards(parameters), f".csparam record_step={SLOT_S:.9g}",
-                  f".csparam record_stop={SLOT_S * searches + CLOCK_PERIOD_S:.9g}"]
-    return "\n".join(lines).replace("$OSDI", str(osdi)) + "\n"
-
-
-def corner_inputs(runs, corner):
-    """Fitted parameters and branch noise of the model bench at one corner."""
-    path = runs / f"fit_{corner}" / "spec" / "model" / corner / PARAMETERS_FILE
-    if not path.is_file():
-        raise DataError(f"{path}: no model parameters (did the model bench run at {corner}?)")
-    try:
-        parameters = json.loads(path.read_text())
-        step = 2 * parameters["postamp"]["rload"] * parameters["dac"]["lsb"]
-        comparator_offset = parameters["comparator"]["voffset"]
-        vddd = parameters["dac"]["vddd"]
-        noise = float(parameters["noise"]["branch_rms"])
-    except (ValueError, KeyError, TypeError) as error:
-        raise DataError(f"{path}: garbled parameters ({error})") from None
-    if not 0 < noise < 0.1:
-        raise DataError(f"{path}: branch noise of {noise:g} V")
-    return parameters, step, comparator_offset, vddd, noise
-
-
-def record_corner(runs, corner, searches, checked, seed):
-    parameters, step, comparator_offset, vddd, noise_v = corner_inputs(runs, corner)
-    rng = np.random.default_rng(seed)
-    offsets, kinds = {}, {}
-    for side in SIDES:
-        offsets[side], kinds[side] = record_offsets(searches, step, comparator_offset, rng)
-    noise = {side: rng.normal(0.0, noise_v, (searches, SLOT_CYCLES)) for side in SIDES}
-
-    progress(f"{corner}: {searches} searches around the model")
-    codes = {side: np.zeros(searches, dtype=int) for side in SIDES}
-    lengths = np.zeros(searches, dtype=int)
-    for index in range(searches):
-        margins = {
-            side: static_margins(offsets[side][index], noise[side][index], step, comparator_offset)
-            for side in SIDES
-        }
-        found, edge = search(margins)
-        if found is None:
-            raise DataError(f"{corner}: search {index} did not end within its slot")
-        for side in SIDES:
-            codes[side][index] = found[side]
-        lengths[index] = edge - START_EDGE
-
-    # Check the first searches through Icarus and the compiled model, on the same samples.
-    folder = (runs / f"record_{corner}").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = compile_model(folder)
-    write_offset_source(
-        folder / "record_offsets.txt",
-        {side: offsets[side][:checked] for side in SIDES},
-        {side: noise[side][:checked] for side in SIDES},
-    )
-    ngspice(folder, "record", record_deck(osdi, parameters, checked, vddd))
-    simulated = codes_from_record(folder / "record_codes.txt", checked, vddd)
-    disagreements = sum(
-        int(np.count_nonzero(simulated[side] != codes[side][:checked])) for side in SIDES
-    )
-    # The errors take the logic's own codes wherever a search ran through Icarus.
-    for side in SIDES:
-        codes[side][:checked] = simulated[side]
-
-    errors = {side: threshold_errors(codes[side], offsets[side], step, comparator_offset) for side in SIDES}
-    return {
-        "corner": corner,
-        "step_mv": step * 1e3,
-        "comparator_offset_mv": comparator_offset * 1e3,
-        "noise_mv": noise_v * 1e3,
-        "statistics": {side: record_statistics(errors[side]) for side in SIDES},
-        "both": record_statistics(np.concatenate([errors[side] for side in SIDES])),
-        "boundary_worst_mv": float(max(
-            np.max(np.abs(errors[side][kinds[side] == "boundary"])) for side in SIDES
-        ) * 1e3),
-        "saturated": int(sum(np.count_nonzero(np.abs(codes[side]) >= 63) for side in SIDES)),
-        "cycles_mean": float(np.mean(lengths)),
-        "cycles_max": int(np.max(lengths)),
-        "checked": checked,
-        "disagreements": disagreements,
-        "searches": searches,
-    }
-
-
-def untrimmed_offsets(path):
-    """Untrimmed offset sigma by corner and comparator from the mismatch record's section on it."""
-    if not path.is_file():
-        raise DataError(f"{path}: no mismatch record")
-    sigmas = {}
-    section = False
-    for line in path.read_text().splitlines():
-        if line.startswith("## "):
-            section = line.strip() == "## Untrimmed offset"
-            continue
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if not section or len(cells) != 7 or cells[1] not in ("low", "high"):
-            continue
-        try:
-            sigmas[(cells[0], cells[1])] = (float(cells[4]), cells[2].split()[0])
-        except (ValueError, IndexError):
-            raise DataError(f"{path}: unparsed line {line!r}") from None
-    if not sigmas:
-        raise DataError(f"{path}: no untrimmed offset table")
-    return sigmas
-
-
-def record_page(results, untrimmed, command, date):
-    lines = [
-        "# Calibration record of the Verilog-A model",
-        "",
-        f"Generated by `python3 -m measure.model record`, which `{command}` calls, on {date}. Every",
-        "figure on this page is a model estimate: the search runs around the Verilog-A channel",
-        "model, whose parameters the model bench fitted at each corner from block simulations with",
-        "the TIA core extracted from its layout and every other block as a schematic.",
-        "",
-        "## What was run",
-        "",
-        "At each corner, the model bench of signoff/essrx.toml fitted the model and ran the noise_fast",
-        "deck for the .noise estimate of the noise at branch A from 10 kHz to 1 GHz. A comparator",
-        "offset and a noise sample per clock cycle were drawn with a fixed seed. Half of the",
-        f"offsets are spread evenly over +-{RECORD_SPAN_V * 1e3:.0f} mV and half lie within",
-        f"{BOUNDARY_SPREAD_V * 1e3:.1f} mV of a decision boundary of bits 6 to 2, where the 16 quick",
-        "votes split. The noise is white and Gaussian, one independent sample per 5 ns clock cycle,",
-        "and the comparators' own noise is not in it.",
-        "",
-        "Each corner ran its first searches (the column \"Searches through Icarus\" below) in one",
-        "ngspice transient: rtl/calibration.sv in Icarus (d_cosim) around the compiled model, one",
-        "search per slot of 945 clock cycles, with the offsets and noise samples as a table source",
-        "at the comparator inputs. Every search was also stepped clock edge by clock edge in Python,",
-        "as the algorithm of the calibration logic around the model's static transfer (DAC step,",
-        "half cell, comparator offset), which holds because the model settles within a clock cycle.",
-        "The threshold errors take the Icarus run's codes where a search ran there and the Python",
-        "search's elsewhere; the codes of the two are compared below.",
-        "",
-        "The threshold error is the trip point at the post-amplifier output after calibration with",
-        "threshold code 0. Its 3-sigma value is the magnitude of the mean plus three sigma.",
-        "",
-        "## Threshold error after calibration",
-        "",
-        "| Corner | Searches per comparator | Noise (mV rms) | DAC step (mV) | 3 sigma, both (mV) | Worst, both (mV) | Worst near a boundary (mV) | Low mean, sigma (mV) | High mean, sigma (mV) | Untrimmed offset sigma, low and high (mV) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
-    ]
-    for result in results:
-        corner = result["corner"]
-        low = result["statistics"]["lo"]
-        high = result["statistics"]["hi"]
-        if (corner, "low") in untrimmed and (corner, "high") in untrimmed:
-            spread = f"{untrimmed[(corner, 'low')][0]:.2f}, {untrimmed[(corner, 'high')][0]:.2f} ({untrimmed[(corner, 'low')][1]} seeds)"
-        else:
-            spread = "not in the mismatch record"
-        lines.append(
-            f"| {corner} | {result['searches']} | {result['noise_mv']:.2f} | {result['step_mv']:.3f} "
-            f"| {result['both']['three_sigma_mv']:.2f} | {result['both']['worst_mv']:.2f} "
-            f"| {result['boundary_worst_mv']:.2f} "
-            f"| {low['mean_mv']:.2f}, {low['sigma_mv']:.2f} | {high['mean_mv']:.2f}, {high['sigma_mv']:.2f} | {spread} |"
-        )
-    lines += [
-        "",
-        "The untrimmed offset sigma comes from the offset bench over mismatch seeds in the mismatch",
-        "record, on the transistors, and is placed here for comparison.",
-        "",
-        "## Searches",
-        "",
-        "| Corner | Mean length (cycles) | Longest (cycles) | Codes at the end of the span | Searches through Icarus | Codes that differ |",
-        "|---|---|---|---|---|---|",
-    ]
-    for result in results:
-        lines.append(
-            f"| {result['corner']} | {result['cycles_mean']:.0f} | {result['cycles_max']} | {result['saturated']} "
-            f"| {result['checked']} per comparator | {result['disagreements']} |"
-        )
-    missing = [result["corner"] for result in results if result["disagreements"]]
-    lines += ["", (
-        "Every checked code agreed." if not missing else
-        f"Codes differ at {', '.join(missing)}: the Python search does not follow the logic there, so those corners' figures are not a record of it."
-    ), ""]
-    return "\n".join(lines)
-
-
-def record_main(argv):
-    import argparse
-    import datetime
-
-    parser = argparse.ArgumentParser(prog="python3 -m measure.model record")
-    parser.add_argument("runs", type=Path)
-    parser.add_argument("page", type=Path)
-    parser.add_argument("--corners", nargs="+", required=True)
-    parser.add_argument("--searches", type=int, required=True)
-    parser.add_argument("--checked", type=int, required=True)
-    parser.add_argument("--jobs", type=int, default=4)
-    parser.add_argument("--mismatch", type=Path, default=ROOT / "doc" / "results" / "mismatch.md")
-    parser.add_argument("--command", default="make model-record")
-    options = parser.parse_args(argv)
-    if options.searches < 2 or not 0 < options.checked <= options.searches:
-        raise DataError("searches must be at least 2 and checked between 1 and searches")
-    if options.jobs < 1:
-        raise DataError("jobs must be at least 1")
-
-    untrimmed = untrimmed_offsets(options.mismatch)
-    # One process per corner, each running one single-threaded ngspice.
-    from concurrent.futures import ProcessPoolExecutor
-    with ProcessPoolExecutor(max_workers=min(options.jobs, len(options.corners))) as pool:
-        futures = [
-            pool.submit(record_corner, options.runs, corner, options.searches, options.checked,
-                        RECORD_SEED + number)
-            for number, corner in enumerate(options.corners)
-        ]
-        done = [future.result() for future in futures]
-    results = []
-    for corner, result in zip(options.corners, done):
-        report(f"{corner}_three_sigma_mv", result["both"]["three_sigma_mv"])
-        report(f"{corner}_worst_mv", result["both"]["worst_mv"])
-        report(f"{corner}_disagreements", result["disagreements"])
-        results.append(result)
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
-    options.page.write_text(record_page(results, untrimmed, options.command, date))
-    progress(f"wrote {options.page}")
-    return 1 if any(result["disagreements"] for result in results) else 0
-
-
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv and argv[0] == "record":
-        try:
-            return record_main(argv[1:])
-        except DataError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
     if argv:
-        print("usage: python3 -m measure.model [record RUNS PAGE ...]", file=sys.stderr)
+        print("usage: python3 -m measure.model (run by signoff as the model bench)", file=sys.stderr)
         return 2
     try:
         settings = environment()
@@ -855,16 +596,45 @@ def main(argv=None):
         print_parameters(parameters)
 
         osdi = compile_model(folder)
-        model = simulate_model(
-            folder, osdi, parameters, float(settings["SIGNOFF_VDD"]), float(settings["SIGNOFF_VDDD"])
-        )
-        transistors = simulate_channel(folder, [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]])
-        worst, errors = zt_error_pct(model, transistors)
+        vdd = float(settings["SIGNOFF_VDD"])
+        vddd = float(settings["SIGNOFF_VDDD"])
+        includes = [settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"]]
+        model = simulate_model(folder, osdi, parameters, vdd, vddd)
+        transistors = simulate_channel(folder, includes)
+
+        # midband transimpedance
+        model_zt = {name: midband(*model[name]) for name in RANGES}
+        transistor_zt = {name: midband(*transistors[name]) for name in RANGES}
+        worst, errors = zt_error_pct(model_zt, transistor_zt)
         for name in RANGES:
-            report(f"zt_{name}_model_kohm", model[name] / 1e3)
-            report(f"zt_{name}_transistors_kohm", transistors[name] / 1e3)
+            report(f"zt_{name}_model_kohm", model_zt[name] / 1e3)
+            report(f"zt_{name}_transistors_kohm", transistor_zt[name] / 1e3)
             report(f"zt_{name}_error_pct", errors[name])
         report("zt_error_pct", worst)
+
+        # bandwidth and peaking
+        model_bw = bandwidths(model)
+        transistor_bw = bandwidths(transistors)
+        for name in RANGES:
+            report(f"bw_{name}_model_mhz", model_bw[name]["bandwidth"] / 1e6)
+            report(f"bw_{name}_transistors_mhz", transistor_bw[name]["bandwidth"] / 1e6)
+            report(f"peaking_{name}_model_db", model_bw[name]["peaking"])
+            report(f"peaking_{name}_transistors_db", transistor_bw[name]["peaking"])
+            error = signed_error_pct(model_bw[name]["bandwidth"], transistor_bw[name]["bandwidth"], f"{name} bandwidth")
+            report(f"bw_{name}_error_signed_pct", error)
+            report(f"bw_{name}_error_pct", abs(error))
+
+        # leading-edge delay of the low comparator
+        ngspice(folder, "model_delay", model_deck(DECKS / "model_delay.sp", osdi, parameters, {"vdd": vdd, "vddd": vddd}))
+        ngspice(folder, "delay", compose(DECKS / "delay.sp", includes))
+        model_delays = leading_delays(folder / "model_delay.txt", "v(mark_lo)")
+        transistor_delays = leading_delays(folder / "delay.txt", "v(tdc_lo)")
+        worst, differences = worst_delay_error(model_delays, transistor_delays)
+        for peak in DELAY_PEAKS_UA:
+            report(f"delay_{peak}ua_model_ns", model_delays[peak] * 1e9)
+            report(f"delay_{peak}ua_transistors_ns", transistor_delays[peak] * 1e9)
+            report(f"delay_{peak}ua_difference_ps", differences[peak] * 1e12)
+        report("delay_error_ps", worst * 1e12)
     except DataError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

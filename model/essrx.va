@@ -9,7 +9,7 @@
 module essrx_tia(inp, inn, outp, outn, range);
     inout inp, inn, outp, outn, range;
     electrical inp, inn, outp, outn, range;
-    electrical level, slope;
+    electrical level, slope, lag, lagslope;
 
     parameter real zt_fast = 30e3 from (0:inf);
     parameter real f0_fast = 400e6 from (0:inf);
@@ -17,13 +17,15 @@ module essrx_tia(inp, inn, outp, outn, range);
     parameter real zt_slow = 90e3 from (0:inf);
     parameter real f0_slow = 150e6 from (0:inf);
     parameter real q_slow = 0.7 from (0:inf);
+    parameter real tau_fast = 1e-12 from (0:inf);
+    parameter real tau_slow = 1e-12 from (0:inf);
     parameter real vlimit_fast = 0.6 from (0:inf);
     parameter real vlimit_slow = 0.6 from (0:inf);
     parameter real vcm = 0.7;
     parameter real rin = 1.0 from (0:inf);
     parameter real vdd = 1.2 from (0:inf);
 
-    real slow, zt, w0, q, vlimit, current, vod;
+    real slow, zt, w0, q, tau, vlimit, current, vod;
 
     analog begin
         // range pin selects the parameter set
@@ -31,6 +33,7 @@ module essrx_tia(inp, inn, outp, outn, range);
         zt = zt_fast + slow * (zt_slow - zt_fast);
         w0 = `M_TWO_PI * (f0_fast + slow * (f0_slow - f0_fast));
         q = q_fast + slow * (q_slow - q_fast);
+        tau = tau_fast + slow * (tau_slow - tau_fast);
         vlimit = vlimit_fast + slow * (vlimit_slow - vlimit_fast);
 
         // input as a small sense resistance between the two inputs
@@ -41,8 +44,12 @@ module essrx_tia(inp, inn, outp, outn, range);
         I(slope) <+ V(slope) - ddt(V(level)) / w0;
         I(level) <+ V(level) + V(slope) / q + ddt(V(slope)) / w0 - zt * current;
 
+        // delay of the second-order Pade all-pass, 1 - s tau / (1 + s tau / 2 + (s tau)^2 / 12)
+        I(lagslope) <+ V(lagslope) - tau * ddt(V(lag));
+        I(lag) <+ V(lag) + 0.5 * V(lagslope) + tau / 12 * ddt(V(lagslope)) - V(level);
+
         // limit the differential output
-        vod = vlimit * tanh(V(level) / vlimit);
+        vod = vlimit * tanh((V(level) - V(lagslope)) / vlimit);
         V(outp) <+ vcm + 0.5 * vod;
         V(outn) <+ vcm - 0.5 * vod;
     end
@@ -52,11 +59,12 @@ endmodule
 module essrx_postamp(inp, inn, outp, outn);
     inout inp, inn, outp, outn;
     electrical inp, inn, outp, outn;
-    electrical first, second;
+    electrical first, second, lag, lagslope;
 
     parameter real gain = 4.5 from (0:inf);
     parameter real f1 = 600e6 from (0:inf);
     parameter real f2 = 1.5e9 from (0:inf);
+    parameter real tau = 1e-12 from (0:inf);
     parameter real rload = 1.2e3 from (0:inf);
     parameter real vcm = 1.0;
 
@@ -65,9 +73,13 @@ module essrx_postamp(inp, inn, outp, outn);
         I(first) <+ V(first) + ddt(V(first)) / (`M_TWO_PI * f1) - gain * V(inp, inn);
         I(second) <+ V(second) + ddt(V(second)) / (`M_TWO_PI * f2) - V(first);
 
+        // delay of the second-order Pade all-pass
+        I(lagslope) <+ V(lagslope) - tau * ddt(V(lag));
+        I(lag) <+ V(lag) + 0.5 * V(lagslope) + tau / 12 * ddt(V(lagslope)) - V(second);
+
         // each side through its load
-        I(outp) <+ (V(outp) - vcm - 0.5 * V(second)) / rload;
-        I(outn) <+ (V(outn) - vcm + 0.5 * V(second)) / rload;
+        I(outp) <+ (V(outp) - vcm - 0.5 * (V(second) - V(lagslope))) / rload;
+        I(outn) <+ (V(outn) - vcm + 0.5 * (V(second) - V(lagslope))) / rload;
     end
 endmodule
 
@@ -93,14 +105,16 @@ module essrx_dac(d6, d5, d4, d3, d2, d1, d0, busy, outp, outn);
     end
 endmodule
 
-// comparator: tanh gain stage with one pole and an input offset
+// comparator: tanh gain stage with one pole and an input offset, then three equal
+// poles for the delay of the later stages and the TDC buffer
 module essrx_comparator(inp, inn, out);
     inout inp, inn, out;
     electrical inp, inn, out;
-    electrical stage;
+    electrical stage, chain1, chain2, chain3;
 
     parameter real gain = 2000 from (0:inf);
     parameter real fpole = 500e6 from (0:inf);
+    parameter real tchain = 1e-12 from (0:inf);
     parameter real voffset = 0.0;
     parameter real vddd = 1.2 from (0:inf);
 
@@ -110,6 +124,9 @@ module essrx_comparator(inp, inn, out);
         swing = 0.5 * vddd;
         I(stage) <+ V(stage) + ddt(V(stage)) / (`M_TWO_PI * fpole)
             - swing * tanh(gain * (V(inp, inn) - voffset) / swing);
-        V(out) <+ swing + V(stage);
+        I(chain1) <+ V(chain1) + tchain * ddt(V(chain1)) - V(stage);
+        I(chain2) <+ V(chain2) + tchain * ddt(V(chain2)) - V(chain1);
+        I(chain3) <+ V(chain3) + tchain * ddt(V(chain3)) - V(chain2);
+        V(out) <+ swing + V(chain3);
     end
 endmodule

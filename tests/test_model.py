@@ -9,21 +9,33 @@ FREQUENCY = np.logspace(6, 10, 81)
 
 
 def test_second_order_refit():
-    print("refitting a known second-order transimpedance")
-    response = model.second_order(FREQUENCY, 30e3, 400e6, 0.9)
+    print("refitting a known second-order transimpedance with 90 ps of delay")
+    response = model.second_order(FREQUENCY, 30e3, 400e6, 0.9, 90e-12)
     fit = model.fit_second_order(FREQUENCY, response)
     assert fit["zt"] == pytest.approx(30e3, rel=0.01)
     assert fit["f0"] == pytest.approx(400e6, rel=0.02)
     assert fit["q"] == pytest.approx(0.9, rel=0.02)
+    assert fit["tau"] == pytest.approx(90e-12, rel=0.05)
 
 
 def test_two_poles_refit_lower_first():
-    print("refitting a known gain with two poles")
-    response = model.two_poles(FREQUENCY, 4.7, 1.5e9, 500e6)
+    print("refitting a known gain with two poles and 80 ps of delay")
+    response = model.two_poles(FREQUENCY, 4.7, 1.5e9, 500e6, 80e-12)
     fit = model.fit_two_poles(FREQUENCY, response)
     assert fit["gain"] == pytest.approx(4.7, rel=0.01)
     assert fit["f1"] == pytest.approx(500e6, rel=0.03)
     assert fit["f2"] == pytest.approx(1.5e9, rel=0.03)
+    assert fit["tau"] == pytest.approx(80e-12, rel=0.05)
+
+
+def test_pade_delay_is_all_pass_with_its_delay():
+    frequency = np.array([1e6, 100e6])
+    response = model.pade_delay(frequency, 100e-12)
+    assert np.abs(response) == pytest.approx([1.0, 1.0])
+    # group delay at low frequency
+    phase = np.unwrap(np.angle(response))
+    delay = -(phase[1] - phase[0]) / (2 * np.pi * (frequency[1] - frequency[0]))
+    assert delay == pytest.approx(100e-12, rel=0.01)
 
 
 def test_one_pole_refit():
@@ -141,163 +153,6 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
     assert "not run by signoff" in capsys.readouterr().err
 
 
-# Record
-
-def test_boundary_codes():
-    codes = model.boundary_codes((6, 5))
-    assert codes == [-32, 0, 32]
-    assert len(model.boundary_codes()) == 31
-
-
-def noiseless(offset, step=1.5e-3, comparator_offset=0.0):
-    noise = np.zeros(model.SLOT_CYCLES)
-    return {side: model.static_margins(offset, noise, step, comparator_offset) for side in model.SIDES}
-
-
-@pytest.mark.parametrize("offset_mv, code", [(10.0, 6), (-10.0, -7), (40.5, 26), (-95.0, -64), (95.0, 63)])
-def test_search_rounds_offset(offset_mv, code):
-    print(f"searching a noiseless offset of {offset_mv} mV")
-    codes, edge = model.search(noiseless(offset_mv * 1e-3))
-    assert codes == {"lo": code, "hi": code}
-    # seven quick trials of 4 settling cycles and 16 votes
-    assert edge - model.START_EDGE == 7 * 20
-
-
-def test_search_sides_are_independent():
-    noise = np.zeros(model.SLOT_CYCLES)
-    margins = {
-        "lo": model.static_margins(20e-3, noise, 1.5e-3, 0.0),
-        "hi": model.static_margins(-20e-3, noise, 1.5e-3, 0.0),
-    }
-    codes, _ = model.search(margins)
-    assert codes == {"lo": 13, "hi": -14}
-
-
-def test_search_error_within_half_step():
-    step = 1.5e-3
-    for offset in np.linspace(-0.09, 0.09, 37):
-        codes, _ = model.search(noiseless(offset, step, 0.4e-3))
-        error = model.threshold_errors(codes["lo"], offset, step, 0.4e-3)
-        assert abs(error) <= step / 2 + 1e-12
-
-
-def test_split_votes_take_full_count():
-    print("a trial on its boundary with noise takes 128 votes")
-    rng = np.random.default_rng(3)
-    noise = rng.normal(0, 3e-3, model.SLOT_CYCLES)
-    margins = {side: model.static_margins(0.25 * 1.5e-3, noise, 1.5e-3, 0.0) for side in model.SIDES}
-    codes, edge = model.search(margins)
-    assert codes is not None
-    assert edge - model.START_EDGE > 7 * 20 + 100
-
-
-@pytest.mark.parametrize("first, second", [(0.5e-3, -2.0e-3), (-2.0e-3, 0.5e-3)])
-def test_record_statistics(first, second):
-    errors = np.array([first, second, 0.0, 0.0])
-    statistics = model.record_statistics(errors)
-    assert statistics["worst_mv"] == pytest.approx(-2.0)
-    assert statistics["mean_mv"] == pytest.approx(-0.375)
-    sigma = np.std(errors * 1e3, ddof=1)
-    assert statistics["three_sigma_mv"] == pytest.approx(0.375 + 3 * sigma)
-
-
-def test_record_statistics_of_known_spread():
-    rng = np.random.default_rng(5)
-    statistics = model.record_statistics(rng.normal(0.2e-3, 0.5e-3, 20000))
-    assert statistics["sigma_mv"] == pytest.approx(0.5, rel=0.03)
-    assert statistics["three_sigma_mv"] == pytest.approx(1.7, rel=0.03)
-
-
-def test_record_statistics_bad_input_fails():
-    with pytest.raises(DataError):
-        model.record_statistics([1e-3])
-    with pytest.raises(DataError):
-        model.record_statistics([1e-3, float("nan")])
-
-
-def write_codes(path, codes, busy_last=0.0, half_bit=False):
-    names = ["time", "busy"] + [f"clo{bit}" for bit in range(7)] + [f"chi{bit}" for bit in range(7)]
-    rows = []
-    for slot in range(len(codes) + 1):
-        code = codes[slot - 1] if slot else 0
-        unsigned = code + 128 if code < 0 else code
-        bits = [((unsigned >> bit) & 1) * 1.2 for bit in range(7)]
-        if half_bit and slot == len(codes):
-            bits[3] = 0.6
-        busy = busy_last if slot == len(codes) else 0.0
-        rows.append([slot * model.SLOT_S, busy] + bits + bits)
-    path.write_text(" " + " ".join(names) + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
-
-
-def test_codes_from_record(tmp_path):
-    path = tmp_path / "record_codes.txt"
-    write_codes(path, [5, -17, 63])
-    codes = model.codes_from_record(path, 3, 1.2)
-    assert list(codes["lo"]) == [5, -17, 63]
-    assert list(codes["hi"]) == [5, -17, 63]
-
-
-def test_codes_still_busy_fails(tmp_path):
-    path = tmp_path / "record_codes.txt"
-    write_codes(path, [5, -17], busy_last=1.2)
-    with pytest.raises(DataError, match="still busy"):
-        model.codes_from_record(path, 2, 1.2)
-
-
-def test_codes_unknown_bit_fails(tmp_path):
-    path = tmp_path / "record_codes.txt"
-    write_codes(path, [5, -17], half_bit=True)
-    with pytest.raises(DataError, match="bit"):
-        model.codes_from_record(path, 2, 1.2)
-
-
-def test_codes_short_record_fails(tmp_path):
-    path = tmp_path / "record_codes.txt"
-    write_codes(path, [5])
-    with pytest.raises(DataError):
-        model.codes_from_record(path, 3, 1.2)
-
-
-def test_untrimmed_offsets(tmp_path):
-    path = tmp_path / "mismatch.md"
-    path.write_text(
-        "# Mismatch record\n\n## Untrimmed offset\n\n"
-        "| Corner | Comparator | Samples (seeds) | Mean (mV) | Sigma (mV) | Worst (mV) | Worst at sample |\n"
-        "|---|---|---|---|---|---|---|\n"
-        "| tt | low | 100 (10001 to 10100) | -1.16 | 9.50 | -22.59 | 10053 |\n"
-        "| tt | high | 100 (10001 to 10100) | -1.86 | 9.82 | -27.94 | 10001 |\n\n"
-        "## Share of each block\n\n"
-        "| tt | low | 5.59, 35% | 5.60, 35% | 5.08, 29% | 3.19, 11% | 7.69 |\n"
-    )
-    sigmas = model.untrimmed_offsets(path)
-    assert sigmas == {("tt", "low"): (9.50, "100"), ("tt", "high"): (9.82, "100")}
-
-
-def test_untrimmed_offsets_garbled_fails(tmp_path):
-    path = tmp_path / "mismatch.md"
-    path.write_text("## Untrimmed offset\n\n| tt | low | 100 | -1.16 | n/a | -22.59 | 10053 |\n")
-    with pytest.raises(DataError, match="unparsed"):
-        model.untrimmed_offsets(path)
-
-
-def test_untrimmed_offsets_missing_fails(tmp_path):
-    with pytest.raises(DataError):
-        model.untrimmed_offsets(tmp_path / "absent.md")
-
-
-def test_corner_inputs_missing_fails(tmp_path):
-    with pytest.raises(DataError, match="no model parameters"):
-        model.corner_inputs(tmp_path, "tt")
-
-
-def test_corner_inputs_garbled_fails(tmp_path):
-    folder = tmp_path / "fit_tt" / "spec" / "model" / "tt"
-    folder.mkdir(parents=True)
-    (folder / model.PARAMETERS_FILE).write_text('{"postamp": {"rload": 1200}}')
-    with pytest.raises(DataError, match="garbled"):
-        model.corner_inputs(tmp_path, "tt")
-
-
 def test_nodesets_keep_plain_nodes(tmp_path):
     path = tmp_path / "operating_point.txt"
     path.write_text(
@@ -327,3 +182,127 @@ def test_nodesets_bad_input_fails(tmp_path, text):
 def test_nodesets_missing_file_fails(tmp_path):
     with pytest.raises(model.DataError):
         model.nodesets(tmp_path / "operating_point.txt")
+
+
+# Figures that the fits do not pin
+
+def test_bandwidth_of_known_response():
+    print("bandwidth of a second-order response with Q = 1/sqrt(2)")
+    figures = model.bandwidths({"fast": (FREQUENCY, model.second_order(FREQUENCY, 30e3, 400e6, 2 ** -0.5)),
+                                "slow": (FREQUENCY, model.second_order(FREQUENCY, 90e3, 150e6, 2 ** -0.5))})
+    assert figures["fast"]["bandwidth"] == pytest.approx(400e6, rel=0.01)
+    assert figures["slow"]["bandwidth"] == pytest.approx(150e6, rel=0.01)
+    assert figures["fast"]["peaking"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_bandwidth_missing_range_fails():
+    with pytest.raises(DataError, match="slow"):
+        model.bandwidths({"fast": (FREQUENCY, model.second_order(FREQUENCY, 30e3, 400e6, 0.7))})
+
+
+@pytest.mark.parametrize("model_mhz, transistor_mhz, signed", [(162.0, 147.0, 10.204), (132.3, 147.0, -10.0)])
+def test_bandwidth_error_keeps_its_sign(model_mhz, transistor_mhz, signed):
+    value = model.signed_error_pct(model_mhz, transistor_mhz, "slow bandwidth")
+    assert value == pytest.approx(signed, abs=0.01)
+
+
+@pytest.mark.parametrize("value, reference", [(150.0, 0.0), (float("nan"), 147.0), (150.0, -3.0)])
+def test_bandwidth_error_garbled_fails(value, reference):
+    with pytest.raises(DataError):
+        model.signed_error_pct(value, reference, "slow bandwidth")
+
+
+def write_edges(path, rises, falls=(), name="v(tdc_lo)", supply=1.2):
+    """A logic output that rises and falls at the given times, each edge a 40 ps ramp."""
+    time = np.linspace(0, 9e-9, 1801)
+    output = np.zeros(time.shape)
+    for rise in rises:
+        output += np.clip((time - rise) / 40e-12 + 0.5, 0, 1)
+    for fall in falls:
+        output -= np.clip((time - fall) / 40e-12 + 0.5, 0, 1)
+    output *= supply
+    lines = [f" time {name} v(vddd)"] + [f"{t:.6e} {v:.6e} {supply:.6e}" for t, v in zip(time, output)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_leading_delays_known_answer(tmp_path):
+    print("edges 0.93 ns and 0.60 ns after the peaks at 1 ns and 5.5 ns")
+    path = tmp_path / "delay.txt"
+    write_edges(path, rises=(1.93e-9, 6.10e-9), falls=(3.0e-9,))
+    delays = model.leading_delays(path, "v(tdc_lo)")
+    assert delays[20] == pytest.approx(0.93e-9, abs=2e-12)
+    assert delays[250] == pytest.approx(0.60e-9, abs=2e-12)
+
+
+def test_leading_delays_missing_second_edge_fails(tmp_path):
+    path = tmp_path / "delay.txt"
+    write_edges(path, rises=(1.93e-9,), falls=(3.0e-9,))
+    with pytest.raises(DataError, match="250 uA"):
+        model.leading_delays(path, "v(tdc_lo)")
+
+
+def test_leading_delays_high_before_pulse_fails(tmp_path):
+    print("an output that never fell after the first pulse")
+    path = tmp_path / "delay.txt"
+    write_edges(path, rises=(1.93e-9,))
+    with pytest.raises(DataError, match="high before"):
+        model.leading_delays(path, "v(tdc_lo)")
+
+
+def test_leading_delays_missing_file_fails(tmp_path):
+    with pytest.raises(DataError):
+        model.leading_delays(tmp_path / "delay.txt", "v(tdc_lo)")
+
+
+@pytest.mark.parametrize("first, second", [(60e-12, -90e-12), (-90e-12, 60e-12)])
+def test_delay_error_takes_worse_peak(first, second):
+    transistors = {20: 0.935e-9, 250: 0.604e-9}
+    model_delays = {20: transistors[20] + first, 250: transistors[250] + second}
+    worst, differences = model.worst_delay_error(model_delays, transistors)
+    assert worst == pytest.approx(90e-12)
+    assert differences[20] == pytest.approx(first)
+    assert differences[250] == pytest.approx(second)
+
+
+def test_delay_error_missing_peak_fails():
+    with pytest.raises(DataError, match="250"):
+        model.worst_delay_error({20: 1e-9}, {20: 1e-9, 250: 0.6e-9})
+
+
+def test_delay_error_not_finite_fails():
+    with pytest.raises(DataError):
+        model.worst_delay_error({20: 1e-9, 250: float("nan")}, {20: 1e-9, 250: 0.6e-9})
+
+
+# Delay of the model comparator
+
+SWING = 0.6
+RAMP_TIME = np.linspace(0, 3e-9, 1501)
+RAMP = np.clip(-30e-3 + (RAMP_TIME - 1e-9) * 0.35e9, -30e-3, 320e-3)
+
+
+def test_ramp_delay_known_answer():
+    print("an output that rises 0.5 ns after the ramp crosses the offset")
+    crossing = 1e-9 + 29e-3 / 0.35e9
+    output = np.where(RAMP_TIME > crossing + 0.5e-9, 1.2, 0.0)
+    delay = model.ramp_delay(RAMP_TIME, RAMP, output, -1e-3, 0.6)
+    assert delay == pytest.approx(0.5e-9, abs=3e-12)
+
+
+def test_ramp_delay_without_rise_fails():
+    with pytest.raises(DataError, match="does not rise"):
+        model.ramp_delay(RAMP_TIME, RAMP, np.zeros(RAMP_TIME.shape), -1e-3, 0.6)
+
+
+def test_chain_refit():
+    print("refitting the delay poles of a model comparator with 150 ps poles")
+    grid, output = model.comparator_response(RAMP_TIME, RAMP, 11000, 1.2e9, 150e-12, -0.7e-3, SWING)
+    delay = model.ramp_delay(grid, np.interp(grid, RAMP_TIME, RAMP), output, -0.7e-3, 0.0)
+    assert 0.3e-9 < delay < 0.8e-9
+    tchain = model.fit_chain(RAMP_TIME, RAMP, delay, 11000, 1.2e9, -0.7e-3, SWING)
+    assert tchain == pytest.approx(150e-12, rel=0.01)
+
+
+def test_chain_faster_than_the_pole_fails():
+    with pytest.raises(DataError, match="slower"):
+        model.fit_chain(RAMP_TIME, RAMP, 20e-12, 11000, 1.2e9, -0.7e-3, SWING)

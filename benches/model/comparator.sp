@@ -19,7 +19,9 @@ xwire_marklo mark_lo vssd cparasitic c=15f
 .param branch_cm=1.0
 Vcmp_n tian 0 dc {branch_cm}
 Vcmp_cm cmp_mid 0 dc {branch_cm}
-Vcmp_d tiap cmp_mid dc 0 ac 1
+* The transient ramps through the trip point at 0.35 mV/ps, between the slopes of the 20 uA
+* and 250 uA pulses at branch A at the threshold (about 0.25 and 0.49 mV/ps at tt).
+Vcmp_d tiap cmp_mid dc 0 ac 1 pwl(0 -30m 1n -30m 2n 320m)
 
 .control
 set num_threads=1
@@ -29,7 +31,7 @@ set num_threads=1
 option sparse
 set wr_singlescale
 set wr_vecnames
-save mark_lo xdut.xcmplo.outp xdut.xcmplo.outn
+save mark_lo tdc_lo vddd tiap tian xdut.xcmplo.outp xdut.xcmplo.outn
 
 * transfer through the trip point
 dc vcmp_d -5m 5m 0.02m
@@ -37,8 +39,13 @@ wrdata comparator_dc.txt v(mark_lo)
 
 * preamplifier response 5 mV from the trip point, where the output stages rest at a rail
 alter vcmp_d dc = 5m
-ac dec 20 1e6 20e9
+ac dec 20 1e6 5e9
 let preamp = v(xdut.xcmplo.outp) - v(xdut.xcmplo.outn)
 wrdata comparator_ac.txt preamp
+
+* delay of a ramp through the trip point to the TDC buffer's output
+tran 2p 3n 0 10p
+let ramp = v(tiap) - v(tian)
+wrdata comparator_tran.txt ramp v(tdc_lo) v(vddd)
 .endc
 .end

@@ -48,7 +48,7 @@ let branch_cm = (v(xdut.outap) + v(xdut.outan)) / 2
 echo "branch_cm = $&branch_cm"
 
 * gain of branch A
-ac dec 20 1e6 20e9
+ac dec 20 1e6 5e9
 let gain = (v(xdut.outap) - v(xdut.outan)) / (v(tiap) - v(tian))
 wrdata postamp_ac.txt gain
 

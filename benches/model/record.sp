@@ -24,8 +24,9 @@ Rrst rst_source rst_n 50
 Vcal cal_source 0 pulse(0 {vddd} 20n 100p 100p 40n {slot})
 Rcal cal_source calibrate 50
 
-* Calibration logic in Icarus, with both threshold codes at zero
-aadc [clk rst_n calibrate mark_lo mark_hi 0 0 0 0 0 0 0 0 0 0 0 0 0 0]
+* Calibration logic in Icarus, with the threshold pins at codes 27 (0011011) and 40 (0101000)
+Vhigh high 0 {vddd}
+aadc [clk rst_n calibrate mark_lo mark_hi 0 0 high high 0 high high 0 high 0 high 0 0 0]
 + [clk_d rst_d cal_d cmplo_d cmphi_d
 + tlo6_d tlo5_d tlo4_d tlo3_d tlo2_d tlo1_d tlo0_d
 + thi6_d thi5_d thi4_d thi3_d thi2_d thi1_d thi0_d] logic_in

@@ -22,6 +22,9 @@ xwire_pbias pbias vssa cparasitic c=20f
 
 Iapd 0 inp dc 0 ac 1
 
+* span of the DC sweep (dc_span, from the bench), 10 steps each way
+.csparam dc_span={dc_span}
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -34,12 +37,14 @@ let tia_cm = (v(tiap) + v(tian)) / 2
 echo "tia_cm = $&tia_cm"
 
 * transimpedance
-ac dec 20 1e6 10e9
+ac dec 20 1e6 3e9
 let zt = v(tiap) - v(tian)
 wrdata tia_ac.txt zt
 
 * output limiting over a large input current
-dc iapd -200u 200u 10u
+let dc_low = -dc_span
+let dc_step = dc_span / 10
+dc iapd $&dc_low $&dc_span $&dc_step
 let vod = v(tiap) - v(tian)
 wrdata tia_dc.txt vod
 .endc

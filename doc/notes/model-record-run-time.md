@@ -17,3 +17,7 @@ A search then takes milliseconds in Python, and the check about 1.3 s a search i
 ## Every search through Icarus
 
 The Python search follows the logic's algorithm but is not the logic, so the record now runs every one of its searches through Icarus and the compiled model as well, with each corner in a process of its own, side by side, and takes the threshold errors from the codes of that run. With the record's offsets, half of them near the decision boundaries, a search costs about 3.8 s of CPU, not 1.3 s: the first 10 and 30 searches of the tt deck took 39 s and 112 s (2026-12-21), so the cost grows linearly with the number of searches and 1000 searches take about an hour at each corner. `make model-record` is outside CI, and its four corners run on four cores at once.
+
+## Slots of 400 cycles and the first 100 searches through Icarus (release 0.5)
+
+The search now ends within 364 cycles (note "Search with a bounded length"), so a slot holds 400 cycles instead of 945, and a search costs about 1.2 s of CPU in the Icarus run (10 searches at tt in 12.5 s, 2026-12-21). `make model-record` runs the first 100 searches of each corner through Icarus, two corners at a time, and steps all 1000 in Python. The record lists the codes of the two that differ.
