@@ -38,7 +38,8 @@ NOMINAL_STEP_V = 1.5e-3
 STEP_ERRORS = {"tt": -0.0025, "ss_hot": -0.0129, "ss_cold": -0.0129, "ff_cold": 0.0081}
 
 # Offsets of the parts: a normal spread of about the untrimmed offset sigma with the input
-# clamp (11.8 and 13.6 mV at tt), clipped to the span.
+# clamp, 11.8 and 13.6 mV at tt (note "Untrimmed offset with the input clamp"), clipped
+# to the span.
 PART_OFFSET_SIGMA_V = 0.012
 
 # The search of rtl/calibration.sv
