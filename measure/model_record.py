@@ -335,6 +335,11 @@ def record_corner(runs, corner, searches, checked, seed):
     }
     parts = {side: record_statistics(errors[side][kinds[side] == "part"]) for side in SIDES}
     every = {side: record_statistics(errors[side]) for side in SIDES}
+    # rounding and noise alone, as at threshold code 0
+    plain = record_statistics(np.concatenate([
+        threshold_errors(codes[side], offsets[side], step, comparator_offset)[kinds[side] == "part"]
+        for side in SIDES
+    ]))
     return {
         "corner": corner,
         "step_mv": step * 1e3,
@@ -344,6 +349,7 @@ def record_corner(runs, corner, searches, checked, seed):
         "parts": parts,
         "worse": worse_side(parts),
         "every": every,
+        "plain": plain,
         "boundary_worst_mv": float(max(
             np.max(np.abs(errors[side][kinds[side] == "boundary"])) for side in SIDES
         ) * 1e3),
@@ -413,12 +419,13 @@ def record_page(results, untrimmed, command, date, commit):
         "low comparator at threshold code 27 and the high one at code 40, less the offset and less the",
         "code times 1.5 mV, so it holds the rounding, the decision noise and the DAC step error. Its",
         "3-sigma value is the magnitude of the mean plus three sigma, over the parts' offsets of the",
-        "comparator with the larger figure.",
+        "comparator with the larger figure. The column of rounding and noise alone takes the same codes",
+        "of both comparators' parts at threshold code 0, where the DAC step error does not reach the error.",
         "",
         "## Threshold error after calibration",
         "",
-        "| Corner | Noise (mV rms) | DAC step (mV) | 3 sigma (mV) | Worse comparator | Low mean, sigma (mV) | High mean, sigma (mV) | 3 sigma over every search, low and high (mV) | Worst near a boundary (mV) | Untrimmed offset sigma, low and high (mV) |",
-        "|---|---|---|---|---|---|---|---|---|---|",
+        "| Corner | Noise (mV rms) | DAC step (mV) | 3 sigma (mV) | Worse comparator | Low mean, sigma (mV) | High mean, sigma (mV) | 3 sigma of rounding and noise alone (mV) | 3 sigma over every search, low and high (mV) | Worst near a boundary (mV) | Untrimmed offset sigma, low and high (mV) |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
         corner = result["corner"]
@@ -433,6 +440,7 @@ def record_page(results, untrimmed, command, date, commit):
             f"| {corner} | {result['noise_mv']:.2f} | {result['step_mv']:.4f} ({result['step_error_pct']:+.2f}%) "
             f"| {worse['three_sigma_mv']:.2f} | {'low' if result['worse'] == 'lo' else 'high'} "
             f"| {low['mean_mv']:.2f}, {low['sigma_mv']:.2f} | {high['mean_mv']:.2f}, {high['sigma_mv']:.2f} "
+            f"| {result['plain']['three_sigma_mv']:.2f} "
             f"| {result['every']['lo']['three_sigma_mv']:.2f}, {result['every']['hi']['three_sigma_mv']:.2f} "
             f"| {result['boundary_worst_mv']:.2f} | {spread} |"
         )
@@ -493,6 +501,7 @@ def main(argv=None):
         for result in results:
             corner = result["corner"]
             report(f"{corner}_three_sigma_mv", result["parts"][result["worse"]]["three_sigma_mv"])
+            report(f"{corner}_rounding_noise_three_sigma_mv", result["plain"]["three_sigma_mv"])
             report(f"{corner}_cycles_max", result["cycles_max"])
             report(f"{corner}_disagreements", result["disagreements"])
         date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d")
