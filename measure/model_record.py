@@ -232,6 +232,12 @@ def threshold_errors(codes, offsets, step_v, comparator_offset_v, threshold_code
     return trip - threshold_code * NOMINAL_STEP_V
 
 
+def in_span(codes, threshold_code):
+    """Whether the threshold code plus each calibration code stays inside the DAC span."""
+    total = np.asarray(codes) + threshold_code
+    return (total >= -64) & (total <= 63)
+
+
 def record_statistics(errors_v):
     errors = np.asarray(errors_v, dtype=float) * 1e3
     if errors.size < 2 or not np.all(np.isfinite(errors)):
@@ -329,17 +335,15 @@ def record_corner(runs, corner, searches, checked, seed):
     for side in SIDES:
         codes[side][:checked] = simulated[side]
 
-    errors = {
-        side: threshold_errors(codes[side], offsets[side], step, comparator_offset, THRESHOLD_CODES[side])
-        for side in SIDES
-    }
-    parts = {side: record_statistics(errors[side][kinds[side] == "part"]) for side in SIDES}
-    every = {side: record_statistics(errors[side]) for side in SIDES}
+    # A part whose threshold plus calibration code leaves the span is clamped there (cal_sat),
+    # which is the trim range's limit and not the search's, so it is counted apart.
+    inside = {side: in_span(codes[side], THRESHOLD_CODES[side]) for side in SIDES}
+    parts = {}
+    for side in SIDES:
+        errors = threshold_errors(codes[side], offsets[side], step, comparator_offset, THRESHOLD_CODES[side])
+        parts[side] = record_statistics(errors[(kinds[side] == "part") & inside[side]])
     # rounding and noise alone, as at threshold code 0
-    plain = record_statistics(np.concatenate([
-        threshold_errors(codes[side], offsets[side], step, comparator_offset)[kinds[side] == "part"]
-        for side in SIDES
-    ]))
+    plain = {side: threshold_errors(codes[side], offsets[side], step, comparator_offset) for side in SIDES}
     return {
         "corner": corner,
         "step_mv": step * 1e3,
@@ -348,12 +352,12 @@ def record_corner(runs, corner, searches, checked, seed):
         "noise_mv": noise_v * 1e3,
         "parts": parts,
         "worse": worse_side(parts),
-        "every": every,
-        "plain": plain,
+        "plain": record_statistics(np.concatenate([plain[side][kinds[side] == "part"] for side in SIDES])),
         "boundary_worst_mv": float(max(
-            np.max(np.abs(errors[side][kinds[side] == "boundary"])) for side in SIDES
+            np.max(np.abs(plain[side][kinds[side] == "boundary"])) for side in SIDES
         ) * 1e3),
-        "saturated": int(sum(np.count_nonzero(np.abs(codes[side] + THRESHOLD_CODES[side]) >= 63) for side in SIDES)),
+        "clamped_parts": {side: int(np.count_nonzero((kinds[side] == "part") & ~inside[side])) for side in SIDES},
+        "saturated": int(sum(np.count_nonzero((codes[side] >= 63) | (codes[side] <= -64)) for side in SIDES)),
         "cycles_mean": float(np.mean(lengths)),
         "cycles_max": int(np.max(lengths)),
         "checked": checked,
@@ -419,12 +423,15 @@ def record_page(results, untrimmed, command, date, commit):
         "low comparator at threshold code 27 and the high one at code 40, less the offset and less the",
         "code times 1.5 mV, so it holds the rounding, the decision noise and the DAC step error. Its",
         "3-sigma value is the magnitude of the mean plus three sigma, over the parts' offsets of the",
-        "comparator with the larger figure. The column of rounding and noise alone takes the same codes",
-        "of both comparators' parts at threshold code 0, where the DAC step error does not reach the error.",
+        "comparator with the larger figure. A part whose threshold plus calibration code leaves the DAC",
+        "span is clamped there, which the trim range and not the search decides, so it is left out of",
+        "these figures and counted. The column of rounding and noise alone takes the same codes of both",
+        "comparators' parts at threshold code 0, where neither the DAC step error nor the span reaches",
+        "the error, and so does the worst error of the offsets near a boundary.",
         "",
         "## Threshold error after calibration",
         "",
-        "| Corner | Noise (mV rms) | DAC step (mV) | 3 sigma (mV) | Worse comparator | Low mean, sigma (mV) | High mean, sigma (mV) | 3 sigma of rounding and noise alone (mV) | 3 sigma over every search, low and high (mV) | Worst near a boundary (mV) | Untrimmed offset sigma, low and high (mV) |",
+        "| Corner | Noise (mV rms) | DAC step (mV) | 3 sigma (mV) | Worse comparator | Low mean, sigma (mV) | High mean, sigma (mV) | Parts clamped, low and high | 3 sigma of rounding and noise alone (mV) | Worst near a boundary (mV) | Untrimmed offset sigma, low and high (mV) |",
         "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for result in results:
@@ -440,8 +447,8 @@ def record_page(results, untrimmed, command, date, commit):
             f"| {corner} | {result['noise_mv']:.2f} | {result['step_mv']:.4f} ({result['step_error_pct']:+.2f}%) "
             f"| {worse['three_sigma_mv']:.2f} | {'low' if result['worse'] == 'lo' else 'high'} "
             f"| {low['mean_mv']:.2f}, {low['sigma_mv']:.2f} | {high['mean_mv']:.2f}, {high['sigma_mv']:.2f} "
+            f"| {result['clamped_parts']['lo']}, {result['clamped_parts']['hi']} "
             f"| {result['plain']['three_sigma_mv']:.2f} "
-            f"| {result['every']['lo']['three_sigma_mv']:.2f}, {result['every']['hi']['three_sigma_mv']:.2f} "
             f"| {result['boundary_worst_mv']:.2f} | {spread} |"
         )
     lines += [

@@ -244,3 +244,9 @@ def test_corner_inputs_unknown_corner_fails(tmp_path):
     parameters_file(tmp_path, "nokit_corner", GOOD)
     with pytest.raises(DataError, match="no DAC step error"):
         record.corner_inputs(tmp_path, "nokit_corner")
+
+
+def test_in_span_at_threshold_codes():
+    print("code 40 leaves the span above a calibration code of 23")
+    assert list(record.in_span([23, 24, -64], 40)) == [True, False, True]
+    assert list(record.in_span([-92, -91, 36], 27)) == [False, True, True]
