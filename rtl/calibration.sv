@@ -22,10 +22,12 @@ module calibration (
     localparam int COARSE_LEAD = 8;
     localparam int QUICK_VOTES = 16;
     localparam int FULL_VOTES = 128;
-    // Steps of the last two trials' summed count (of 256 votes) that move the
-    // code by one and by two from the lower of their levels.
-    localparam int STEP_ONE = 24;
-    localparam int STEP_TWO = 72;
+    // Summed counts of the last two trials (of 256 votes) at which the code
+    // moves by one and by two from the lower of their levels.
+    localparam int UP_ONE = 152;
+    localparam int UP_TWO = 200;
+    localparam int DOWN_ONE = 104;
+    localparam int DOWN_TWO = 56;
 
     typedef enum logic [1:0] {IDLE, SETTLE, VOTE} state_t;
 
@@ -37,21 +39,21 @@ module calibration (
     logic [2:0] bit_index;
     logic [1:0] settle_count;
     logic [7:0] vote_count;
-    logic [7:0] allowance;
-    logic [7:0] ones_lo;
-    logic [7:0] ones_hi;
+    logic [6:0] elapsed;
+    logic [8:0] count_lo;
+    logic [8:0] count_hi;
     logic       decided_lo;
     logic       decided_hi;
     logic       keep_lo;
     logic       keep_hi;
+    logic       first_vote_lo;
+    logic       first_vote_hi;
+    logic       mixed_lo;
+    logic       mixed_hi;
     logic       quick_lo;
     logic       quick_hi;
-    logic [7:0] first_lo;
-    logic [7:0] first_hi;
     logic       first_quick_lo;
     logic       first_quick_hi;
-    logic       keep_lo_first;
-    logic       keep_hi_first;
     logic [6:0] trial_lo;
     logic [6:0] trial_hi;
 
@@ -81,129 +83,122 @@ module calibration (
     end
 
     wire start = calibrate_sync[1] && !calibrate_seen;
+    wire coarse = bit_index >= 3'd2;
 
-    // Count a vote only on a sample of 1, so that an unknown sample
+    // A vote counts as a 1 only on a sample of 1, so that an unknown sample
     // counts as 0 and never reaches a code.
-    wire sample_lo = lo_sync[1];
-    wire sample_hi = hi_sync[1];
-    logic [7:0] ones_lo_next;
-    logic [7:0] ones_hi_next;
+    wire sample_lo = lo_sync[1] === 1'b1;
+    wire sample_hi = hi_sync[1] === 1'b1;
+
+    // Each coarse bit ends by its deadline, in cycles from the start of the
+    // search, so the votes that a bit leaves go to the next ones. The
+    // deadlines allow 24, 16, 16, 12 and 12 votes.
+    logic [6:0] deadline;
     always_comb begin
-        ones_lo_next = ones_lo;
-        ones_hi_next = ones_hi;
-        if (sample_lo) ones_lo_next = ones_lo + 8'd1;
-        if (sample_hi) ones_hi_next = ones_hi + 8'd1;
+        case (bit_index)
+            3'd6: deadline = 7'd28;
+            3'd5: deadline = 7'd48;
+            3'd4: deadline = 7'd68;
+            3'd3: deadline = 7'd84;
+            default: deadline = 7'd100;
+        endcase
     end
 
+    wire [6:0] elapsed_next = elapsed + 7'd1;
     wire [7:0] votes_next = vote_count + 8'd1;
-    wire fine = bit_index <= 3'd1;
     wire quick_done = votes_next == QUICK_VOTES[7:0];
     wire full_done = votes_next == FULL_VOTES[7:0];
-    wire allowance_done = votes_next == allowance;
+    wire deadline_done = elapsed_next == deadline;
 
-    // Lead of the ones over the zeros so far, 2 x ones - votes.
-    wire signed [9:0] lead_lo = $signed({1'b0, ones_lo_next, 1'b0}) - $signed({2'b00, votes_next});
-    wire signed [9:0] lead_hi = $signed({1'b0, ones_hi_next, 1'b0}) - $signed({2'b00, votes_next});
-    wire lead_lo_reached = lead_lo >= COARSE_LEAD || lead_lo <= -COARSE_LEAD;
-    wire lead_hi_reached = lead_hi >= COARSE_LEAD || lead_hi <= -COARSE_LEAD;
-
-    // Bits 6 to 2: decide on a lead of 8, or by majority when the trial's
-    // allowance of votes runs out, with a tie clearing the bit. Bits 1 and 0:
-    // decide after 16 votes when they agree, otherwise after 128 by majority.
-    logic decide_lo;
-    logic decide_hi;
-    logic verdict_lo;
-    logic verdict_hi;
-    logic quick_lo_next;
-    logic quick_hi_next;
-    always_comb begin
-        decide_lo = decided_lo;
-        decide_hi = decided_hi;
-        verdict_lo = keep_lo;
-        verdict_hi = keep_hi;
-        quick_lo_next = quick_lo;
-        quick_hi_next = quick_hi;
-        if (!fine) begin
-            if (!decided_lo && (lead_lo_reached || allowance_done)) begin
-                decide_lo = 1'b1;
-                verdict_lo = lead_lo > 0;
+    // Bits 6 to 2 count the lead of the ones over the zeros and decide on a
+    // lead of 8, or by majority at the deadline with a tie clearing the bit.
+    // Bits 1 and 0 decide after 16 votes when they agree and otherwise after
+    // 128, bit 1 by majority. Their count runs on from bit 1 into bit 0, and a
+    // trial that agreed counts as all 128 votes one way, so after bit 0 it
+    // holds the summed count of both.
+    function automatic logic [11:0] vote(
+        input logic is_coarse, input logic [1:0] index, input logic sample,
+        input logic [8:0] count, input logic decided, input logic keep, input logic quick,
+        input logic first_vote, input logic mixed,
+        input logic is_first, input logic quick_at, input logic full_at, input logic deadline_at
+    );
+        logic [8:0] step;
+        logic [8:0] next;
+        logic decide;
+        logic verdict;
+        logic agreed;
+        decide = decided;
+        verdict = keep;
+        agreed = quick_at && !mixed && (is_first || sample == first_vote);
+        if (is_coarse) step = sample ? 9'd1 : 9'h1ff;
+        else if (decided) step = 9'd0;
+        // a bit 0 that agreed counts as all 128 votes one way
+        else if (agreed && sample && !index[0]) step = 9'd113;
+        else step = {8'd0, sample};
+        next = count + step;
+        if (is_coarse) begin
+            if (!decided && (next == 9'(COARSE_LEAD) || next == 9'(-COARSE_LEAD) || deadline_at)) begin
+                decide = 1'b1;
+                verdict = !next[8] && next != 9'd0;
             end
-            if (!decided_hi && (lead_hi_reached || allowance_done)) begin
-                decide_hi = 1'b1;
-                verdict_hi = lead_hi > 0;
-            end
-        end else begin
-            if (!decided_lo && quick_done && (ones_lo_next == 8'd0 || ones_lo_next == QUICK_VOTES[7:0])) begin
-                decide_lo = 1'b1;
-                verdict_lo = ones_lo_next != 8'd0;
-                quick_lo_next = 1'b1;
-            end
-            if (!decided_hi && quick_done && (ones_hi_next == 8'd0 || ones_hi_next == QUICK_VOTES[7:0])) begin
-                decide_hi = 1'b1;
-                verdict_hi = ones_hi_next != 8'd0;
-                quick_hi_next = 1'b1;
-            end
-            if (!decided_lo && full_done) begin
-                decide_lo = 1'b1;
-                verdict_lo = ones_lo_next > FULL_VOTES[7:0] / 2;
-            end
-            if (!decided_hi && full_done) begin
-                decide_hi = 1'b1;
-                verdict_hi = ones_hi_next > FULL_VOTES[7:0] / 2;
+        end else if (!decided) begin
+            if (agreed) begin
+                decide = 1'b1;
+                verdict = sample;
+                quick = 1'b1;
+                // a bit 1 that agreed counts as all 128 votes one way
+                if (index[0]) next = {1'b0, sample, 7'd0};
+            end else if (full_at) begin
+                decide = 1'b1;
+                verdict = next > 9'(FULL_VOTES / 2);
             end
         end
-    end
+        return {next, decide, verdict, quick};
+    endfunction
+
+    wire [11:0] voted_lo = vote(coarse, bit_index[1:0], sample_lo, count_lo, decided_lo, keep_lo, quick_lo,
+                                first_vote_lo, mixed_lo, vote_count == 8'd0, quick_done, full_done, deadline_done);
+    wire [11:0] voted_hi = vote(coarse, bit_index[1:0], sample_hi, count_hi, decided_hi, keep_hi, quick_hi,
+                                first_vote_hi, mixed_hi, vote_count == 8'd0, quick_done, full_done, deadline_done);
+    wire [8:0] count_lo_next = voted_lo[11:3];
+    wire [8:0] count_hi_next = voted_hi[11:3];
+    wire decide_lo = voted_lo[2];
+    wire decide_hi = voted_hi[2];
+    wire verdict_lo = voted_lo[1];
+    wire verdict_hi = voted_hi[1];
+    wire quick_lo_next = voted_lo[0];
+    wire quick_hi_next = voted_hi[0];
 
     wire [6:0] bit_mask = 7'd1 << bit_index;
     wire [6:0] next_mask = bit_mask >> 1;
     wire [6:0] kept_lo = verdict_lo ? trial_lo : trial_lo & ~bit_mask;
     wire [6:0] kept_hi = verdict_hi ? trial_hi : trial_hi & ~bit_mask;
 
-    // allowance of votes of each coarse bit, before the votes left over
-    function automatic logic [7:0] coarse_votes(input logic [2:0] index);
-        case (index)
-            3'd6: return 8'd24;
-            3'd5, 3'd4: return 8'd16;
-            default: return 8'd12;
-        endcase
-    endfunction
-
-    // A bit 1 or bit 0 trial that agreed on its first 16 votes counts as all
-    // 128 votes one way.
-    function automatic logic [7:0] count_of(input logic quick, input logic verdict, input logic [7:0] ones);
-        if (quick) return verdict ? FULL_VOTES[7:0] : 8'd0;
-        return ones;
-    endfunction
-
     // Final code. When both last trials agreed on their first votes, the
     // trial code is the code. Otherwise the noise spreads the votes over
     // both levels, which lie next to each other, and their summed count
     // places the offset about the lower level's midpoint.
     function automatic logic [6:0] final_code(
-        input logic [6:0] kept, input logic first_keep,
-        input logic first_quick, input logic [7:0] first_count,
-        input logic last_quick, input logic [7:0] last_count
+        input logic [6:0] kept, input logic [6:0] trial, input logic both_quick, input logic [8:0] total
     );
-        logic [6:0] lower;
-        logic signed [9:0] excess;
-        logic signed [8:0] code;
-        if (first_quick && last_quick) return kept;
-        lower = {kept[6:2], first_keep ? 2'b10 : 2'b01};
-        excess = $signed({2'b00, first_count}) + $signed({2'b00, last_count}) - $signed(10'(FULL_VOTES));
-        code = $signed({2'b00, lower});
-        if (excess >= STEP_TWO) code = code + 9'sd2;
-        else if (excess >= STEP_ONE) code = code + 9'sd1;
-        else if (excess <= -STEP_TWO) code = code - 9'sd2;
-        else if (excess <= -STEP_ONE) code = code - 9'sd1;
-        if (code < 0) return 7'd0;
-        if (code > 127) return 7'd127;
-        return code[6:0];
+        logic [2:0] low;
+        logic [4:0] high;
+        // two low bits of the lower level (01 or 10) plus the move, with the
+        // carry into bits 6 to 2
+        if (total >= UP_TWO[8:0]) low = trial[1] ? 3'd4 : 3'd3;
+        else if (total >= UP_ONE[8:0]) low = trial[1] ? 3'd3 : 3'd2;
+        else if (total <= DOWN_TWO[8:0]) low = trial[1] ? 3'd0 : 3'b111;
+        else if (total <= DOWN_ONE[8:0]) low = trial[1] ? 3'd1 : 3'd0;
+        else low = trial[1] ? 3'd2 : 3'd1;
+        high = trial[6:2];
+        if (both_quick) return kept;
+        if (low == 3'd4) return high == 5'd31 ? 7'd127 : {high + 5'd1, 2'b00};
+        if (low == 3'b111) return high == 5'd0 ? 7'd0 : {high - 5'd1, 2'b11};
+        return {high, low[1:0]};
     endfunction
 
-    wire [7:0] count_lo = count_of(quick_lo_next, verdict_lo, ones_lo_next);
-    wire [7:0] count_hi = count_of(quick_hi_next, verdict_hi, ones_hi_next);
-    wire [6:0] found_lo = final_code(kept_lo, keep_lo_first, first_quick_lo, first_lo, quick_lo_next, count_lo);
-    wire [6:0] found_hi = final_code(kept_hi, keep_hi_first, first_quick_hi, first_hi, quick_hi_next, count_hi);
+    wire [6:0] found_lo = final_code(kept_lo, trial_lo, first_quick_lo && quick_lo_next, count_lo_next);
+    wire [6:0] found_hi = final_code(kept_hi, trial_hi, first_quick_hi && quick_hi_next, count_hi_next);
 
     // run the search
     always_ff @(posedge clk or negedge rst_sync_n) begin
@@ -212,21 +207,21 @@ module calibration (
             bit_index <= 3'd6;
             settle_count <= 2'd0;
             vote_count <= 8'd0;
-            allowance <= 8'd0;
-            ones_lo <= 8'd0;
-            ones_hi <= 8'd0;
+            elapsed <= 7'd0;
+            count_lo <= 9'd0;
+            count_hi <= 9'd0;
             decided_lo <= 1'b0;
             decided_hi <= 1'b0;
             keep_lo <= 1'b0;
             keep_hi <= 1'b0;
+            first_vote_lo <= 1'b0;
+            first_vote_hi <= 1'b0;
+            mixed_lo <= 1'b0;
+            mixed_hi <= 1'b0;
             quick_lo <= 1'b0;
             quick_hi <= 1'b0;
-            first_lo <= 8'd0;
-            first_hi <= 8'd0;
             first_quick_lo <= 1'b0;
             first_quick_hi <= 1'b0;
-            keep_lo_first <= 1'b0;
-            keep_hi_first <= 1'b0;
             trial_lo <= 7'b1000000;
             trial_hi <= 7'b1000000;
             cal_lo <= 7'd0;
@@ -238,46 +233,54 @@ module calibration (
                         state <= SETTLE;
                         bit_index <= 3'd6;
                         settle_count <= 2'd0;
-                        allowance <= coarse_votes(3'd6);
+                        elapsed <= 7'd0;
                         trial_lo <= 7'b1000000;
                         trial_hi <= 7'b1000000;
                     end
                 end
 
                 SETTLE: begin
+                    elapsed <= elapsed_next;
                     settle_count <= settle_count + 2'd1;
                     if (settle_count == 2'(SETTLE_CYCLES - 1)) begin
                         state <= VOTE;
                         vote_count <= 8'd0;
-                        ones_lo <= 8'd0;
-                        ones_hi <= 8'd0;
                         decided_lo <= 1'b0;
                         decided_hi <= 1'b0;
                         quick_lo <= 1'b0;
                         quick_hi <= 1'b0;
+                        mixed_lo <= 1'b0;
+                        mixed_hi <= 1'b0;
+                        // bit 0 adds its votes to the count of bit 1
+                        if (bit_index != 3'd0) begin
+                            count_lo <= 9'd0;
+                            count_hi <= 9'd0;
+                        end
                     end
                 end
 
                 VOTE: begin
+                    elapsed <= elapsed_next;
                     vote_count <= votes_next;
-                    ones_lo <= ones_lo_next;
-                    ones_hi <= ones_hi_next;
+                    count_lo <= count_lo_next;
+                    count_hi <= count_hi_next;
                     decided_lo <= decide_lo;
                     decided_hi <= decide_hi;
                     keep_lo <= verdict_lo;
                     keep_hi <= verdict_hi;
                     quick_lo <= quick_lo_next;
                     quick_hi <= quick_hi_next;
+                    if (vote_count == 8'd0) begin
+                        first_vote_lo <= sample_lo;
+                        first_vote_hi <= sample_hi;
+                    end else begin
+                        mixed_lo <= mixed_lo || sample_lo != first_vote_lo;
+                        mixed_hi <= mixed_hi || sample_hi != first_vote_hi;
+                    end
                     if (decide_lo && decide_hi) begin
-                        // votes that a coarse bit left go to the next one
-                        allowance <= coarse_votes(bit_index - 3'd1) + allowance - votes_next;
                         if (bit_index == 3'd1) begin
-                            first_lo <= count_lo;
-                            first_hi <= count_hi;
                             first_quick_lo <= quick_lo_next;
                             first_quick_hi <= quick_hi_next;
-                            keep_lo_first <= verdict_lo;
-                            keep_hi_first <= verdict_hi;
                         end
                         if (bit_index == 3'd0) begin
                             state <= IDLE;
