@@ -22,7 +22,7 @@ The model bench (`python3 -m measure.model`, the bench named model in signoff/es
 | Parameter | Block simulation | Fit |
 |---|---|---|
 | zt, f0, q, tau of each range | TIA with the harness's input network, loaded by the post-amplifier, AC in each range | zt is the response at 1 MHz, f0, q and tau a least-squares fit of the complex response down to 20% of zt |
-| vlimit of each range, vcm | The same deck, DC sweep of the input current to +-200 uA in 20 uA steps and the fast range's operating point | tanh fit of the differential output |
+| vlimit of each range, vcm | The same deck, DC sweep of the input current to +-200 uA (fast) and +-100 uA (slow) in 10 steps each way, and the fast range's operating point | tanh fit of the differential output |
 | gain, f1, f2, tau | Post-amplifier driven at the TIA's output common mode, loaded by its DACs and comparators | gain at 1 MHz, two poles and the delay fitted down to 30% of it |
 | rload, lsb, vcm | The same deck, output resistance of branch A and its level at DAC codes 0 and 127 | rload is the resistance of one side, lsb the step over 2 rload |
 | gain, voffset, fpole | Low comparator at the branch common mode into its TDC buffer, DC sweep of +-5 mV and AC of its preamplifier | tanh fit of the output, one pole fitted down to 50% |
