@@ -33,6 +33,8 @@ POSTAMP_FIT_FLOOR = 0.3
 PREAMP_FIT_FLOOR = 0.5
 # poles in the model comparator for the delay of its later stages and the TDC buffer
 CHAIN_POLES = 3
+# input range over which the model comparator's stage follows its input
+COMPARATOR_LINEAR_V = 0.1
 DAC_CODES = 127
 PARAMETERS_FILE = "model_parameters.json"
 
@@ -202,52 +204,80 @@ def fit_comparator(x, y, swing):
             "fit_error": float(np.max(np.abs(residual(best.x))))}
 
 
-def comparator_response(time, differential, gain, fpole, tchain, voffset, swing, step=0.25e-12):
+def comparator_response(time, differential, gain, fpole, tchain, voffset, swing,
+                        linear=COMPARATOR_LINEAR_V, step=0.5e-12):
     """Output of the model's comparator, less half of vddd, for a differential input in time."""
     grid = np.arange(time[0], time[-1], step)
-    drive = swing * np.tanh(gain * (np.interp(grid, time, differential) - voffset) / swing)
+    drive = swing * np.tanh((np.interp(grid, time, differential) - voffset) / linear)
     stage_share = -np.expm1(-step * 2 * np.pi * fpole)
     chain_share = -np.expm1(-step / tchain)
+    scale = gain * linear / swing ** 2
     stage = float(drive[0])
-    chain = [stage] * CHAIN_POLES
+    chain = [swing * np.tanh(stage * scale)] * CHAIN_POLES
     output = np.empty(grid.shape)
     for index, target in enumerate(drive):
         output[index] = chain[-1]
         stage += stage_share * (target - stage)
-        previous = stage
+        previous = swing * np.tanh(stage * scale)
         for pole in range(CHAIN_POLES):
             chain[pole] += chain_share * (previous - chain[pole])
             previous = chain[pole]
     return grid, output
 
 
-def ramp_delay(time, differential, output, voffset, level):
-    """Time from the input's rise through voffset to the output's rise through level."""
-    start = crossings(time, differential, voffset, 1)
-    if len(start) == 0:
+def ramp_delays(time, differential, output, voffset, level):
+    """Time from each rise of the input through voffset to the output's next rise through level."""
+    starts = crossings(time, differential, voffset, 1)
+    if len(starts) == 0:
         raise DataError("the ramp does not cross the comparator's trip point")
     rises = crossings(time, output, level, 1)
-    rises = rises[rises > start[0]]
-    if len(rises) == 0:
-        raise DataError("the comparator output does not rise after the ramp")
-    return float(rises[0] - start[0])
+    delays = []
+    for start in starts:
+        after = rises[rises > start]
+        if len(after) == 0:
+            raise DataError("the comparator output does not rise after the ramp")
+        delays.append(float(after[0] - start))
+    return delays
 
 
-def fit_chain(time, differential, delay, gain, fpole, voffset, swing):
-    """Time constant of the model comparator's delay poles that gives the measured ramp delay."""
-    def excess(tchain):
+def fit_comparator_delay(time, differential, delays, gain, voffset, swing):
+    """Pole of the model comparator's stage and time constant of its delay poles.
+
+    delays are the measured delays of a slower and a faster ramp. The stage's pole sets
+    how much the delay falls with the slope and the delay poles set its level, so each
+    is solved in turn, twice.
+    """
+    if len(delays) != 2 or not delays[0] > delays[1] > 0:
+        raise DataError(f"ramp delays {delays!r}: want a slower ramp's delay above a faster one's")
+
+    def model(fpole, tchain):
         grid, output = comparator_response(time, differential, gain, fpole, tchain, voffset, swing)
         if output[-1] <= 0:
-            # no rise within the record: slower than any delay it can show
-            return time[-1] - time[0]
-        return ramp_delay(grid, np.interp(grid, time, differential), output, voffset, 0.0) - delay
+            return [time[-1] - time[0]] * 2
+        found = ramp_delays(grid, np.interp(grid, time, differential), output, voffset, 0.0)
+        if len(found) != 2:
+            raise DataError(f"the model comparator rose {len(found)} times for two ramps")
+        return found
 
-    low, high = 1e-13, 0.5e-9
-    if excess(low) > 0:
-        raise DataError(f"the model comparator alone is slower than the measured {delay * 1e12:.0f} ps")
-    if excess(high) < 0:
-        raise DataError(f"a ramp delay of {delay * 1e12:.0f} ps lies beyond the chain's reach")
-    return brentq(excess, low, high, xtol=1e-14)
+    tchain = 100e-12
+    for _ in range(2):
+        def spread(log_pole):
+            found = model(np.exp(log_pole), tchain)
+            return (found[0] - found[1]) - (delays[0] - delays[1])
+        low, high = np.log(20e6), np.log(20e9)
+        if spread(low) < 0 or spread(high) > 0:
+            raise DataError(f"a fall of {(delays[0] - delays[1]) * 1e12:.0f} ps between the ramps lies beyond the stage's reach")
+        fpole = float(np.exp(brentq(spread, low, high, xtol=1e-4)))
+
+        def level(log_tchain):
+            return model(fpole, np.exp(log_tchain))[0] - delays[0]
+        low, high = np.log(1e-13), np.log(0.5e-9)
+        if level(low) > 0:
+            raise DataError(f"the model comparator's stage alone is slower than the measured {delays[0] * 1e12:.0f} ps")
+        if level(high) < 0:
+            raise DataError(f"a ramp delay of {delays[0] * 1e12:.0f} ps lies beyond the delay poles' reach")
+        tchain = float(np.exp(brentq(level, low, high, xtol=1e-4)))
+    return fpole, tchain
 
 
 def zt_error_pct(model, transistors):
@@ -398,16 +428,21 @@ def fit_comparator_block(folder, includes, branch_cm, vddd):
     pole = fit_one_pole(column(table, "frequency", path), column(table, "preamp", path))
     report("comparator_fit_error", max(transfer["fit_error"], pole["fit_error"]))
 
-    # delay of a ramp to the TDC buffer, matched by the model's delay poles
+    # delays of two ramps to the TDC buffer, matched by the stage's pole and the delay poles
     path = folder / "comparator_tran.txt"
     table = read_table(path)
     time = column(table, "time", path)
     ramp = column(table, "ramp", path)
-    delay = ramp_delay(time, ramp, column(table, "v(tdc_lo)", path), transfer["offset"], vddd / 2)
-    report("comparator_ramp_delay_ps", delay * 1e12)
-    tchain = fit_chain(time, ramp, delay, transfer["gain"], pole["f1"], transfer["offset"], vddd / 2)
-    return {"gain": transfer["gain"], "fpole": pole["f1"], "tchain": tchain, "voffset": transfer["offset"],
-            "vddd": vddd}
+    delays = ramp_delays(time, ramp, column(table, "v(tdc_lo)", path), transfer["offset"], vddd / 2)
+    if len(delays) != 2:
+        raise DataError(f"{path}: {len(delays)} ramps, not 2")
+    for slope, delay in zip(("slow", "fast"), delays):
+        report(f"comparator_{slope}_ramp_delay_ps", delay * 1e12)
+    report("comparator_preamp_pole_mhz", pole["f1"] / 1e6)
+    fpole, tchain = fit_comparator_delay(time, ramp, delays, transfer["gain"], transfer["offset"], vddd / 2)
+    comparator = {"gain": transfer["gain"], "fpole": fpole, "linear": COMPARATOR_LINEAR_V, "tchain": tchain,
+                  "voffset": transfer["offset"], "vddd": vddd}
+    return comparator, pole["f1"]
 
 
 # Model
@@ -567,9 +602,10 @@ def fit_blocks(folder, settings):
     vddd = float(settings["SIGNOFF_VDDD"])
     tia = fit_tia(folder, includes, vdd)
     postamp, dac, branch_cm, volts_per_code = fit_postamp(folder, includes, tia["vcm"], vddd)
-    comparator = fit_comparator_block(folder, includes, branch_cm, vddd)
+    comparator, preamp_pole = fit_comparator_block(folder, includes, branch_cm, vddd)
     report("dac_step_mv", volts_per_code * 1e3)
-    parameters = {"tia": tia, "postamp": postamp, "dac": dac, "comparator": comparator}
+    parameters = {"tia": tia, "postamp": postamp, "dac": dac, "comparator": comparator,
+                  "preamp": {"fpole": preamp_pole}}
     # The model makes no noise. Only the calibration record draws noise, from this figure,
     # so the bench runs the noise deck when the record asks for it.
     if os.environ.get(NOISE_SWITCH) == "1":

@@ -291,6 +291,13 @@ def corner_inputs(runs, corner):
     # The model's DAC takes the jig's step in place of its fitted one.
     step = NOMINAL_STEP_V * (1 + STEP_ERRORS[corner])
     parameters["dac"]["lsb"] = step / (2 * rload)
+    # The comparator's stage takes the preamplifier's pole in place of the slower one fitted
+    # for the leading-edge delay, so that it settles within the half cycle for which each
+    # noise sample is held, as the Python search takes it to.
+    try:
+        parameters["comparator"]["fpole"] = float(parameters["preamp"]["fpole"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise DataError(f"{path}: garbled parameters ({error})") from None
     return parameters, step, comparator_offset, vddd, noise
 
 

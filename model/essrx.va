@@ -105,8 +105,8 @@ module essrx_dac(d6, d5, d4, d3, d2, d1, d0, busy, outp, outn);
     end
 endmodule
 
-// comparator: tanh gain stage with one pole and an input offset, then three equal
-// poles for the delay of the later stages and the TDC buffer
+// comparator: a stage with one pole on a limited input range, a sharp decision on its
+// sign, then three equal poles for the delay of the later stages and the TDC buffer
 module essrx_comparator(inp, inn, out);
     inout inp, inn, out;
     electrical inp, inn, out;
@@ -114,17 +114,22 @@ module essrx_comparator(inp, inn, out);
 
     parameter real gain = 2000 from (0:inf);
     parameter real fpole = 500e6 from (0:inf);
+    parameter real linear = 0.1 from (0:inf);
     parameter real tchain = 1e-12 from (0:inf);
     parameter real voffset = 0.0;
     parameter real vddd = 1.2 from (0:inf);
 
-    real swing;
+    real swing, decision;
 
     analog begin
         swing = 0.5 * vddd;
+
+        // The stage follows its input within +-linear and the decision has the
+        // whole DC gain about the trip point.
         I(stage) <+ V(stage) + ddt(V(stage)) / (`M_TWO_PI * fpole)
-            - swing * tanh(gain * (V(inp, inn) - voffset) / swing);
-        I(chain1) <+ V(chain1) + tchain * ddt(V(chain1)) - V(stage);
+            - swing * tanh((V(inp, inn) - voffset) / linear);
+        decision = swing * tanh(V(stage) * gain * linear / (swing * swing));
+        I(chain1) <+ V(chain1) + tchain * ddt(V(chain1)) - decision;
         I(chain2) <+ V(chain2) + tchain * ddt(V(chain2)) - V(chain1);
         I(chain3) <+ V(chain3) + tchain * ddt(V(chain3)) - V(chain2);
         V(out) <+ swing + V(chain3);

@@ -277,32 +277,42 @@ def test_delay_error_not_finite_fails():
 # Delay of the model comparator
 
 SWING = 0.6
-RAMP_TIME = np.linspace(0, 3e-9, 1501)
-RAMP = np.clip(-30e-3 + (RAMP_TIME - 1e-9) * 0.35e9, -30e-3, 320e-3)
+RAMP_TIME = np.linspace(0, 7e-9, 3501)
+# a ramp of 0.25 mV/ps from 1 ns, back down, then one of 0.5 mV/ps from 5 ns
+RAMP = np.interp(RAMP_TIME, [0, 1e-9, 2e-9, 2.5e-9, 2.6e-9, 5e-9, 6e-9, 7e-9],
+                 [-30e-3, -30e-3, 220e-3, 220e-3, -30e-3, -30e-3, 470e-3, 470e-3])
 
 
-def test_ramp_delay_known_answer():
-    print("an output that rises 0.5 ns after the ramp crosses the offset")
-    crossing = 1e-9 + 29e-3 / 0.35e9
-    output = np.where(RAMP_TIME > crossing + 0.5e-9, 1.2, 0.0)
-    delay = model.ramp_delay(RAMP_TIME, RAMP, output, -1e-3, 0.6)
-    assert delay == pytest.approx(0.5e-9, abs=3e-12)
+def test_ramp_delays_known_answer():
+    print("outputs that rise 0.56 and 0.50 ns after each ramp crosses the offset")
+    first = 1e-9 + 29e-3 / 0.25e9
+    second = 5e-9 + 29e-3 / 0.5e9
+    output = np.where(((RAMP_TIME > first + 0.56e-9) & (RAMP_TIME < 3e-9)) | (RAMP_TIME > second + 0.5e-9), 1.2, 0.0)
+    delays = model.ramp_delays(RAMP_TIME, RAMP, output, -1e-3, 0.6)
+    assert delays == pytest.approx([0.56e-9, 0.5e-9], abs=3e-12)
 
 
-def test_ramp_delay_without_rise_fails():
+def test_ramp_delays_without_rise_fails():
     with pytest.raises(DataError, match="does not rise"):
-        model.ramp_delay(RAMP_TIME, RAMP, np.zeros(RAMP_TIME.shape), -1e-3, 0.6)
+        model.ramp_delays(RAMP_TIME, RAMP, np.zeros(RAMP_TIME.shape), -1e-3, 0.6)
 
 
-def test_chain_refit():
-    print("refitting the delay poles of a model comparator with 150 ps poles")
-    grid, output = model.comparator_response(RAMP_TIME, RAMP, 11000, 1.2e9, 150e-12, -0.7e-3, SWING)
-    delay = model.ramp_delay(grid, np.interp(grid, RAMP_TIME, RAMP), output, -0.7e-3, 0.0)
-    assert 0.3e-9 < delay < 0.8e-9
-    tchain = model.fit_chain(RAMP_TIME, RAMP, delay, 11000, 1.2e9, -0.7e-3, SWING)
-    assert tchain == pytest.approx(150e-12, rel=0.01)
+def test_comparator_delay_refit():
+    print("refitting a model comparator with a 350 MHz stage and 110 ps delay poles")
+    grid, output = model.comparator_response(RAMP_TIME, RAMP, 11000, 350e6, 110e-12, -0.7e-3, SWING)
+    delays = model.ramp_delays(grid, np.interp(grid, RAMP_TIME, RAMP), output, -0.7e-3, 0.0)
+    assert delays[0] > delays[1] + 30e-12
+    fpole, tchain = model.fit_comparator_delay(RAMP_TIME, RAMP, delays, 11000, -0.7e-3, SWING)
+    assert fpole == pytest.approx(350e6, rel=0.03)
+    assert tchain == pytest.approx(110e-12, rel=0.03)
 
 
-def test_chain_faster_than_the_pole_fails():
-    with pytest.raises(DataError, match="slower"):
-        model.fit_chain(RAMP_TIME, RAMP, 20e-12, 11000, 1.2e9, -0.7e-3, SWING)
+@pytest.mark.parametrize("delays", [[0.50e-9, 0.56e-9], [0.56e-9], [0.56e-9, 0.0]])
+def test_comparator_delay_in_wrong_order_fails(delays):
+    with pytest.raises(DataError, match="ramp delays"):
+        model.fit_comparator_delay(RAMP_TIME, RAMP, delays, 11000, -0.7e-3, SWING)
+
+
+def test_comparator_delay_too_short_fails():
+    with pytest.raises(DataError, match="slower|reach"):
+        model.fit_comparator_delay(RAMP_TIME, RAMP, [60e-12, 40e-12], 11000, -0.7e-3, SWING)

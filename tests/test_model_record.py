@@ -217,7 +217,8 @@ def parameters_file(tmp_path, corner, parameters):
 
 
 GOOD = {"postamp": {"rload": 1200.0}, "dac": {"lsb": 6.2e-7, "vddd": 1.08},
-        "comparator": {"voffset": -7e-4}, "tia": {"vdd": 1.08}, "noise": {"branch_rms": 2.96e-3}}
+        "comparator": {"voffset": -7e-4, "fpole": 280e6}, "preamp": {"fpole": 1.2e9},
+        "tia": {"vdd": 1.08}, "noise": {"branch_rms": 2.96e-3}}
 
 
 def test_corner_inputs_take_the_jig_step(tmp_path):
@@ -226,6 +227,7 @@ def test_corner_inputs_take_the_jig_step(tmp_path):
     parameters, step, comparator_offset, vddd, noise = record.corner_inputs(tmp_path, "ss_cold")
     assert step == pytest.approx(1.5e-3 * (1 - 0.0129))
     assert 2 * parameters["postamp"]["rload"] * parameters["dac"]["lsb"] == pytest.approx(step)
+    assert parameters["comparator"]["fpole"] == 1.2e9
     assert (comparator_offset, vddd, noise) == (-7e-4, 1.08, 2.96e-3)
 
 

@@ -19,9 +19,9 @@ xwire_marklo mark_lo vssd cparasitic c=15f
 .param branch_cm=1.0
 Vcmp_n tian 0 dc {branch_cm}
 Vcmp_cm cmp_mid 0 dc {branch_cm}
-* The transient ramps through the trip point at 0.35 mV/ps, between the slopes of the 20 uA
-* and 250 uA pulses at branch A at the threshold (about 0.25 and 0.49 mV/ps at tt).
-Vcmp_d tiap cmp_mid dc 0 ac 1 pwl(0 -30m 1n -30m 2n 320m)
+* The transient ramps through the trip point at 0.25 and then at 0.5 mV/ps, about the
+* slopes of the 20 uA and 250 uA pulses at branch A at the threshold at tt.
+Vcmp_d tiap cmp_mid dc 0 ac 1 pwl(0 -30m 1n -30m 2n 220m 2.5n 220m 2.6n -30m 5n -30m 6n 470m)
 
 .control
 set num_threads=1
@@ -34,7 +34,7 @@ set wr_vecnames
 save mark_lo tdc_lo vddd tiap tian xdut.xcmplo.outp xdut.xcmplo.outn
 
 * transfer through the trip point
-dc vcmp_d -5m 5m 0.02m
+dc vcmp_d -5m 5m 0.04m
 wrdata comparator_dc.txt v(mark_lo)
 
 * preamplifier response 5 mV from the trip point, where the output stages rest at a rail
@@ -43,8 +43,8 @@ ac dec 20 1e6 5e9
 let preamp = v(xdut.xcmplo.outp) - v(xdut.xcmplo.outn)
 wrdata comparator_ac.txt preamp
 
-* delay of a ramp through the trip point to the TDC buffer's output
-tran 2p 3n 0 10p
+* delay of each ramp through the trip point to the TDC buffer's output
+tran 2p 7n 0 10p
 let ramp = v(tiap) - v(tian)
 wrdata comparator_tran.txt ramp v(tdc_lo) v(vddd)
 .endc

@@ -16,33 +16,35 @@ Both shapes come from what the fits leave out.
 ## Fix
 
 - The TIA fit and the post-amplifier fit each gain a delay, a second-order Pade all-pass with its own fitted tau, over the same points as before. The fit residuals fall to 0.04 to 0.05 (TIA) and 0.02 (post-amplifier) at tt, and the fitted delays are 87 to 108 ps per block.
-- The model comparator gets three equal poles after its tanh stage. Their time constant is fitted so that the model, stepped in Python on the comparator block's own input, rises through half of vddd as late as the block's TDC buffer output does for a ramp of 0.35 mV/ps through the trip point (537 ps at tt).
+- The model comparator gets a stage that follows its input over 0.1 V, a sharp decision on the stage's sign that carries the whole DC gain, and three equal poles after it. The comparator block now runs two ramps through the trip point, at 0.25 and 0.5 mV/ps, about the slopes of the 20 and 250 uA pulses at branch A at tt. The stage's pole is fitted so that the model, stepped in Python on the same ramps, is as much faster on the steeper ramp as the block's TDC buffer output is (565.6 against 509.6 ps at tt), and the three poles so that it is as late (345 MHz and 114 ps at tt). A first form with only the three poles, fitted to one ramp of 0.35 mV/ps, gave a delay that hardly moved with the slope, so the model came out early at 20 uA and late at 250 uA, by -56 and +78 ps at ss_hot.
 
-Model bench after the fix (`signoff sim signoff/essrx.toml model --corner C`, one corner at a time beside the version before, 2026-12-21, extracted TIA core):
+Model bench after the fix (`signoff sim signoff/essrx.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`, 2026-12-21, extracted TIA core):
 
 | Corner | Fast bandwidth, model and transistors | Slow bandwidth, model and transistors | Delay at 20 uA, model and transistors | Delay at 250 uA, model and transistors |
 |---|---|---|---|---|
-| tt | 342.0, 343.9 MHz (-0.54%) | 150.8, 146.6 MHz (+2.85%) | 0.925, 0.935 ns (-11 ps) | 0.674, 0.602 ns (+72 ps) |
-| ss_hot | 271.7, 272.0 MHz (-0.12%) | 116.2, 113.2 MHz (+2.60%) | 1.265, 1.321 ns (-56 ps) | 0.968, 0.890 ns (+78 ps) |
-| ss_cold | 329.9, 333.3 MHz (-1.02%) | 148.6, 145.9 MHz (+1.88%) | 1.228, 1.269 ns (-41 ps) | 0.948, 0.888 ns (+60 ps) |
-| ff_cold | 374.0, 375.5 MHz (-0.42%) | 160.3, 155.1 MHz (+3.35%) | 0.712, 0.708 ns (+4 ps) | 0.483, 0.421 ns (+62 ps) |
+| tt | 342.0, 343.9 MHz (-0.54%) | 150.8, 146.6 MHz (+2.85%) | 0.956, 0.935 ns (+21 ps) | 0.634, 0.602 ns (+32 ps) |
+| ss_hot | 271.7, 272.0 MHz (-0.12%) | 116.2, 113.2 MHz (+2.60%) | 1.343, 1.321 ns (+21 ps) | 0.931, 0.890 ns (+42 ps) |
+| ss_cold | 329.9, 333.3 MHz (-1.02%) | 148.6, 145.9 MHz (+1.88%) | 1.280, 1.269 ns (+11 ps) | 0.915, 0.888 ns (+26 ps) |
+| ff_cold | 374.0, 375.5 MHz (-0.42%) | 160.3, 155.1 MHz (+3.35%) | 0.725, 0.708 ns (+17 ps) | 0.447, 0.421 ns (+26 ps) |
 
 No corner shows peaking in either response. The bench runs both pulses in one transient. Its transistor delays agree with the walk bench's separate runs in the CI run of commit bb18ffc within 0.1 ps at 20 uA and within 1.5 ps (tt) to 4.4 ps (ss_cold) at 250 uA, where the earlier pulse leaves a small tail.
 
 ## CPU time of the model bench
 
-The delay transient costs 8 to 12 s of CPU per corner. To pay for it, the noise deck (about 6 s), which only the calibration record reads, runs only when MODEL_NOISE=1 is set; the TIA's DC sweep has 21 points, over +-100 uA in the slow range, where the deep points beyond its limit cost seconds each; and the block AC sweeps stop at 3 GHz (TIA) and 5 GHz (post-amplifier, comparator), above every fit's last point. The two versions of the bench ran side by side at each corner (`/usr/bin/time signoff sim signoff/essrx.toml model --corner C`, the version before from an export of commit 7cf7c05, 2026-12-21, user plus system time, on a machine shared with other simulations):
+The delay transient costs 8 to 14 s of CPU per corner, and the comparator's two ramps and the Python fit of its stage about 3 s more. To pay for them, the noise deck (about 6 s), which only the calibration record reads, runs only when MODEL_NOISE=1 is set; the TIA's DC sweep has 21 points, over +-100 uA in the slow range, where the deep points beyond its limit cost seconds each; the comparator's DC sweep takes 0.04 mV steps; and the block AC sweeps stop at 3 GHz (TIA) and 5 GHz (post-amplifier, comparator), above every fit's last point. A larger time step of the delay transient (40 ps) saved nothing, since the truncation error sets the step.
 
-| Corner | Before (s) | With the delay only (s) | After the savings (s) |
+The two versions of the bench ran side by side at each corner, one corner after another (`/usr/bin/time signoff sim signoff/essrx.toml model --corner C`, the version before from an export of commit 7cf7c05, 2026-12-21, user plus system time, on a machine shared with other simulations). Three such sets of runs, as the bench grew:
+
+| Corner | First set, before and with the delay only (s) | Second set, before and with the savings (s) | Third set, before and the final bench (s) |
 |---|---|---|---|
-| tt | 34.8 | 50.2 | 41.0 |
-| ss_hot | 48.5 | 51.1 | 48.3 |
-| ss_cold | 60.5 | 57.2 | 57.8 |
-| ff_cold | 52.0 | 41.9 | 59.8 |
-| All four | 195.8 | 200.3 | 206.9 |
+| tt | 40.1, 50.2 | 34.8, 41.0 | 43.4, 57.4 |
+| ss_hot | 43.6, 51.1 | 48.5, 48.3 | 54.4, 62.8 |
+| ss_cold | 49.0, 57.2 | 60.5, 57.8 | 63.8, 63.6 |
+| ff_cold | 33.7, 41.9 | 52.0, 59.8 | 52.1, 65.3 |
+| All four | 166, 200 | 196, 207 | 214, 249 |
 
-The column "With the delay only" ran in an earlier pair of runs, whose versions before took 40.1, 43.6, 49.0 and 33.7 s (166 s in all), so the same deck moved by up to 18 s between the two pairs with the machine's load. Within that spread the bench now costs about as much as before, about 11 s more over the four corners in the last pair. The shorter noise-free search (100 cycles instead of 140) does not pay for it: one calibration run at tt with no mismatch took 34.0 s against 34.2 s before (`signoff sim signoff/essrx.toml calibration --corner tt --samples 0`, side by side, 2026-12-21).
+The same deck moved by up to 18 s between sets with the machine's load, so each set compares only within itself. The final bench costs about 16% more than the bench before it in the last set, 35 s over the four locked corners, so the model rows do not yet keep CI's CPU from growing. The shorter noise-free search (100 cycles instead of 140) does not pay for it: one calibration run at tt with no mismatch took 34.0 s against 34.2 s before (`signoff sim signoff/essrx.toml calibration --corner tt --samples 0`, side by side, 2026-12-21).
 
 ## What is left
 
-The model comparator's delay hardly depends on the input slope, while the transistors' falls from 553 to 478 ps between the slopes of the 20 and 250 uA pulses at tt (0.25 and 0.49 mV/ps at branch A), and by more at ss_hot. The model is therefore early at 20 uA and late at 250 uA, which leaves 22 ps of the 100 ps limit at ss_hot. A comparator stage whose delay falls with overdrive, fitted on ramps of both slopes, would close most of it.
+The model is late at both peaks by 11 to 42 ps. The comparator block, driven by ideal sources at the branch common mode, is slower than the comparator inside the channel (565.6 and 509.6 ps against about 553 and 478 ps from branch A's crossing to tdc_lo at tt, probe of the delay deck), and its delay falls less with the slope, so the model carries that difference. Driving the block from a source with the branch's output resistance and the DAC's current would bring the two closer.
