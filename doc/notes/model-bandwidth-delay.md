@@ -18,14 +18,14 @@ Both shapes come from what the fits leave out.
 - The TIA fit and the post-amplifier fit each gain a delay, a second-order Pade all-pass with its own fitted tau, over the same points as before. The fit residuals fall to 0.04 to 0.05 (TIA) and 0.02 (post-amplifier) at tt, and the fitted delays are 87 to 108 ps per block.
 - The model comparator gets a stage that follows its input over 0.1 V, a sharp decision on the stage's sign that carries the whole DC gain, and three equal poles after it. The comparator block now runs two ramps through the trip point, at 0.25 and 0.5 mV/ps, about the slopes of the 20 and 250 uA pulses at branch A at tt. The stage's pole is fitted so that the model, stepped in Python on the same ramps, is as much faster on the steeper ramp as the block's TDC buffer output is (565.6 against 509.6 ps at tt), and the three poles so that it is as late (345 MHz and 114 ps at tt). A first form with only the three poles, fitted to one ramp of 0.35 mV/ps, gave a delay that hardly moved with the slope, so the model came out early at 20 uA and late at 250 uA, by -56 and +78 ps at ss_hot.
 
-Model bench after the fix (`signoff sim signoff/essrx.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 2`, 2026-12-21, extracted TIA core):
+Model bench after the fix (the final bench of the third set of runs below, `signoff sim signoff/essrx.toml model --corner C`, 2026-12-21, extracted TIA core):
 
 | Corner | Fast bandwidth, model and transistors | Slow bandwidth, model and transistors | Delay at 20 uA, model and transistors | Delay at 250 uA, model and transistors |
 |---|---|---|---|---|
 | tt | 342.0, 343.9 MHz (-0.54%) | 150.8, 146.6 MHz (+2.85%) | 0.956, 0.935 ns (+21 ps) | 0.634, 0.602 ns (+32 ps) |
-| ss_hot | 271.7, 272.0 MHz (-0.12%) | 116.2, 113.2 MHz (+2.60%) | 1.343, 1.321 ns (+21 ps) | 0.931, 0.890 ns (+42 ps) |
-| ss_cold | 329.9, 333.3 MHz (-1.02%) | 148.6, 145.9 MHz (+1.88%) | 1.280, 1.269 ns (+11 ps) | 0.915, 0.888 ns (+26 ps) |
-| ff_cold | 374.0, 375.5 MHz (-0.42%) | 160.3, 155.1 MHz (+3.35%) | 0.725, 0.708 ns (+17 ps) | 0.447, 0.421 ns (+26 ps) |
+| ss_hot | 271.7, 272.0 MHz (-0.12%) | 116.2, 113.2 MHz (+2.60%) | 1.343, 1.321 ns (+22 ps) | 0.932, 0.890 ns (+42 ps) |
+| ss_cold | 329.9, 333.3 MHz (-1.02%) | 148.6, 145.9 MHz (+1.88%) | 1.280, 1.269 ns (+11 ps) | 0.915, 0.888 ns (+27 ps) |
+| ff_cold | 374.0, 375.5 MHz (-0.42%) | 160.3, 155.1 MHz (+3.35%) | 0.726, 0.708 ns (+18 ps) | 0.447, 0.421 ns (+26 ps) |
 
 No corner shows peaking in either response. The bench runs both pulses in one transient. Its transistor delays agree with the walk bench's separate runs in the CI run of commit bb18ffc within 0.1 ps at 20 uA and within 1.5 ps (tt) to 4.4 ps (ss_cold) at 250 uA, where the earlier pulse leaves a small tail.
 
