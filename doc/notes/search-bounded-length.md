@@ -32,7 +32,7 @@ The algorithm was chosen by a Python study with static comparator margins (a scr
 - Logic bench (`python3 tests/logic/run_bench.py`, 2026-12-21): 0 failures, 0 unknown outputs. Its 160 noisy searches at 3 mV rms ended within 1.722 mV, with a 3-sigma residual of 1.473 mV over the 150 drawn offsets, and took 364 cycles at most. With the planted polarity fault applied to a copy, `signoff sim signoff/essrx.toml logic --corner tt` gave 493 failures.
 - Search bench (`signoff sim signoff/essrx.toml search --corner tt`, 2026-12-21): 0 failures, with 1 of 400 ends more than 1.5 mV off for an offset 1.5 mV beyond the first trial at 3 mV rms.
 - Calibration bench (`signoff sim signoff/essrx.toml calibration --corner tt --samples 2 -j 1` and `--corner ss_cold --samples 2 -j 1`, commit 47cdf4e, 2026-12-21, extracted TIA core): every search ended after 100 cycles, on the same codes as the CI run of commit bb18ffc, with threshold errors of 0.774 and 0.948 mV at tt and 0.468 and 1.165 mV at ss_cold.
-- Model record (`make model-record` of commit ae5d7df, 2026-12-21, a model estimate, doc/results/model_record.md): at threshold codes 27 and 40 with the DAC step jig's error, the 3-sigma threshold error over the parts' offsets is 1.75 mV at tt, 2.22 at ss_hot, 2.25 at ss_cold and 2.11 at ff_cold, the high comparator's each time, since the step error times code 40 adds -0.76 to -0.81 mV at the ss corners. Rounding and noise alone come to 1.63, 1.50, 1.44 and 1.60 mV. Every search ended within 364 cycles (356 on average), and the 100 searches per comparator and corner that ran through Icarus gave the same codes as the Python search. The record of commit 3cd34be had judged the searches at code 0 over offsets half of which lay near decision boundaries, so its 1.78 to 1.89 mV is not on the same basis.
+- Model record (`make model-record` of commit 18372da, 2026-12-21, a model estimate, doc/results/model_record.md): at threshold codes 27 and 40 with the DAC step jig's error, the 3-sigma threshold error over the parts' offsets is 1.75 mV at tt, 2.22 at ss_hot, 2.25 at ss_cold and 2.11 at ff_cold, the high comparator's each time, since the step error times code 40 adds -0.76 to -0.81 mV at the ss corners. Rounding and noise alone come to 1.63, 1.50, 1.44 and 1.60 mV. Every search ended within 364 cycles (356 on average), and the 100 searches per comparator and corner that ran through Icarus gave the same codes as the Python search. The record of commit 3cd34be had judged the searches at code 0 over offsets half of which lay near decision boundaries, so its 1.78 to 1.89 mV is not on the same basis.
 - Function bench (`signoff sim signoff/essrx.toml function --corner tt`, commit 47cdf4e, 2026-12-21, extracted TIA core): 8 marks, no extra mark, 9.08 mW, the search ending after 100 cycles at 573 ns, well inside the clock's 380 cycles.
 
 ## Size of the logic
