@@ -712,6 +712,13 @@ def bench_jitter(folder):
     report("sigma_ps", height / 10 / slope * 1e12)
 
 
+def bench_walk_compensated(folder):
+    # measure.walk imports this module, so it is loaded only when its bench runs
+    from .walk import bench_walk_compensated as compensated
+
+    compensated(folder)
+
+
 BENCHES = {
     "ac_fast": bench_ac_fast,
     "ac_tia": bench_ac_tia,
@@ -729,6 +736,7 @@ BENCHES = {
     "dac_step": bench_dac_step,
     "cal_on_level": bench_cal_on_level,
     "offset": bench_offset,
+    "walk_compensated": bench_walk_compensated,
 }
 
 
