@@ -10,7 +10,7 @@ import numpy as np
 from .benches import logic_level, progress, report
 from .data import DataError, column, read_table
 from .signals import crossings
-from .walk_table import first_line, load_table, write_table
+from .walk_table import first_line, load_table, to_lsb, write_table
 
 TABLE_PATH = Path(__file__).resolve().parent / "walk_table.csv"
 
@@ -131,6 +131,21 @@ def git_commit():
     return result.stdout.strip()
 
 
+def growing_points(points):
+    """Points up to the first whose width in TDC steps does not exceed the one before.
+
+    Above about 1.5 mA in the fast range the input clamp holds the width near 3.2 ns while
+    the leading edge still moves, so widths there order no pulses (note "Walk table").
+    Returns the points kept and those left out.
+    """
+    kept = points[:1]
+    for point in points[1:]:
+        if to_lsb(point[1]) <= to_lsb(kept[-1][1]):
+            break
+        kept.append(point)
+    return kept, points[len(kept):]
+
+
 def write_walk_table(fast_folder, slow_folder, table_path):
     points = {}
     views = set()
@@ -142,9 +157,15 @@ def write_walk_table(fast_folder, slow_folder, table_path):
         progress(f"reading the {name} sweep in {folder}")
         # Round to the 0.1 ps that the file holds, so that the steps written beside each time
         # are those that the reader computes from it again.
-        points[name] = [(peak, round(width, 1), round(delay, 1)) for peak, width, delay in sweep_points(folder, name)]
-        for peak, width, delay in points[name]:
+        swept = [(peak, round(width, 1), round(delay, 1)) for peak, width, delay in sweep_points(folder, name)]
+        for peak, width, delay in swept:
             progress(f"{name} {peak:g} uA: width {width:.1f} ps, delay {delay:.1f} ps")
+        points[name], left = growing_points(swept)
+        if left:
+            progress(
+                f"{name} range ends at {points[name][-1][0]:g} uA, where the width stops growing; "
+                f"{len(left)} points from {left[0][0]:g} uA are left out"
+            )
     if len(views) != 1:
         raise DataError("the two ranges were simulated on different TIA views")
     header = (

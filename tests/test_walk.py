@@ -315,3 +315,16 @@ def test_record_without_a_corner_fails(tmp_path):
         write_sweep(root / corner, "fast")
     with pytest.raises(DataError, match="no run at ff_cold, ff_room, ss_cold"):
         walk.write_record(root, tmp_path / "walk_table.csv", tmp_path / "record.md")
+
+
+def test_table_ends_where_the_width_stops_growing():
+    points = [(10, 1000.0, 900.0), (20, 1200.0, 800.0), (40, 1300.0, 700.0), (80, 1298.0, 650.0), (160, 1400.0, 600.0)]
+    kept, left = walk.growing_points(points)
+    assert [point[0] for point in kept] == [10, 20, 40]
+    assert [point[0] for point in left] == [80, 160]
+
+
+def test_widths_within_one_step_do_not_grow():
+    points = [(10, 1000.0, 900.0), (20, 1200.0, 800.0), (40, 1201.0, 700.0)]
+    kept, left = walk.growing_points(points)
+    assert len(kept) == 2 and left == [points[2]]
