@@ -15,23 +15,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save tdc_lo vddd inp inn
-tran 5p 15n 0 20p
-let cm = (v(inp) + v(inn)) / 2
-wrdata walk_20ua.txt v(tdc_lo) v(vddd) cm
-alterparam peak=50u
-reset
-tran 5p 15n 0 20p
-let cm = (v(inp) + v(inn)) / 2
-wrdata walk_50ua.txt v(tdc_lo) v(vddd) cm
-alterparam peak=100u
-reset
-tran 5p 15n 0 20p
-let cm = (v(inp) + v(inn)) / 2
-wrdata walk_100ua.txt v(tdc_lo) v(vddd) cm
-alterparam peak=250u
-reset
-tran 5p 15n 0 20p
-let cm = (v(inp) + v(inn)) / 2
-wrdata walk_250ua.txt v(tdc_lo) v(vddd) cm
+foreach peak 20 50 100 250
+  alterparam peak={$peak}u
+  reset
+  tran 5p 15n 0 20p
+  let cm = (v(inp) + v(inn)) / 2
+  wrdata walk_{$peak}ua.txt v(tdc_lo) v(vddd) cm
+end
 .endc
 .end
