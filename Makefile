@@ -156,14 +156,16 @@ model-record: all
 	  --corners $(MODEL_CORNERS) --searches $(MODEL_SEARCHES) --checked $(MODEL_CHECKED)
 
 # walk table of both ranges at tt, with the TIA core extracted, and the block's include
-# The table's sweep takes about 15 CPU minutes a range (note "Walk table").
+# The sweep took 21 CPU minutes for both ranges (note "Walk table").
 .PHONY: walk-table walk-record
 WALK_TABLE := build/walk_table
 walk-table: all
 	set -o pipefail; signoff sim benches/sweeps.toml walk_table --corner tt --at slow=0,1 -j 2 \
 	  -D tia_layout=build/gds/tia.gds --out $(WALK_TABLE) | tee $(WALK_TABLE).log
 	$(PYTHON) -m measure.walk table $(WALK_TABLE)/spec/walk_table/tt_slow_0.0 $(WALK_TABLE)/spec/walk_table/tt_slow_1.0 measure/walk_table.csv
+	rm -f rtl/walk_table.svh
 	$(PYTHON) -m measure.walk_table rtl measure/walk_table.csv rtl/walk_table.svh
+	@test -s rtl/walk_table.svh || { echo "error: rtl/walk_table.svh was not written"; exit 1; }
 
 # fast sweep at every locked corner and at 27 C for ss and ff, written to doc/results
 WALK_RECORD := build/walk_record

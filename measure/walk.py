@@ -305,9 +305,26 @@ def table_lines(headings, rows):
     return lines
 
 
+def judged_points(growing, room_points, corner_points, same):
+    """Table points, the points judged against them, and the table's name.
+
+    At the table's own corner the table keeps every second point and judges all the others.
+    """
+    if not same:
+        return growing, corner_points, "27 C"
+    table, _ = split_table(growing)
+    return table, [point for point in room_points if point not in table], "27 C, every second point"
+
+
 def split_spreads(residuals, points):
     small = np.array([point[0] < SMALL_PULSE_UA for point in points])
     return spread(residuals), spread(residuals[small]), spread(residuals[~small])
+
+
+def covered_spread(residuals, points, last_ua):
+    """Spread over the points up to the table's last peak."""
+    inside = np.array([point[0] <= last_ua for point in points])
+    return spread(residuals[inside])
 
 
 def write_record(root, table_path, page_path):
@@ -328,43 +345,32 @@ def write_record(root, table_path, page_path):
 
     # residual of each process's room-temperature table over its corners
     rows = []
+    second_rows = []
     for process, (room, corners) in RECORD_PROCESSES.items():
+        growing, _ = growing_points(sweeps[room])
         for corner in corners:
-            if corner == room:
-                kept, left = split_table(sweeps[room])
-                residuals, outside = width_residual(kept, left)
-                judged = left
-                source = f"{room}, every second point"
-            else:
-                residuals, outside = width_residual(sweeps[room], sweeps[corner])
-                judged = sweeps[corner]
-                source = room
+            table, judged, source = judged_points(growing, sweeps[room], sweeps[corner], corner == room)
+            residuals, outside = width_residual(table, judged)
             whole, small, large = split_spreads(residuals, judged)
-            rows.append((process, source, corner, f"{whole:.1f}", f"{small:.1f}", f"{large:.1f}", outside))
+            covered = covered_spread(residuals, judged, growing[-1][0])
+            rows.append((process, source, f"{growing[-1][0]:g}", corner, f"{whole:.1f}", f"{covered:.1f}",
+                         f"{small:.1f}", f"{large:.1f}", outside))
             progress(f"{process} table at {corner}: {whole:.1f} ps")
+            both, fallback = second_measure_residual(table, judged)
+            both_whole, both_small, _ = split_spreads(both, judged)
+            second_rows.append((corner, source, f"{small:.1f}", f"{both_small:.1f}", f"{whole:.1f}",
+                                f"{both_whole:.1f}", fallback))
 
     # the tt table at every corner, as walk_compensated applies it
     tt_rows = []
+    growing, _ = growing_points(sweeps["tt"])
     for corner in folders:
         if corner == "tt":
             continue
-        residuals, outside = width_residual(sweeps["tt"], sweeps[corner])
+        residuals, outside = width_residual(growing, sweeps[corner])
         whole, small, large = split_spreads(residuals, sweeps[corner])
-        tt_rows.append((corner, f"{whole:.1f}", f"{small:.1f}", f"{large:.1f}", outside))
-
-    # low-to-high delay as the measure below SMALL_PULSE_UA
-    second_rows = []
-    for process, (room, corners) in RECORD_PROCESSES.items():
-        for corner in corners:
-            if corner == room:
-                kept, judged = split_table(sweeps[room])
-            else:
-                kept, judged = sweeps[room], sweeps[corner]
-            width_only, _ = width_residual(kept, judged)
-            both, fallback = second_measure_residual(kept, judged)
-            second_rows.append(
-                (corner, room, f"{spread(width_only):.1f}", f"{spread(both):.1f}", fallback)
-            )
+        covered = covered_spread(residuals, sweeps[corner], growing[-1][0])
+        tt_rows.append((corner, f"{whole:.1f}", f"{covered:.1f}", f"{small:.1f}", f"{large:.1f}", outside))
 
     # slow range at tt, from the committed table
     slow = load_table(table_path)["slow"]
@@ -391,8 +397,8 @@ def write_record(root, table_path, page_path):
         "",
     ]
     lines += table_lines(
-        ("Process", "Table", "Corner", "Residual (ps)", f"Below {SMALL_PULSE_UA} uA (ps)",
-         f"From {SMALL_PULSE_UA} uA (ps)", "Widths off the table"),
+        ("Process", "Table", "Table ends at (uA)", "Corner", "Residual (ps)", "Up to the table's end (ps)",
+         f"Below {SMALL_PULSE_UA} uA (ps)", f"From {SMALL_PULSE_UA} uA (ps)", "Widths off the table"),
         rows,
     )
     lines += [
@@ -403,8 +409,8 @@ def write_record(root, table_path, page_path):
         "",
     ]
     lines += table_lines(
-        ("Corner", "Residual (ps)", f"Below {SMALL_PULSE_UA} uA (ps)", f"From {SMALL_PULSE_UA} uA (ps)",
-         "Widths off the table"),
+        ("Corner", "Residual (ps)", "Up to the table's end (ps)", f"Below {SMALL_PULSE_UA} uA (ps)",
+         f"From {SMALL_PULSE_UA} uA (ps)", "Widths off the table"),
         tt_rows,
     )
     lines += [
@@ -418,13 +424,14 @@ def write_record(root, table_path, page_path):
         "## Low-to-high delay as a second measure",
         "",
         f"Below {SMALL_PULSE_UA} uA the width grows little, and the delay from the low to the high "
-        "leading edge also measures the amplitude. The second column corrects by the width alone, "
-        f"the third by the low-to-high delay below {SMALL_PULSE_UA} uA and by the width from there up. "
+        f"leading edge also measures the amplitude. Here that delay replaces the width below {SMALL_PULSE_UA} uA "
+        "and the width is kept from there up. The residuals are taken with the same tables as above. "
         "A small pulse without a high edge keeps the width and is counted.",
         "",
     ]
     lines += table_lines(
-        ("Corner", "Table", "Width alone (ps)", "With the low-to-high delay (ps)", "Small pulses without a high edge"),
+        ("Corner", "Table", f"Below {SMALL_PULSE_UA} uA, width (ps)", f"Below {SMALL_PULSE_UA} uA, low-to-high delay (ps)",
+         "All, width (ps)", "All, both measures (ps)", "Small pulses without a high edge"),
         second_rows,
     )
     Path(page_path).write_text("\n".join(lines) + "\n")

@@ -31,13 +31,13 @@ def model_point(peak_ua, first_ua=10):
     return 500 + 150 * octaves, 900 - 40 * octaves
 
 
-def write_sweep(folder, range_name, shift_ps=0.0, model=model_point):
+def write_sweep(folder, range_name, model=model_point):
     folder.mkdir(parents=True, exist_ok=True)
     window = walk.window_open(range_name)
     sweep = walk.SWEEPS[range_name]
     for peak in walk.peak_series(sweep["first_ua"], sweep["last_ua"]):
         width, delay = model(peak, sweep["first_ua"])
-        leading = window + (delay + shift_ps) * 1e-12
+        leading = window + delay * 1e-12
         high = leading + 200e-12 / np.sqrt(peak / 10)
         path = folder / f"walk_table_{range_name}_{walk.peak_text(peak)}.txt"
         write_record(path, leading, leading + width * 1e-12, high_s=high)
@@ -59,7 +59,7 @@ def figures(capsys):
     return values
 
 
-def deck_peaks(deck, range_name=None):
+def deck_peaks(deck):
     """Items of each foreach over peaks in a deck, in order."""
     lists = re.findall(r"^\s*foreach peak (.+)$", (ROOT / deck).read_text(), re.MULTILINE)
     return [[float(item) for item in items.split()] for items in lists]
@@ -301,10 +301,10 @@ def test_record_page(tmp_path):
     walk.write_walk_table(root / "tt_slow_0.0", slow, tmp_path / "walk_table.csv")
     walk.write_record(root, tmp_path / "walk_table.csv", tmp_path / "record.md")
     page = (tmp_path / "record.md").read_text()
-    rows = {line.split(" | ")[2]: line.split(" | ") for line in page.splitlines() if line.startswith("| ss |")}
+    rows = {line.split(" | ")[3]: line.split(" | ") for line in page.splitlines() if line.startswith("| ss |")}
     # 5% wider marks at ss_hot leave 40/150 of 5% of the widest in-table width
-    assert float(rows["ss_hot"][3]) == pytest.approx(40 / 150 * 0.05 * (500 + 150 * np.log2(16300 / 10)), rel=0.1)
-    assert float(rows["ss_cold"][3]) == pytest.approx(0, abs=2)
+    assert float(rows["ss_hot"][4]) == pytest.approx(40 / 150 * 0.05 * (500 + 150 * np.log2(16300 / 10)), rel=0.1)
+    assert float(rows["ss_cold"][4]) == pytest.approx(0, abs=2)
     assert "make walk-record" in page.splitlines()[2]
 
 
@@ -328,3 +328,12 @@ def test_widths_within_one_step_do_not_grow():
     points = [(10, 1000.0, 900.0), (20, 1200.0, 800.0), (40, 1201.0, 700.0)]
     kept, left = walk.growing_points(points)
     assert len(kept) == 2 and left == [points[2]]
+
+
+def test_run_folders_name_corner_and_view(tmp_path):
+    write_run(tmp_path / "ss_hot_slow_0.0", "ss_hot", extracted=False)
+    assert walk.corner_of(tmp_path / "ss_hot_slow_0.0") == "ss_hot"
+    assert walk.corner_of(tmp_path / "tt") == "tt"
+    conditions, view = walk.run_description(tmp_path / "ss_hot_slow_0.0")
+    assert conditions.startswith("ss, 1.08 V, 105 C")
+    assert view == "TIA core from its schematic"
