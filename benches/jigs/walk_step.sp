@@ -18,15 +18,15 @@ xapd inp apd_pulse peak={peak_ua*1u} tpk={tpk} fwhm={fwhm}
 set num_threads=1
 save tdc_lo vddd
 
-* Each peak is run at three step limits, and the edges are printed in ps after the peak.
+* Each peak is run at three step limits in ps, and the edges are printed in ps after the peak.
 if slow_range = 0
   set peaks = ( 20 1000 )
-  set limits = ( 10p 20p 50p )
+  set limits = ( 10 20 50 )
   let stop = 10n
   let peak_ps = 3000
 else
   set peaks = ( 2 100 )
-  set limits = ( 20p 50p 100p )
+  set limits = ( 20 50 100 )
   let stop = 25n
   let peak_ps = 9000
 end
@@ -34,7 +34,7 @@ foreach peak $peaks
   foreach limit $limits
     alterparam peak_ua=$peak
     reset
-    tran 5p $&stop 0 $limit
+    tran 5p $&stop 0 {$limit}p
     let half = v(vddd)[0] / 2
     meas tran rise when v(tdc_lo)=$&half rise=1
     meas tran fall when v(tdc_lo)=$&half fall=1
