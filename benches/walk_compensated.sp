@@ -16,7 +16,7 @@ set wr_vecnames
 save tdc_lo vddd
 
 * Peaks at the geometric middles of table intervals. The records end as the table's fast
-* sweep does, after the latest trailing edge of the locked corners (ss_hot, 20 mA).
+* sweep does, after the latest trailing edge of the locked corners (7.45 ns at ss_hot).
 foreach peak 11.2 28.3 89.9 285 907 2880 7240 18100
   alterparam peak_ua=$peak
   reset

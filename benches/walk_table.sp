@@ -20,9 +20,9 @@ set wr_singlescale
 set wr_vecnames
 save tdc_lo tdc_hi vddd
 
-* Peaks run three to an octave up to the overload rating. Each record ends about 0.75 ns
-* (fast) or 2 ns (slow) after the trailing edge of the largest pulse at ss_hot, the latest
-* of the locked corners (7.25 and 22.9 ns).
+* Peaks run three to an octave up to the overload rating. The fast records end 0.55 ns after
+* the latest trailing edge of the locked corners (7.45 ns, 1.28 mA at ss_hot), and the slow
+* ones 2.1 ns after that of 5 mA at ss_hot (22.9 ns).
 if slow_range = 0
   foreach peak 10 12.6 15.9 20 25.2 31.7 40 50.4 63.5 80 101 127 160 202 254 320 403 508 640 806 1020 1280 1610 2030 2560 3230 4060 5120 6450 8130 10200 12900 16300 20000
     alterparam peak_ua=$peak

@@ -24,12 +24,14 @@ tia_layout=build/gds/tia.gds`, extracted core, 2026-12-21).
 
 ## Record length and time step
 
-The latest trailing edge of the locked corners is that of the largest pulse at ss_hot, 4.25 ns
-after the peak at 20 mA (fast) and 13.9 ns after it at 5 mA (slow), from the jig
-benches/jigs/walk_largest.sp (`signoff sim benches/sweeps.toml jig_walk_largest --corner
-tt,ss_hot,ss_cold,ff_cold --at slow=0,1 -j 2 -D tia_layout=build/gds/tia.gds`, extracted core,
-2026-12-21). With the peaks at 3 ns and 9 ns, the fast records stop at 8 ns and the slow ones at
-25 ns.
+The jig benches/jigs/walk_largest.sp times the largest pulse of each range in a long record
+(`signoff sim benches/sweeps.toml jig_walk_largest --corner tt,ss_hot,ss_cold,ff_cold --at
+slow=0,1 -j 2 -D tia_layout=build/gds/tia.gds`, extracted core, 2026-12-21). Its trailing
+edges come latest at ss_hot, 4.25 ns after the peak at 20 mA (fast) and 13.9 ns at 5 mA (slow).
+The walk record later showed that in the fast range a 1.28 mA mark ends later still, 4.45 ns
+after the peak at ss_hot, because the widths stop growing above it. With the peaks at 3 ns and
+9 ns, the fast records stop at 8 ns, 0.55 ns after that edge, and the slow ones at 25 ns. The
+slow sweep ran at tt only, where its largest pulse ends last.
 
 The step is at most 20 ps, as in the walk bench. The jig benches/jigs/walk_step.sp runs a few
 peaks at three step limits (`signoff sim benches/sweeps.toml jig_walk_step --corner tt --at
@@ -76,7 +78,7 @@ would lie inside the table's width span and send a measured width to the wrong i
 the 130 ps that the widths cannot tell apart. Ending the table there makes every mark wider than
 3197 ps hold the end entry and raise the flag, so the ranging chip knows that the mark is
 saturated. Marks from 2 to 3.2 mA are narrower than the end point and are corrected as if they
-were 1.1 to 1.5 mA pulses, about 30 ps too late at 2.03 mA. The generator applies this rule to
+were 1.1 to 1.5 mA pulses, about 30 ps too early at 2.03 mA. The generator applies this rule to
 both ranges and prints the points it leaves out. The slow range grows by 190 ps or more per point
 up to 5 mA and keeps all 38 points.
 
@@ -102,7 +104,7 @@ walk_compensated --corner tt,ss_hot,ss_cold,ff_cold -j 2`, extracted core, 2026-
 
 The bench took 89 CPU seconds at tt alone and 385 CPU seconds for the four corners, within the
 plan's 3 CPU minutes per corner. Its eight records stop at 8 ns like the table's, since the trailing
-edges at ss_hot come 2.75 to 4.4 ns after the peak, and a 20 ps step limit keeps each edge within
+edges at ss_hot come 2.75 to 4.45 ns after the peak, and a 20 ps step limit keeps each edge within
 about 2 ps of a 10 ps limit.
 
 ## Walk record
@@ -114,7 +116,8 @@ the span that each table covers (up to 1.61 mA for tt and ss, 1.28 mA for ff, wh
 stops growing at 27 C), the ss table leaves 287 ps at ss_hot and 182 ps at ss_cold, and the ff
 table 116 ps at ff_cold. At ss_hot the leading edges come 200 to 400 ps later than at 27 C and the
 marks are wider, so a 27 C table reads every pulse as a larger one. Above the table's end the
-widths no longer order the pulses at any corner, which adds about 130 ps at each.
+widths no longer order the pulses at any corner, and that alone leaves 135 to 143 ps at each
+process's own 27 C corner.
 
 Below 250 uA the delay from the low to the high leading edge lowers the residual only at ff_cold
 (from 100 to 20 ps with the ff table). At ss_hot and ss_cold it raises it (205 to 251 ps and 135
