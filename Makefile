@@ -156,7 +156,7 @@ model-record: all
 	  --corners $(MODEL_CORNERS) --searches $(MODEL_SEARCHES) --checked $(MODEL_CHECKED)
 
 # walk table of both ranges at tt, with the TIA core extracted, and the block's include
-# The sweep took 21 CPU minutes for both ranges (note "Walk table").
+# The sweep takes about 20 CPU minutes for both ranges (note "Walk table").
 .PHONY: walk-table walk-record
 WALK_TABLE := build/walk_table
 walk-table: all

@@ -4,16 +4,17 @@ The walk table gives, for each range, the width of mark_lo and the delay of its 
 pulses three to an octave from the smallest pulse to the overload rating. The delay is counted
 from two FWHM before the input peak, where the window in which a mark counts opens. `make
 walk-table` runs benches/walk_table.sp at tt with the TIA core extracted, one transient per peak,
-and writes measure/walk_table.csv. The run named in the table's first line took 1242 CPU seconds
-for both ranges (13.7 minutes of wall time with `-j 2`, 2026-12-21).
+and writes measure/walk_table.csv. The run named in the table's first line took 1149 CPU seconds
+for both ranges (13.6 minutes of wall time with `-j 2`, 2026-12-21), and an earlier run of the same
+decks gave the same table to the last digit.
 
 ## Smallest pulse
 
-The fast series starts at 10 uA (300 ps FWHM) and the slow series at 1 uA (3 ns FWHM), because
-both cross the low threshold at every locked corner. The jig benches/jigs/walk_smallest.sp prints
-the rise of branch A above its rest and the width of mark_lo for each (`signoff sim
-benches/sweeps.toml jig_walk_smallest --corner tt,ss_hot,ss_cold,ff_cold -j 2 -D
-tia_layout=build/gds/tia.gds`, extracted core, 2026-12-21).
+The fast series starts at 10 uA (300 ps FWHM) and the slow series at 1 uA (3 ns FWHM), because both
+cross the low threshold at every locked corner. The jig benches/jigs/walk_smallest.sp prints the
+rise of branch A above its rest and the width of mark_lo for each (`signoff sim
+benches/walk_sweeps.toml jig_walk_smallest --corner tt,ss_hot,ss_cold,ff_cold -j 2`, extracted core,
+2026-12-21).
 
 | Corner | 10 uA fast: branch A rise (mV) | Width (ns) | 1 uA slow: branch A rise (mV) | Width (ns) |
 |---|---|---|---|---|
@@ -25,8 +26,8 @@ tia_layout=build/gds/tia.gds`, extracted core, 2026-12-21).
 ## Record length and time step
 
 The jig benches/jigs/walk_largest.sp times the largest pulse of each range in a long record
-(`signoff sim benches/sweeps.toml jig_walk_largest --corner tt,ss_hot,ss_cold,ff_cold --at
-slow=0,1 -j 2 -D tia_layout=build/gds/tia.gds`, extracted core, 2026-12-21). Its trailing
+(`signoff sim benches/walk_sweeps.toml jig_walk_largest --corner tt,ss_hot,ss_cold,ff_cold
+--at slow=0,1 -j 2`, extracted core, 2026-12-21). Its trailing
 edges come latest at ss_hot, 4.25 ns after the peak at 20 mA (fast) and 13.9 ns at 5 mA (slow).
 The walk record later showed that in the fast range a 1.28 mA mark ends later still, 4.45 ns
 after the peak at ss_hot, because the widths stop growing above it. With the peaks at 3 ns and
@@ -34,8 +35,8 @@ after the peak at ss_hot, because the widths stop growing above it. With the pea
 slow sweep ran at tt only, where its largest pulse ends last.
 
 The step is at most 20 ps, as in the walk bench. The jig benches/jigs/walk_step.sp runs a few
-peaks at three step limits (`signoff sim benches/sweeps.toml jig_walk_step --corner tt --at
-slow=0,1 -j 2 -D tia_layout=build/gds/tia.gds`, extracted core, 2026-12-21).
+peaks at three step limits (`signoff sim benches/walk_sweeps.toml jig_walk_step --corner tt
+--at slow=0,1 -j 2`, extracted core, 2026-12-21).
 
 | Range and peak | Leading edge at 10 ps (ps) | At 20 ps | At 50 ps | At 100 ps |
 |---|---|---|---|---|
@@ -61,12 +62,12 @@ flat there, so no measure that the marks carry orders these pulses.
 | Delay (ps) | 1090 | 1076 | 1062 | 1049 | 1036 | 1012 | 978 | 946 |
 
 The input clamp sets where this happens. The jig benches/jigs/walk_clamp.sp records the highest
-input voltage beside the width (`signoff sim benches/sweeps.toml jig_walk_clamp --corner tt -D
-tia_layout=build/gds/tia.gds`, extracted core, 2026-12-21). The input rises 126 mV above its rest
-of about 0.72 V at 0.81 mA and 242 mV at 1.61 mA, but only 387 mV at 5.12 mA and 480 mV at 20 mA,
-so above about 1.5 mA most of the charge leaves through the clamp instead of holding the core in
-saturation, and the core's recovery, which sets the trailing edge, stops growing with the pulse.
-Without the clamp, in release 0.3, a 20 mA mark lasted 9.6 ns (note "TIA input clamp").
+input voltage beside the width (`signoff sim benches/walk_sweeps.toml jig_walk_clamp --corner tt`,
+extracted core, 2026-12-21). The input rises 126 mV above its rest of about 0.72 V at 0.81 mA and
+242 mV at 1.61 mA, but only 387 mV at 5.12 mA and 480 mV at 20 mA, so above about 1.5 mA most of the
+charge leaves through the clamp instead of holding the core in saturation, and the core's recovery,
+which sets the trailing edge, stops growing with the pulse. Without the clamp, in release 0.3, a 20
+mA mark lasted 9.6 ns (note "TIA input clamp").
 
 | Peak (mA) | 0.40 | 0.81 | 1.28 | 1.61 | 2.03 | 2.56 | 5.12 | 20 |
 |---|---|---|---|---|---|---|---|---|
@@ -110,7 +111,7 @@ about 2 ps of a 10 ps limit.
 ## Walk record
 
 `make walk-record` repeats the fast sweep at the four locked corners and at 27 C and 1.2 V for ss
-and ff, and writes doc/results/walk_record.md (run of 2026-12-21, extracted core, 2683 CPU seconds
+and ff, and writes doc/results/walk_record.md (run of 2026-12-21, extracted core, 2471 CPU seconds
 for the six corners). No process's 27 C table meets the aim of 50 ps over its own corners. Within
 the span that each table covers (up to 1.61 mA for tt and ss, 1.28 mA for ff, where the width
 stops growing at 27 C), the ss table leaves 287 ps at ss_hot and 182 ps at ss_cold, and the ff
