@@ -24,7 +24,8 @@ FAST_MIDBAND_HZ = 10e6
 SLOW_MIDBAND_HZ = 1e6
 NOISE_BAND_HZ = (1e4, 1e9)
 WALK_PEAKS_UA = (20, 50, 100, 250)
-WALK_PULSE_S = 10e-9
+WALK_PULSE_S = 2e-9
+WALK_FWHM_S = 300e-12
 
 # Pulse and window times of the function bench (benches/function.sp)
 FUNCTION_PULSES = (
@@ -158,7 +159,7 @@ def bench_walk(folder):
         time = column(table, "time", path)
         output = column(table, "v(tdc_lo)", path)
         rises = crossings(time, output, logic_level(table, path), 1)
-        rises = rises[rises > WALK_PULSE_S - 2e-9]
+        rises = rises[rises > WALK_PULSE_S - 2 * WALK_FWHM_S]
         if len(rises) == 0:
             raise DataError(f"{path}: no leading edge for the {peak} uA pulse")
         delays[peak] = rises[0] - WALK_PULSE_S

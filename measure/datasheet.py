@@ -21,6 +21,7 @@ from .benches import (
     NOISE_BAND_HZ,
     SLOW_MIDBAND_HZ,
     WALK_PEAKS_UA,
+    WALK_FWHM_S,
     WALK_PULSE_S,
     logic_level,
 )
@@ -480,7 +481,7 @@ def walk_delays(folder):
         table = read_table(path)
         time = column(table, "time", path)
         rises = crossings(time, column(table, "v(tdc_lo)", path), logic_level(table, path), 1)
-        rises = rises[rises > WALK_PULSE_S - 2e-9]
+        rises = rises[rises > WALK_PULSE_S - 2 * WALK_FWHM_S]
         if len(rises) == 0:
             raise DataError(f"{path}: no leading edge for the {peak} uA pulse")
         delays[peak] = float(rises[0] - WALK_PULSE_S)

@@ -132,18 +132,22 @@ def git_commit():
 
 
 def growing_points(points):
-    """Points up to the first whose width in TDC steps does not exceed the one before.
+    """Points whose width in TDC steps exceeds that of every point kept before them.
 
-    Above about 1.5 mA in the fast range the input clamp holds the width near 3.2 ns while
-    the leading edge still moves, so widths there order no pulses (note "Walk table").
-    Returns the points kept and those left out.
+    From 1.6 to 3.2 mA in the fast range the input clamp holds the width near 3.15 ns while
+    the leading edge still moves, and above that the width grows again by about one step a
+    point (note "Walk table"). Leaving out the points whose width falls back keeps the
+    widths in order, so that a width finds one interval. Returns the points kept and those
+    left out.
     """
     kept = points[:1]
+    left = []
     for point in points[1:]:
-        if to_lsb(point[1]) <= to_lsb(kept[-1][1]):
-            break
-        kept.append(point)
-    return kept, points[len(kept):]
+        if to_lsb(point[1]) > to_lsb(kept[-1][1]):
+            kept.append(point)
+        else:
+            left.append(point)
+    return kept, left
 
 
 def write_walk_table(fast_folder, slow_folder, table_path):
@@ -163,8 +167,8 @@ def write_walk_table(fast_folder, slow_folder, table_path):
         points[name], left = growing_points(swept)
         if left:
             progress(
-                f"{name} range ends at {points[name][-1][0]:g} uA, where the width stops growing; "
-                f"{len(left)} points from {left[0][0]:g} uA are left out"
+                f"{name} range leaves out {len(left)} points whose width does not grow: "
+                + ", ".join(f"{point[0]:g} uA" for point in left)
             )
     if len(views) != 1:
         raise DataError("the two ranges were simulated on different TIA views")

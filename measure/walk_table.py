@@ -66,7 +66,11 @@ def check_range(name, table, source):
 def make_range(points):
     """RangeTable from (peak_ua, width_ps, delay_ps) points in order of peak."""
     values = np.array(points, dtype=float).reshape(-1, 3)
-    peak, width, delay = values.T
+    peak = values[:, 0]
+
+    # Round the times to the 0.1 ps that the file holds before taking their steps, so that
+    # the reader computes the same steps from what it reads.
+    width, delay = np.round(values[:, 1], 1), np.round(values[:, 2], 1)
     return RangeTable(
         peak, width, delay,
         np.array([to_lsb(value) for value in width], dtype=int),

@@ -235,7 +235,7 @@ def test_walk_delays_follow_the_pulse(tmp_path):
 def test_walk_edge_long_before_the_pulse_is_ignored(tmp_path):
     time = np.arange(0, 15e-9, 5e-12)
     for peak in benches.WALK_PEAKS_UA:
-        output = step(time, 2e-9, 3e-9) + step(time, benches.WALK_PULSE_S + 0.5e-9)
+        output = step(time, 0.5e-9, 1e-9) + step(time, benches.WALK_PULSE_S + 0.5e-9)
         write_table(tmp_path / f"walk_{peak}ua.txt", {"time": time, "v(tdc_lo)": output, "v(vddd)": np.full_like(time, VDD), "cm": np.zeros_like(time)})
     write_figures(tmp_path / "post.log", {f"delay_{peak}ua_ns": 0.5 for peak in benches.WALK_PEAKS_UA})
     delays = datasheet.walk_delays(tmp_path)

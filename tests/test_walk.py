@@ -317,10 +317,11 @@ def test_record_without_a_corner_fails(tmp_path):
         walk.write_record(root, tmp_path / "walk_table.csv", tmp_path / "record.md")
 
 
-def test_table_ends_where_the_width_stops_growing():
-    points = [(10, 1000.0, 900.0), (20, 1200.0, 800.0), (40, 1300.0, 700.0), (80, 1298.0, 650.0), (160, 1400.0, 600.0)]
+def test_table_leaves_out_widths_that_fall_back():
+    points = [(10, 1000.0, 900.0), (20, 1200.0, 800.0), (40, 1300.0, 700.0), (80, 1298.0, 650.0),
+              (160, 1290.0, 620.0), (320, 1400.0, 600.0)]
     kept, left = walk.growing_points(points)
-    assert [point[0] for point in kept] == [10, 20, 40]
+    assert [point[0] for point in kept] == [10, 20, 40, 320]
     assert [point[0] for point in left] == [80, 160]
 
 
