@@ -10,7 +10,7 @@ import numpy as np
 from .benches import logic_level, progress, report
 from .data import DataError, column, read_table
 from .signals import crossings
-from .walk_table import first_line, load_table, to_lsb, write_table
+from .walk_table import LSB_PS, STAMP_BITS, block_table, correct, first_line, load_table, to_lsb, write_table
 
 TABLE_PATH = Path(__file__).resolve().parent / "walk_table.csv"
 
@@ -191,12 +191,24 @@ def table_delay_ps(table, width_ps):
     return float(np.interp(width_ps, widths, delays)), outside
 
 
+def block_time_ps(block, leading_s, trailing_s):
+    """Corrected leading time (ps) as the block gives it from stamps taken at 5 ps from time zero."""
+    stamps = 2 ** STAMP_BITS
+    leading = int(np.floor(leading_s * 1e12 / LSB_PS)) % stamps
+    trailing = int(np.floor(trailing_s * 1e12 / LSB_PS)) % stamps
+    result = correct(block, "fast", leading, trailing)
+    return (result.time - result.borrow * stamps) * LSB_PS
+
+
 def bench_walk_compensated(folder, table_path=TABLE_PATH):
-    table = load_table(table_path)["fast"]
+    tables = load_table(table_path)
+    table = tables["fast"]
+    block = block_table(tables, first_line(table_path))
     window = window_open("fast")
     peak_s = SWEEPS["fast"]["peak_s"]
     leading_ps = []
     corrected_ps = []
+    block_ps = []
     off_table = 0
     for peak in COMPENSATED_PEAKS_UA:
         path = Path(folder) / f"walk_compensated_{peak_text(peak)}.txt"
@@ -206,10 +218,12 @@ def bench_walk_compensated(folder, table_path=TABLE_PATH):
         off_table += outside
         leading_ps.append((leading - peak_s) * 1e12)
         corrected_ps.append(leading_ps[-1] - delay)
+        block_ps.append(block_time_ps(block, leading, trailing) - peak_s * 1e12)
         report(f"width_{peak:.0f}ua_ps", width)
         report(f"time_{peak:.0f}ua_ps", corrected_ps[-1])
     report("walk_ps", max(leading_ps) - min(leading_ps))
     report("off_table", off_table)
+    report("block_spread_ps", max(block_ps) - min(block_ps))
     report("spread_ps", max(corrected_ps) - min(corrected_ps))
 
 

@@ -7,7 +7,7 @@ import pytest
 
 from measure import walk
 from measure.data import DataError
-from measure.walk_table import load_table, write_table
+from measure.walk_table import LSB_PS, load_table, write_table
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.2
@@ -208,6 +208,7 @@ def test_compensated_spread_known_answer(tmp_path, capsys, offsets):
     walk.bench_walk_compensated(tmp_path, tmp_path / "table.csv")
     values = figures(capsys)
     assert values["spread_ps"] == pytest.approx(16, abs=2 * STEP_S * 1e12)
+    assert values["block_spread_ps"] == pytest.approx(16, abs=2 * LSB_PS)
     assert values["off_table"] == 0
     assert values["time_11ua_ps"] == pytest.approx(-600 + offsets[0], abs=2 * STEP_S * 1e12)
     assert values["width_18100ua_ps"] == pytest.approx(950, abs=2 * STEP_S * 1e12)
