@@ -96,7 +96,11 @@ Vprobe_bias biasamp biasgate 0
 * tracks and the input clamp, KLU found no fast-range point at ss_cold from the other nodesets
 * alone (gmin and source stepping failed). With nodesets of the inputs and outputs as well, the
 * default solver lost the slow-range point at ss_cold_bcs (note "Operating point of the redrawn core").
-.nodeset v(firstp)=0.85 v(firstn)=0.85
+.nodeset v(firstp)=0.9 v(firstn)=0.9
+
+* Start the clamp's shunt gates off. With the 800 Ohm gate resistors neither solver found the
+* slow-range point at ss_cold or ss_cold_bcs without it (note "Width of mark_lo above the clamp's onset").
+.nodeset v(xdut.xtia.clampp)=0 v(xdut.xtia.clampn)=0
 
 * Start each DAC's switch level near its value, so that the replica loop of each DAC leaves
 * its state with no current. Without it, the calibration and offset benches found no point

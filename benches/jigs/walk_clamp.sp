@@ -1,4 +1,4 @@
-* walk_clamp jig: input node and mark_lo width where the fast table's width stops growing
+* walk_clamp jig: input node, leading edge and mark_lo width where the fast table's width stops growing
 .include $ROOT/cells/essrx.sp
 .include $ROOT/benches/harness.sp
 .include $ROOT/benches/codes.sp
@@ -12,8 +12,8 @@ xapd inp apd_pulse peak={peak_ua*1u} tpk=3n fwhm=300p
 set num_threads=1
 save tdc_lo vddd inp inn
 
-* highest input, and mark_lo's width in ps, for each peak in uA
-foreach peak 403 806 1280 1610 2030 2560 5120 20000
+* highest input, mark_lo's width and its leading edge from the window's opening, in ps, for each peak in uA
+foreach peak 403 806 1280 1610 2030 2560 3230 5120 10200 20000
   alterparam peak_ua=$peak
   reset
   tran 5p 8n 0 20p
@@ -22,8 +22,10 @@ foreach peak 403 806 1280 1610 2030 2560 5120 20000
   meas tran rise when v(tdc_lo)=$&half rise=1
   meas tran fall when v(tdc_lo)=$&half fall=1
   let width = (fall - rise) * 1e12
+  let lead = (rise - 2.4n) * 1e12
   echo "input_max_{$peak}ua_v = $&input"
   echo "width_{$peak}ua_ps = $&width"
+  echo "lead_{$peak}ua_ps = $&lead"
 end
 .endc
 .end
