@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib import ticker
 
-from . import mismatch
+from . import mismatch, walk
 from .benches import (
     FAST_MIDBAND_HZ,
     FUNCTION_PULSES,
@@ -489,6 +489,25 @@ def walk_delays(folder):
     return delays
 
 
+def compensated_times(folder):
+    """Leading edge after the input peak (ps) before correction, from each record, and after
+    it, as the compensated-walk bench printed it, per peak of the fast range."""
+    folder = Path(folder)
+    figures = read_figures(folder / "post.log")
+    window = walk.window_open("fast")
+    peak_s = walk.SWEEPS["fast"]["peak_s"]
+    before = {}
+    after = {}
+    for peak in walk.COMPENSATED_PEAKS_UA:
+        leading, _ = walk.mark_edges(folder / f"walk_compensated_{walk.peak_text(peak)}.txt", window)
+        before[peak] = (leading - peak_s) * 1e12
+        name = f"time_{peak:.0f}ua_ps"
+        if name not in figures:
+            raise DataError(f"{folder / 'post.log'}: no figure {name}")
+        after[peak] = figures[name]
+    return before, after
+
+
 def pulse_marks(folder):
     """Comparator outputs around each pulse of the function bench, with their marks."""
     path = Path(folder) / "function.txt"
@@ -630,6 +649,26 @@ def plot_walk(spec_folder, corners, path, run_name, drawn):
     save(plt, figure_, path, "Leading-edge delay of the low comparator at code 27 (40.5 mV)", run_name, drawn)
 
 
+def plot_compensated_walk(spec_folder, corners, path, run_name, drawn):
+    plt, figure_, axes = new_figure(2)
+    peaks = list(walk.COMPENSATED_PEAKS_UA)
+    for index, corner in enumerate(corners):
+        before, after = compensated_times(Path(spec_folder) / "walk_compensated" / corner)
+        colour = CORNER_COLOURS[index % len(CORNER_COLOURS)]
+        for axis, times in zip(axes, (before, after)):
+            spread = max(times.values()) - min(times.values())
+            axis.semilogx(peaks, [times[peak] - times[peaks[0]] for peak in peaks], "o-", color=colour,
+                          label=f"{corner}: spread {spread:.0f} ps")
+    axes[0].set_title("Leading edge", fontsize=9)
+    axes[1].set_title("Corrected by the tt walk table", fontsize=9)
+    for axis in axes:
+        axis.set_xlabel("Peak input current (uA), fast range, 300 ps FWHM")
+        axis.set_ylabel(f"Time against the {peaks[0]:g} uA pulse (ps)")
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(fontsize=7)
+    save(plt, figure_, path, "Walk of the low comparator's leading edge, before and after correction", run_name, drawn)
+
+
 def plot_noise(spec_folder, path, run_name, drawn):
     frequency, output, referred, input_rms = noise_densities(Path(spec_folder) / "noise_fast" / "tt")
     plt, figure_, axes = new_figure(2)
@@ -704,6 +743,7 @@ def main(argv=None):
         plot_ac(spec_folder, corners, plots / "ac_response.png", args.name, drawn)
         plot_pulses(spec_folder, args.corner, plots / "pulses.png", args.name, drawn)
         plot_walk(spec_folder, corners, plots / "walk.png", args.name, drawn)
+        plot_compensated_walk(spec_folder, corners, plots / "walk_compensated.png", args.name, drawn)
         plot_noise(spec_folder, plots / "noise.png", args.name, drawn)
     except (DataError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 from PIL import Image
 
-from measure import benches, datasheet
+from measure import benches, datasheet, walk
 from measure.data import DataError
 from measure.signals import ac_figures
 
@@ -127,6 +127,17 @@ def make_run(root, values=None):
             folder = spec / "walk" / corner
             write_table(folder / f"walk_{peak}ua.txt", {"time": time, "v(tdc_lo)": output, "v(vddd)": np.full_like(time, VDD), "cm": np.full_like(time, 0.7)})
         write_figures(spec / "walk" / corner / "post.log", {f"delay_{peak}ua_ns": delay for peak, delay in zip(benches.WALK_PEAKS_UA, (0.9, 0.8, 0.7, 0.6))})
+
+        # compensated walk: edges that come earlier for a larger pulse, and their corrected times
+        folder = spec / "walk_compensated" / corner
+        time = np.arange(0, 8e-9, 5e-12)
+        corrected = {}
+        for order, peak in enumerate(walk.COMPENSATED_PEAKS_UA):
+            leading = walk.SWEEPS["fast"]["peak_s"] + (1.2 - 0.1 * order) * 1e-9
+            output = step(time, leading, leading + (1.5 + 0.2 * order) * 1e-9)
+            write_table(folder / f"walk_compensated_{walk.peak_text(peak)}.txt", {"time": time, "v(tdc_lo)": output, "v(vddd)": np.full_like(time, VDD)})
+            corrected[f"time_{peak:.0f}ua_ps"] = -600.0 + 2.0 * order
+        write_figures(folder / "post.log", corrected)
 
     # function bench at tt: each pulse gives known leading and trailing edges
     fast, slow = benches.FUNCTION_PULSES
@@ -283,7 +294,7 @@ def test_whole_run_makes_tables_and_plots(tmp_path):
     assert result.returncode == 0
     assert "## Characteristics of test run 7" in result.stdout
     assert "| 3 corners | 300 | 400 | 450 | MHz |" in result.stdout
-    for name in ("ac_response", "pulses", "walk", "noise"):
+    for name in ("ac_response", "pulses", "walk", "walk_compensated", "noise"):
         path = tmp_path / "plots" / f"{name}.png"
         assert path.stat().st_size < 150 * 1024
         with Image.open(path) as image:
@@ -358,3 +369,20 @@ def test_event_table_with_a_garbled_figure_fails(tmp_path):
     path.write_text(path.read_text() + "extra_marks = two\n")
     with pytest.raises(DataError):
         datasheet.event_table(run)
+
+
+def test_compensated_times_before_and_after(tmp_path):
+    run = make_run(tmp_path)
+    before, after = datasheet.compensated_times(run / "spec" / "walk_compensated" / "tt")
+    peaks = walk.COMPENSATED_PEAKS_UA
+    assert before[peaks[0]] == pytest.approx(1200, abs=6)
+    assert before[peaks[-1]] == pytest.approx(500, abs=6)
+    assert after[peaks[-1]] == pytest.approx(-586)
+
+
+def test_compensated_times_without_a_figure_fail(tmp_path):
+    run = make_run(tmp_path)
+    folder = run / "spec" / "walk_compensated" / "tt"
+    write_figures(folder / "post.log", {"time_11ua_ps": -600.0})
+    with pytest.raises(DataError, match="no figure time_28ua_ps"):
+        datasheet.compensated_times(folder)
