@@ -163,9 +163,11 @@ model-record: all
 .PHONY: walk-table walk-record
 WALK_TABLE := build/walk_table
 walk-table: all
-	set -o pipefail; signoff sim benches/walk_sweeps.toml walk_table --corner tt --at slow=0,1 -j 2 \
-	  --out $(WALK_TABLE) | tee $(WALK_TABLE).log
-	$(PYTHON) -m measure.walk table $(WALK_TABLE)/spec/walk_table/tt_slow_0.0 $(WALK_TABLE)/spec/walk_table/tt_slow_1.0 measure/walk_table.csv
+	set -o pipefail; commit=$$(git rev-parse --short HEAD); \
+	signoff sim benches/walk_sweeps.toml walk_table --corner tt --at slow=0,1 -j 2 \
+	  --out $(WALK_TABLE) | tee $(WALK_TABLE).log && \
+	WALK_COMMIT=$$commit $(PYTHON) -m measure.walk table $(WALK_TABLE)/spec/walk_table/tt_slow_0.0 \
+	  $(WALK_TABLE)/spec/walk_table/tt_slow_1.0 measure/walk_table.csv
 	rm -f rtl/walk_table.svh
 	$(PYTHON) -m measure.walk_table rtl measure/walk_table.csv rtl/walk_table.svh
 	@test -s rtl/walk_table.svh || { echo "error: rtl/walk_table.svh was not written"; exit 1; }
@@ -175,6 +177,7 @@ WALK_RECORD := build/walk_record
 WALK_RECORD_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_room,ff_room
 walk-record: all
 	mkdir -p doc/results
-	set -o pipefail; signoff sim benches/walk_sweeps.toml walk_table --corner $(WALK_RECORD_CORNERS) --at slow=0 -j 2 \
-	  --out $(WALK_RECORD) | tee $(WALK_RECORD).log
-	$(PYTHON) -m measure.walk record $(WALK_RECORD)/spec/walk_table measure/walk_table.csv doc/results/walk_record.md
+	set -o pipefail; commit=$$(git rev-parse --short HEAD); \
+	signoff sim benches/walk_sweeps.toml walk_table --corner $(WALK_RECORD_CORNERS) --at slow=0 -j 2 \
+	  --out $(WALK_RECORD) | tee $(WALK_RECORD).log && \
+	WALK_COMMIT=$$commit $(PYTHON) -m measure.walk record $(WALK_RECORD)/spec/walk_table measure/walk_table.csv doc/results/walk_record.md

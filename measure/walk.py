@@ -1,5 +1,6 @@
 # Walk table sweeps, compensated walk and walk record
 import datetime
+import os
 import re
 import subprocess
 import sys
@@ -124,6 +125,9 @@ def corner_of(folder):
 
 
 def git_commit():
+    """Commit of the run: WALK_COMMIT, which make takes before the simulations start, or HEAD."""
+    if os.environ.get("WALK_COMMIT"):
+        return os.environ["WALK_COMMIT"]
     try:
         result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError):

@@ -339,3 +339,8 @@ def test_run_folders_name_corner_and_view(tmp_path):
     conditions, view = walk.run_description(tmp_path / "ss_hot_slow_0.0")
     assert conditions.startswith("ss, 1.08 V, 105 C")
     assert view == "TIA core from its schematic"
+
+
+def test_commit_of_the_run_comes_from_make(monkeypatch):
+    monkeypatch.setenv("WALK_COMMIT", "abc1234")
+    assert walk.git_commit() == "abc1234"
