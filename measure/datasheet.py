@@ -494,8 +494,8 @@ def compensated_times(folder):
     it, as the compensated-walk bench printed it, per peak of the fast range."""
     folder = Path(folder)
     figures = read_figures(folder / "post.log")
-    window = walk.window_open("fast")
-    peak_s = walk.SWEEPS["fast"]["peak_s"]
+    window = walk.compensated_window()
+    peak_s = walk.COMPENSATED_PEAK_S
     before = {}
     after = {}
     for peak in walk.COMPENSATED_PEAKS_UA:

@@ -23,8 +23,15 @@ SWEEPS = {
     "slow": {"first_ua": 1, "last_ua": 5000, "fwhm_s": 3e-9, "peak_s": 9e-9},
 }
 
-# Compensated walk (benches/walk_compensated.sp): fast range, peaks between table points
+# Compensated walk (benches/walk_compensated.sp): fast range, peaks between table points.
+# The channel starts at its operating point, so the pulse peaks at 1 ns rather than at the
+# sweep's 3 ns; delays are taken from the window's opening in both.
 COMPENSATED_PEAKS_UA = (11.2, 28.3, 89.9, 285, 907, 2880, 7240, 18100)
+COMPENSATED_PEAK_S = 1e-9
+
+
+def compensated_window():
+    return COMPENSATED_PEAK_S - 2 * SWEEPS["fast"]["fwhm_s"]
 
 # Walk record: each process's table comes from its corner at 27 C and 1.2 V
 RECORD_PROCESSES = {
@@ -208,8 +215,8 @@ def bench_walk_compensated(folder, table_path=TABLE_PATH):
     tables = load_table(table_path)
     table = tables["fast"]
     block = block_table(tables, first_line(table_path))
-    window = window_open("fast")
-    peak_s = SWEEPS["fast"]["peak_s"]
+    window = compensated_window()
+    peak_s = COMPENSATED_PEAK_S
     leading_ps = []
     corrected_ps = []
     block_ps = []

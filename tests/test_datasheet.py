@@ -133,7 +133,7 @@ def make_run(root, values=None):
         time = np.arange(0, 8e-9, 5e-12)
         corrected = {}
         for order, peak in enumerate(walk.COMPENSATED_PEAKS_UA):
-            leading = walk.SWEEPS["fast"]["peak_s"] + (1.2 - 0.1 * order) * 1e-9
+            leading = walk.COMPENSATED_PEAK_S + (1.2 - 0.1 * order) * 1e-9
             output = step(time, leading, leading + (1.5 + 0.2 * order) * 1e-9)
             write_table(folder / f"walk_compensated_{walk.peak_text(peak)}.txt", {"time": time, "v(tdc_lo)": output, "v(vddd)": np.full_like(time, VDD)})
             corrected[f"time_{peak:.0f}ua_ps"] = -600.0 + 2.0 * order

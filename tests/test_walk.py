@@ -191,7 +191,7 @@ def test_table_delay_interpolates_and_holds(tmp_path):
 
 
 def compensated_records(folder, widths_ps, offsets_ps):
-    window = walk.window_open("fast")
+    window = walk.compensated_window()
     table = small_table(folder / "table.csv")["fast"]
     for peak, width, offset in zip(walk.COMPENSATED_PEAKS_UA, widths_ps, offsets_ps):
         delay, _ = walk.table_delay_ps(table, width)
