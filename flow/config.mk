@@ -20,8 +20,8 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export HOLD_SLACK_MARGIN = 0.1
 
 # The power ring needs a core of at least 100 um.
-export DIE_AREA = 0 0 270 270
-export CORE_AREA = 20 20 250 250
+export DIE_AREA = 0 0 300 300
+export CORE_AREA = 20 20 280 280
 export PLACE_DENSITY = 0.62
 
 # Liberty's fanout limit of 8 binds the clock tree's leaves too.
