@@ -1,6 +1,6 @@
 # essrx
 
-essrx is a fully differential receiver channel for pulsed time-of-flight lidar on IHP SG13G2, built from sg13_lv devices at 1.2 V. An avalanche photodiode current pulse enters a nested-feedback transimpedance amplifier (a Cherry-Hooper core with active gmf feedback, common-mode feedback and an input clamp), passes a two-stage post-amplifier, and is timed by two continuous-time comparators. Each comparator has its own 7-bit current-steering DAC at the post-amplifier output, which places its threshold in 1.5 mV steps. A successive-approximation search in the calibration logic nulls each comparator's offset. The rising edge of a comparator output is the leading-edge timing mark and the falling edge the trailing-edge mark. One range pin selects the fast range (300 ps pulses) or the slow range (3 ns pulses).
+essrx is a fully differential receiver channel for pulsed time-of-flight lidar on IHP SG13G2, built from sg13_lv devices at 1.2 V. An avalanche photodiode current pulse enters a nested-feedback transimpedance amplifier (a Cherry-Hooper core with active gmf feedback, common-mode feedback and an input clamp), passes a two-stage post-amplifier, and is timed by two continuous-time comparators. Each comparator has its own 7-bit current-steering DAC at the post-amplifier output, which places its threshold in 1.5 mV steps. A successive-approximation search in the calibration logic nulls each comparator's offset. The rising edge of a comparator output is the leading-edge timing mark and the falling edge the trailing-edge mark. One range pin selects the fast range (300 ps pulses) or the slow range (3 ns pulses). A walk correction block applies a table of leading-edge delay against the width of mark_lo to the TDC's stamps, so that the leading edge no longer moves with the pulse's height.
 
 ```
             range                       thr_lo[6:0] thr_hi[6:0]  clk rst_n calibrate

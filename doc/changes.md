@@ -2,6 +2,17 @@
 
 The results of the current release are in the datasheet. This page lists what each release changed, newest first.
 
+## Release 0.5
+
+- The walk table (`make walk-table`, measure/walk_table.csv and the include rtl/walk_table.svh that it generates) gives the width of mark_lo and its leading-edge delay at tt at peaks three to an octave, from 10 uA to 20 mA in the fast range and from 1 uA to 5 mA in the slow range, the TIA core extracted (note "Walk table"). A point whose width does not grow past every point before it is left out, so that each width finds one interval.
+- The input clamp's shunt gates discharge through 800 Ohm instead of 1.25 kOhm, so that the width of mark_lo keeps growing with the peak above 1.6 mA, where it had stopped. The harness starts the shunt gates at 0 V, which the operating point of both ranges needs at ss_cold and ss_cold_bcs with the new resistors (note "Width of mark_lo above the clamp's onset").
+- rtl/walk_correction.sv corrects the TDC's leading stamp of mark_lo by the table's delay at the measured width, with linear interpolation, one result per clock at 200 MHz after four cycles, the width taken modulo 2^16, a borrow bit for the coarse count and a flag for a width off the table (note "Walk correction logic"). Its cocotb bench against a Python reference of the same table and its reset test in Icarus are the command bench walk_correction (rows walk_correction_bench and walk_correction_reset), and the planted fault walk_table_index reads the table one entry off.
+- The stock OpenROAD flow takes both logic blocks in one run under flow/essrx_logic.sv, on a 300 um die (note "OpenROAD flow of the logic").
+- The walk_compensated bench runs eight fast-range peaks between the table's points at every locked corner and corrects them with the committed table, both as the table gives it in ps and as the block gives it from 5 ps stamps (row walk_compensated_typical at tt, and the figure printed at every corner by the row walk_compensated). `make walk-record` records the residual of a 27 C table of each process over temperature and supply (doc/results/walk_record.md).
+- The model has a delay element in its TIA and post-amplifier fits and a second comparator stage with delay poles fitted to the comparator block on two ramps. The model bench compares both -3 dB bandwidths and the leading-edge delays at 20 and 250 uA with the transistors' (rows model_fast_bandwidth, model_slow_bandwidth and model_delay at every locked corner), and the record moved to measure/model_record.py (note "Model bandwidth and leading-edge delay against the transistors").
+- The search decides bits 6 to 2 as soon as their votes lead by 8, or by majority at a fixed deadline, and places the last code from the summed votes of the last two trials. It takes at most 364 cycles, within the benches' 380, and 100 without noise, so the pending row of the clock cycles is closed (note "Search with a bounded length"). `make model-record` now runs at threshold codes 27 and 40 with the DAC step error of each corner.
+- The slow supply ramp of the startup bench steps at 200 ns, the overload bench lets its step grow to 50 ps (fast) and 100 ps (slow) away from the edges, and the walk and compensated-walk pulses peak soon after the start, because each transient starts at the operating point. These pay for the new benches (note "CPU time of CI in release 0.5").
+
 ## Release 0.4
 
 - Each TIA input has an active clamp. An 80 um nmos shunt to vssa is turned on by a 48 um pmos detector whose source is the input, once the input rises about 0.25 V above rest, so inp and inn stay within 0 to 1.25 V up to 20 mA in 300 ps (fast range) and 5 mA in 3 ns (slow range) (note "TIA input clamp"). The clamp jig benches/jigs/tia_clamp.sp sizes it.

@@ -16,7 +16,7 @@ The script runs the flow's synth, floorplan, place, cts, route and finish stages
 | ABC_AREA, SYNTH_OPERATIONS_ARGS | 1, and Booth multipliers (-booth) beside the flow's own Kogge-Stone adders | fewer cells to place and route, which is most of the run's CPU |
 | CORNERS | slow (1.08 V, 125 C) and fast (1.32 V, -40 C), the platform's Liberty files | repair and timing at both ends |
 | HOLD_SLACK_MARGIN | 0.1 ns | the flow repairs one set of corners, so hold is left some margin |
-| Die and core, PLACE_DENSITY | 270 by 270 um die, core 229.44 by 226.8 um after snapping to rows, 0.62 | about 67% utilisation; the power ring needs a core of 100 um or more |
+| Die and core, PLACE_DENSITY | 300 by 300 um die, core of 20 to 280 um before snapping to rows, 0.62 | room for the bounded search and the table of 33 fast points (section "Die for the bounded search"); the power ring needs a core of 100 um or more |
 | CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8 and 100 um | Liberty's fanout limit of 8 binds the clock tree |
 | MAKE_TRACKS | flow/make_tracks.tcl, 0.48 um across and 0.42 um up on Metal1 to Metal5 | the platform's tracks miss the cells' grid |
 | FASTROUTE_TCL | flow/fastroute.tcl, layer adjustment 0.7 on Metal2 and 0.3 on Metal3 to Metal5 | the detailed router needs Metal2 for the cells' pin access |
@@ -55,6 +55,18 @@ From `HOME=$(mktemp -d) signoff sim signoff/essrx.toml flow --out build/logic/fl
 | Nets with antenna violations | | | 0 |
 
 The design has 2,632 cells besides fill (233 flops, 1,740 multi-input gates, 345 buffers, 313 inverters and a tie cell) and 34,671 um2 of cell area. The worst setup path runs from cal_lo through the saturating adder to the output dac_lo at the slow corner, where the clock tree's insertion delay of about 1.06 ns counts against the output delay. The walk correction's own stages keep 0.73 to 1.35 ns (note "Walk correction setup at the slow corner"). Yosys merges the two blocks' reset synchronisers, which are alike, into one.
+
+## Die for the bounded search
+
+The bounded search of the calibration logic (note "Search with a bounded length") and a walk table that runs to 20 mA (33 fast points and slopes of 10 bits, note "Width of mark_lo above the clamp's onset") made the design larger than the results above. On the 270 um die the final design missed setup at the slow corner by 1.266 ns, on a path inside the calibration logic's vote counter into which the repair had put a chain of about 30 buffers (`signoff sim signoff/essrx.toml flow --out build/sim/flow2` at commit 8b7b06f, 2026-12-21, 964 s of CPU on a loaded machine). Three settings were then run side by side on copies of rtl/ and flow/ (`SIGNOFF_DIR=... bash flow/run.sh`, same table, 2026-12-21):
+
+| Setting | Worst setup slack at the slow corner | CPU |
+|---|---|---|
+| 300 um die, core of 20 to 280 um | 0.1657 ns in the final checks, hold 0.0915 ns, 0 routing and antenna violations | 555 s |
+| 270 um die, HOLD_SLACK_MARGIN 0.05 ns | -0.0939 ns in the final checks | 764 s |
+| 270 um die, PLACE_DENSITY 0.72 | -0.379 ns after the repair at global routing, stopped there | |
+
+The 300 um die is used.
 
 ## CPU time
 

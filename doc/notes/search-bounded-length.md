@@ -39,4 +39,4 @@ The algorithm was chosen by a Python study with static comparator margins (a scr
 
 The search needs more logic than the one it replaces: a count of 9 bits per comparator that runs from bit 1 into bit 0, a cycle counter for the coarse deadlines, the flags of the quick decisions and the move of the last code. A yosys and abc mapping of rtl/calibration.sv onto the slow sg13g2 library gives 10,840 um2 with 89 flops against 6,807 um2 with 72 flops for the search of release 0.4. The first form, with a second count per comparator and the sums of the lead and the allowance in full width, gave 11,845 um2.
 
-The stock flow with the floorplan of flow/config.mk (a core of 120 by 120 um, placement density 0.5) no longer places it: after synthesis the design takes 14,818 um2, and global placement stops at 122.7% utilization (`signoff sim signoff/essrx.toml flow --corner tt`, 2026-12-21). Release 0.4 took 8,448 um2, 60% of that core. The core must grow to about 160 by 160 um for the same density.
+The stock flow with the floorplan that flow/config.mk held for the calibration logic alone (a core of 120 by 120 um, placement density 0.5) no longer places it: after synthesis the design takes 14,818 um2, and global placement stops at 122.7% utilization (`signoff sim signoff/essrx.toml flow --corner tt`, 2026-12-21). Release 0.4 took 8,448 um2, 60% of that core. The core must grow to about 160 by 160 um for the same density. Both logic blocks now go through one flow run on a 300 um die, where the design places and routes and meets setup and hold (note "OpenROAD flow of the logic", section on the die for the bounded search).

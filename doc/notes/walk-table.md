@@ -4,9 +4,10 @@ The walk table gives, for each range, the width of mark_lo and the delay of its 
 pulses three to an octave from the smallest pulse to the overload rating. The delay is counted
 from two FWHM before the input peak, where the window in which a mark counts opens. `make
 walk-table` runs benches/walk_table.sp at tt with the TIA core extracted, one transient per peak,
-and writes measure/walk_table.csv. The run named in the table's first line took 1149 CPU seconds
-for both ranges (13.6 minutes of wall time with `-j 2`, 2026-12-21), and an earlier run of the same
-decks gave the same table to the last digit.
+and writes measure/walk_table.csv. The run named in the table's first line (commit 8289e5e,
+2026-12-21) took 7.6 minutes of wall time for the fast range and 15.6 minutes for the slow range,
+side by side with `-j 2` on a shared machine. Its points equal those of the run at commit 8b7b06f
+before it to the last digit. On the core of release 0.4 the table took 1149 CPU seconds.
 
 ## Smallest pulse
 
@@ -50,38 +51,24 @@ bench's delay_20ua_ns, whose peak is at 10 ns, so starting the pulse at 3 ns cha
 
 ## Width above 1.6 mA in the fast range
 
-At tt the width grows from 1241 ps at 10 uA to 3197 ps at 1.61 mA, by 22 ps per point at the
-least (127 uA). Above 1.61 mA it stops growing. It falls to 3132 ps at 2.56 mA and ends at
-3252 ps at 20 mA, while the leading edge still moves 130 ps earlier over the same span. The
-width of mark_hi and the delay from the low to the high leading edge (19 to 21 ps) are just as
-flat there, so no measure that the marks carry orders these pulses.
+With the input clamp of release 0.4 the width stopped growing at 1.61 mA (3197 ps at tt), fell
+to 3132 ps at 2.56 mA and came back to only 3252 ps at 20 mA, while the leading edge still moved
+130 ps earlier (table of commit 4213c84). The width of mark_hi and the delay from the low to the
+high leading edge (19 to 21 ps) were just as flat there, so no measure that the marks carry
+ordered those pulses. The table then ended at 1.61 mA, and the compensated walk at tt was
+125.3 ps. The clamp's shunt gates now discharge through 800 Ohm instead of 1.25 kOhm, and the
+width keeps growing up to 20 mA (note "Width of mark_lo above the clamp's onset").
 
 | Peak (mA) | 1.28 | 1.61 | 2.03 | 2.56 | 3.23 | 5.12 | 10.2 | 20 |
 |---|---|---|---|---|---|---|---|---|
-| Width (ps) | 3170 | 3197 | 3150 | 3132 | 3164 | 3228 | 3237 | 3252 |
-| Delay (ps) | 1090 | 1076 | 1062 | 1049 | 1036 | 1012 | 978 | 946 |
+| Width, 1.25 kOhm (ps) | 3170 | 3197 | 3150 | 3132 | 3164 | 3228 | 3237 | 3252 |
+| Width, 800 Ohm (ps) | 3170 | 3258 | 3275 | 3272 | 3294 | 3339 | 3378 | 3415 |
+| Delay, 800 Ohm (ps) | 1090 | 1076 | 1062 | 1049 | 1036 | 1012 | 977 | 946 |
 
-The input clamp sets where this happens. The jig benches/jigs/walk_clamp.sp records the highest
-input voltage beside the width (`signoff sim benches/walk_sweeps.toml jig_walk_clamp --corner tt`,
-extracted core, 2026-12-21). The input rises 126 mV above its rest of about 0.72 V at 0.81 mA and
-242 mV at 1.61 mA, but only 387 mV at 5.12 mA and 480 mV at 20 mA, so above about 1.5 mA most of the
-charge leaves through the clamp instead of holding the core in saturation, and the core's recovery,
-which sets the trailing edge, stops growing with the pulse. Without the clamp, in release 0.3, a 20
-mA mark lasted 9.6 ns (note "TIA input clamp").
-
-| Peak (mA) | 0.40 | 0.81 | 1.28 | 1.61 | 2.03 | 2.56 | 5.12 | 20 |
-|---|---|---|---|---|---|---|---|---|
-| Highest input (V) | 0.775 | 0.846 | 0.919 | 0.962 | 1.001 | 1.035 | 1.107 | 1.200 |
-| Width (ps) | 2443 | 2916 | 3170 | 3197 | 3150 | 3132 | 3228 | 3252 |
-
-The fast table ends at 1.61 mA, the last point whose width grows in TDC steps. A point beyond it
-would lie inside the table's width span and send a measured width to the wrong interval, by up to
-the 130 ps that the widths cannot tell apart. Ending the table there makes every mark wider than
-3197 ps hold the end entry and raise the flag, so the ranging chip knows that the mark is
-saturated. Marks from 2 to 3.2 mA are narrower than the end point and are corrected as if they
-were 1.1 to 1.5 mA pulses, about 30 ps too early at 2.03 mA. The generator applies this rule to
-both ranges and prints the points it leaves out. The slow range grows by 190 ps or more per point
-up to 5 mA and keeps all 38 points.
+Only the 2.56 mA point falls back, by 2.7 ps. The generator keeps every point whose width in TDC
+steps exceeds that of every point kept before it and prints those it leaves out, so the fast
+table holds 33 of the 34 points and the slow table all 38. A mark from 2 to 2.6 mA then lies
+within a step or two of its neighbours and is corrected to within about 16 ps.
 
 ## Compensated walk
 
