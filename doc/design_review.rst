@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before design work started, by working concrete cases through it by hand. Each finding below was a fault that could be shown with a failing case. The fix was made in the plan, and the last column names the test or run that covers it now, or the release that will bring that test. A second review of the plan found cases S-1 to S-3. Release 0.1 was then reviewed on its netlists and by runs at corners beyond the locked set (R-1 to R-8), and the updated plan by reading (P-1 to P-6). Release 0.3 was reviewed on its netlists, benches and records and by runs beyond the specification's rows, such as pulses up to 20 mA, range changes with no input and start-up from the state with no current (R-9 to R-16), and the plan's update for releases 0.4 and 0.5 by reading (P-7 to P-12). The rows of release 0.5 (R-12, R-13, P-10 to P-12) are not covered yet.
+The architecture was reviewed before design work started, by working concrete cases through it by hand. Each finding below was a fault that could be shown with a failing case. The fix was made in the plan, and the last column names the test or run that covers it now, or the release that will bring that test. A second review of the plan found cases S-1 to S-3. Release 0.1 was then reviewed on its netlists and by runs at corners beyond the locked set (R-1 to R-8), and the updated plan by reading (P-1 to P-6). Release 0.3 was reviewed on its netlists, benches and records and by runs beyond the specification's rows, such as pulses up to 20 mA, range changes with no input and start-up from the state with no current (R-9 to R-16), and the plan's update for releases 0.4 and 0.5 by reading (P-7 to P-12). Release 0.5 covers R-12, R-13 and P-10 to P-12.
 
 .. list-table::
    :header-rows: 1
@@ -171,12 +171,12 @@ The architecture was reviewed before design work started, by working concrete ca
      - The model's midband transimpedance is the product of two midband fits of the same netlist, so model_agreement is met by construction, while the slow bandwidth differs by 10 to 11%.
      - medium
      - Rows on figures that the fits do not pin (both bandwidths and the leading-edge delays).
-     - Not covered yet (release 0.5).
+     - The rows model_fast_bandwidth, model_slow_bandwidth and model_delay at every locked corner: at most 0.98% and 3.34% and 41.7 ps in CI of 6f002ab. The old model missed the slow bandwidth by up to 10% and its delay by 0.56 ns, and it gained a delay in its TIA and post-amplifier fits and a second comparator stage (note "Model bandwidth and leading-edge delay against the transistors"). Covered.
    * - R-13
      - The threshold error row is met without noise. The plan's 1.6 mV at 3 sigma for rounding and noise is missed in the model record (1.78 to 1.89 mV), which runs at threshold code 0 and so leaves out the DAC step error at codes 27 and 40.
      - medium
-     - A pending row for the missed aim now; the record at codes 27 and 40 and more votes on the last bits in release 0.5.
-     - The pending row aim_calibration_noise. The record is not rerun yet (release 0.5).
+     - A pending row for the missed aim; the record at codes 27 and 40 with each corner's DAC step; a search whose last code comes from the summed votes of its last two trials, within 364 cycles.
+     - make model-record of commit 18372da: 1.75 to 2.25 mV at 3 sigma at codes 27 and 40 over the locked corners against the aim of 2.4 mV, and rounding and noise alone 1.44 to 1.63 mV, so the pending row aim_calibration_noise stays at tt (note "Search with a bounded length"). Covered.
    * - R-14
      - The bias block held an ideal zero-volt source between its opamp output and the pass-device gates, with no counterpart in a layout.
      - low
@@ -211,16 +211,16 @@ The architecture was reviewed before design work started, by working concrete ca
      - A 150 ps walk spread at every corner with the tt table is contradicted by release 0.3, which leaves 110 to 210 ps away from tt.
      - medium
      - A 30 ps aim at tt in CI, the other corners printed without a limit, and a record of per-process tables at 27 C.
-     - Not covered yet (release 0.5).
+     - The rows walk_compensated_typical (13.0 ps at tt in CI of 6f002ab) and walk_compensated (150 to 196 ps at the other locked corners), and make walk-record (doc/results/walk_record.md). Covered. The width stopped growing above 1.6 mA until the clamp's gate resistors were lowered (note "Width of mark_lo above the clamp's onset").
    * - P-11
      - The slow-range walk table began at 20 uA, where the slow range already clips, and six of its points exceeded the 5 mA overload rating.
      - medium
      - Each table runs from the smallest pulse that crosses the low threshold at every corner to the proven overload.
-     - Not covered yet (release 0.5).
+     - make walk-table: 10 uA to 20 mA (fast) and 1 uA to 5 mA (slow), with the smallest pulses crossing the low threshold at every locked corner (note "Walk table"), and the walk correction bench's cases of widths off both ends of each table. Covered.
    * - P-12
      - 16-bit TDC stamps at 5 ps wrap every 327.68 ns, so a leading stamp near zero less its delay gives a time near the top of the range.
      - medium
      - The width is taken modulo 2^16 and the corrected time carries a borrow bit.
-     - Not covered yet (release 0.5).
+     - The walk correction bench's stamps near the wrap (0 to 300 and 65,300 to 65,535) and widths across it, 0 failures in CI of 6f002ab, and the planted fault walk_table_index, caught in that run. Covered.
 
 Headroom at the ss_cold corner was not shown in the review. The block notes in doc/notes record the threshold voltages at ss and -40 C and the headroom of every stacked device.

@@ -21,23 +21,25 @@ The datasheet (doc/datasheet.md) is the user guide and holds every result, with 
 
 ## Main results
 
-The figures below come from one `.ci/run` in a clean clone of commit bb18ffc on 2026-12-21 (CI of bb18ffc), in which signoff/essrx.toml, signoff/crossings.toml and signoff/tia.toml each ended SIGNOFF PASS. Each figure is the worst over the four locked corners (tt, ss_hot, ss_cold, ff_cold), with the TIA core extracted from its layout and every other block as a schematic. The crossed corners and every other figure are in the datasheet.
+The figures below come from one `.ci/run` in a clean clone of commit 6f002ab on 2026-12-21 (CI of 6f002ab), in which signoff/essrx.toml, signoff/crossings.toml and signoff/tia.toml each ended SIGNOFF PASS. Each figure is the worst over the four locked corners (tt, ss_hot, ss_cold, ff_cold), with the TIA core extracted from its layout and every other block as a schematic. The crossed corners and every other figure are in the datasheet.
 
 | Figure | Result | Limit |
 |---|---|---|
-| Fast range bandwidth | 272.0 MHz (ss_hot) | at least 250 MHz |
-| Fast range transimpedance | 28.37 kOhm (ss_hot) | at least 20 kOhm |
-| Slow range transimpedance | 80.76 kOhm (ss_hot), 61.70 kOhm at the crossing ss_hot_bcs | at least 60 kOhm |
+| Fast range bandwidth | 271.3 MHz (ss_hot) | at least 250 MHz |
+| Fast range transimpedance | 28.36 kOhm (ss_hot) | at least 20 kOhm |
+| Slow range transimpedance | 80.75 kOhm (ss_hot), 61.68 kOhm at the crossing ss_hot_bcs | at least 60 kOhm |
 | Input noise to 1 GHz (.noise estimate, tt) | 107.4 nA | at most 250 nA |
-| Lowest phase margin of every loop | 58.87 deg (ss_cold) | at least 50 deg |
-| Threshold error after calibration (5 mismatch samples a corner) | 1.71 mV | at most 3 mV |
+| Lowest phase margin of every loop | 58.91 deg (ss_cold) | at least 50 deg |
+| Threshold error after calibration (5 mismatch samples a corner) | 1.69 mV | at most 3 mV |
 | Leading-edge walk, 20 to 250 uA | 0.43 ns (ss_hot) | at most 1.5 ns |
 | Supply power (tt) | 9.08 mW | at most 24 mW |
-| Highest input under 20 mA (fast) and 5 mA (slow) | 1.232 V (ss_hot) | at most 1.25 V (own row) |
+| Highest input under 20 mA (fast) and 5 mA (slow) | 1.249 V (ss_hot) | at most 1.25 V (own row) |
 | Extra comparator edges after overload and range changes | 0 | 0 (own rows) |
 | Self-biased loops started from no current | 3 of 3 | 3 (own row) |
+| Walk after correction by the tt table, 11 uA to 18 mA (tt) | 13.0 ps | at most 30 ps (own row) |
+| Model against transistors: bandwidths, delays at 20 and 250 uA | 3.34%, 41.7 ps | at most 10%, 100 ps (own rows) |
 
-The run took 646 s of wall time and 4,307 s of CPU in `make check` on 8 cores.
+The run took 564 s of wall time and 3,126 s of CPU in `make check` on 8 cores.
 
 ## Using the project
 

@@ -72,28 +72,26 @@ within a step or two of its neighbours and is corrected to within about 16 ps.
 
 ## Compensated walk
 
-With this table, walk_compensated at tt corrects the five peaks from 11.2 uA to 907 uA to within
-1.7 ps of each other, and the three from 2.88 mA to 18.1 mA come 51, 81 and 125 ps early, so
-spread_ps is 125.3 ps against the aim of 30 ps. Two of the eight widths lie beyond the table.
-The row walk_compensated_typical stands in signoff/pending with that figure. Meeting it needs a
-mark whose width keeps growing up to 20 mA, which is a change to the clamp or the comparators and
-not to the table.
+With the table of commit 8289e5e, walk_compensated corrects the eight peaks from 11.2 uA to
+18.1 mA at tt to within 13.0 ps of each other (15 ps as the block computes it from 5 ps stamps),
+against the aim of 30 ps. The largest miss is the 2.88 mA pulse, 12.6 ps early, next to the point
+that the table leaves out. At the other locked corners the tt table leaves much more, because
+the walk and the widths move with the corner (CI of 6f002ab, 2026-12-21, extracted core).
 
-At the other locked corners the tt table leaves more, and most of it lies inside the table's
-span, because the walk and the widths move with the corner (`signoff sim signoff/essrx.toml
-walk_compensated --corner tt,ss_hot,ss_cold,ff_cold -j 2`, extracted core, 2026-12-21).
-
-| Corner | spread_ps | Spread from 11.2 to 907 uA (ps) | Uncorrected walk_ps | Widths off the table |
+| Corner | spread_ps | block_spread_ps | Uncorrected walk_ps | Widths off the table |
 |---|---|---|---|---|
-| tt | 125.3 | 1.7 | 741.2 | 2 |
-| ss_hot | 327.1 | 167.6 | 943.0 | 4 |
-| ss_cold | 281.3 | 132.9 | 857.8 | 3 |
-| ff_cold | 153.7 | 119.3 | 649.1 | 4 |
+| tt | 13.0 | 15 | 740.8 | 0 |
+| ss_hot | 195.7 | 195 | 943.2 | 4 |
+| ss_cold | 150.4 | 145 | 857.5 | 2 |
+| ff_cold | 184.3 | 190 | 648.5 | 3 |
 
-The bench took 89 CPU seconds at tt alone and 385 CPU seconds for the four corners, within the
-plan's 3 CPU minutes per corner. Its eight records stop at 8 ns like the table's, since the trailing
-edges at ss_hot come 2.75 to 4.45 ns after the peak, and a 20 ps step limit keeps each edge within
-about 2 ps of a 10 ps limit.
+With the clamp of release 0.4 and the table ending at 1.61 mA, the same bench gave 125.3 ps at
+tt, 327.1 ps at ss_hot, 281.3 ps at ss_cold and 153.7 ps at ff_cold (`signoff sim
+signoff/essrx.toml walk_compensated --corner tt,ss_hot,ss_cold,ff_cold -j 2`, 2026-12-21).
+
+The bench's pulses peak at 1 ns and each record ends 5 ns after the peak, since the trailing
+edges at ss_hot come up to about 4.5 ns after it. It took 255 s for the four corners in CI, and a
+20 ps step limit keeps each edge within about 2 ps of a 10 ps limit.
 
 ## Walk record
 
