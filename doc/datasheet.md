@@ -87,6 +87,8 @@ The inputs sit at the TIA's output common mode, about 0.72 V at tt, because no D
 | Input pulse width (Gaussian FWHM), fast range | | 0.3 | | ns |
 | Input pulse width (Gaussian FWHM), slow range | | 3 | | ns |
 | Peak input current, fast range (walk characterised) | 20 | | 250 | uA |
+| Peak input current covered by the walk table, fast range | 10 | | 20000 | uA |
+| Peak input current covered by the walk table, slow range | 1 | | 5000 | uA |
 | Peak input current, fast range, with the inputs held within 0 to 1.25 V by the clamp | | | 20 | mA |
 | Peak input current, slow range, with the inputs held within 0 to 1.25 V by the clamp | | | 5 | mA |
 
@@ -225,15 +227,15 @@ Each TIA input carries an active clamp. An 80 um nmos shunt from the input to vs
 
 The overload bench sends, in each range, a small pulse alone, the large pulse and the same small pulse after it (20 uA, 20 mA and 20 uA 10 ns later in the fast range, 4 uA, 5 mA and 4 uA 30 ns later in the slow range). It counts every comparator edge beyond one leading and one trailing edge per comparator per pulse, and it gives the shift of the small pulse's leading edge after the large one against its time alone.
 
-The recovery record (`make recovery`, doc/results/recovery.md, whose first lines name its run) sweeps the delay of a 20 uA pulse after a 20 mA one at tt, ss_hot and ff_cold, in 1 ns steps from 2 to 8 ns and then at 10 and 12 ns, and raises the large pulse in steps of about 1.4 times to find the largest peak that keeps the inputs within 0 to 1.25 V. The recovery time is the shortest delay after which the small pulse is timed within 50 ps of its time alone. The record simulates the TIA as a schematic, which keeps the input lower than the extracted core does, so its reach is a few mA higher than the drawn core's. At ss_hot the drawn core holds 20 mA at 1.249 V, within 1 mV of the 1.25 V limit.
+The recovery record (`make recovery` on the cells of commit 6f002ab, 2026-12-21, doc/results/recovery.md) sweeps the delay of a 20 uA pulse after a 20 mA one at tt, ss_hot and ff_cold, in 1 ns steps from 2 to 8 ns and then at 10 and 12 ns, and raises the large pulse in steps of about 1.4 times to find the largest peak that keeps the inputs within 0 to 1.25 V. The recovery time is the shortest delay after which the small pulse is timed within 50 ps of its time alone. The record simulates the TIA as a schematic, which keeps the input lower than the extracted core does, so its reach is a few mA higher than the drawn core's. At ss_hot the drawn core holds 20 mA at 1.249 V, within 1 mV of the 1.25 V limit.
 
 | Corner | Recovery after 20 mA (ns) | Largest fast peak within 1.25 V (mA) | Largest slow peak within 1.25 V (mA) |
 |---|---|---|---|
 | tt | 4 | 28 | 20 or more (the top of the sweep) |
 | ss_hot | 5 | 20 | 20 or more |
-| ff_cold | 4 | 40 | 20 or more |
+| ff_cold | 3 | 40 | 20 or more |
 
-Treat 20 mA in 300 ps (fast range) and 5 mA in 3 ns (slow range) as the absolute maximum input, the peaks that the overload bench holds at every locked corner. A pulse closer behind a 20 mA one is timed late (222 ps at 3 ns at tt, 104 ps at 4 ns at ss_hot), and at 2 ns, or at 3 ns at ss_hot, it gives no leading edge of its own.
+Treat 20 mA in 300 ps (fast range) and 5 mA in 3 ns (slow range) as the absolute maximum input, the peaks that the overload bench holds at every locked corner. A pulse closer behind a 20 mA one is timed late (245 ps at 3 ns at tt, 127 ps at 4 ns at ss_hot), and at 2 ns, or at 3 ns at ss_hot, it gives no leading edge of its own.
 
 ### Range change
 
