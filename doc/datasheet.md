@@ -301,7 +301,7 @@ The figures come from CI of 6f002ab, 2026-12-21 (TIA extracted, rest schematic).
 
 ![Leading edge against peak before and after the tt table at the four locked corners](plots/walk_compensated.png)
 
-A table made at tt leaves 150 to 200 ps at the other locked corners, because the walk grows by up to 27% at ss_hot and the widths move with the bandwidth, so a tt table reads every ss_hot pulse as a larger one. `make walk-record` gives the residual of a table made at 27 C for each process over that process's corners (section "Records outside CI").
+A table made at tt leaves 150 to 200 ps at the other locked corners, because the walk grows by up to 27% at ss_hot and the widths move with the bandwidth, so a tt table reads every ss_hot pulse as a larger one. A table made at 27 C for each process, as a ranging chip that calibrates each part once at room temperature would hold, leaves 285 ps at ss_hot, 188 ps at ss_cold and 187 ps at ff_cold, against the plan's aim of 50 ps (`make walk-record` at commit 8639062, 2026-12-21, TIA extracted, doc/results/walk_record.md). Below 250 uA the delay from the low to the high leading edge helps only at ff_cold, so the block uses the width alone.
 
 ## Offset and calibration
 
@@ -445,6 +445,7 @@ Several aims of the design plan, which go beyond the specification, are not met.
 | DAC step | within 1% | -0.25% at tt, -1.29% at ss_hot and +0.81% at ff_cold (DAC step jig, commit 17ea10f, 2026-12-21, schematic TIA) |
 | DAC capacitance at a branch output | under 15 fF per side | 18.3 to 19.0 fF on the side whose switches are on (DAC output capacitance jig, commit 17ea10f, 2026-12-21, schematic) |
 | Clock of the logic in the benches | a 50 Ohm source with 100 ps edges at the clk pin | a digital oscillator into the logic, because the pin's only load is the logic, which Icarus simulates, and an analog clock cost about 45 time points a period (note "CPU time of CI in release 0.4") |
+| Compensated walk with a 27 C table of each process, over its corners | at most 50 ps | 285 ps at ss_hot, 188 ps at ss_cold, 187 ps at ff_cold (make walk-record at commit 8639062) |
 | Rounding and noise of the calibration at 3 sigma | at most 1.6 mV | 1.63 mV at tt, 1.44 to 1.60 mV at the other locked corners (model record of commit 18372da, a model estimate) |
 | Logic in every bench | through d_cosim | only in the benches of one transient, because d_cosim cannot restart Icarus. The others hold the DAC inputs at the code that the logic gives out of reset |
 

@@ -96,18 +96,20 @@ edges at ss_hot come up to about 4.5 ns after it. It took 255 s for the four cor
 ## Walk record
 
 `make walk-record` repeats the fast sweep at the four locked corners and at 27 C and 1.2 V for ss
-and ff, and writes doc/results/walk_record.md (run of 2026-12-21, extracted core, 2471 CPU seconds
-for the six corners). No process's 27 C table meets the aim of 50 ps over its own corners. Within
-the span that each table covers (up to 1.61 mA for tt and ss, 1.28 mA for ff, where the width
-stops growing at 27 C), the ss table leaves 287 ps at ss_hot and 182 ps at ss_cold, and the ff
-table 116 ps at ff_cold. At ss_hot the leading edges come 200 to 400 ps later than at 27 C and the
-marks are wider, so a 27 C table reads every pulse as a larger one. Above the table's end the
-widths no longer order the pulses at any corner, and that alone leaves 135 to 143 ps at each
-process's own 27 C corner.
+and ff, and writes doc/results/walk_record.md (run at commit 8639062, 2026-12-21, extracted core,
+on the cells of the final core). No process's 27 C table meets the aim of 50 ps over its own
+corners: the ss table leaves 285.4 ps at ss_hot and 188.1 ps at ss_cold, and the ff table
+187.0 ps at ff_cold. At its own corner each table, with every second point kept, interpolates
+the points left out within 16.3 ps (tt), 26.5 ps (ss) and 30.4 ps (ff). At ss_hot the leading
+edges come 200 to 400 ps later than at 27 C and the marks are wider, so a 27 C table reads every
+pulse as a larger one, and 9 to 16 widths per corner fall off the table.
 
 Below 250 uA the delay from the low to the high leading edge lowers the residual only at ff_cold
-(from 100 to 20 ps with the ff table). At ss_hot and ss_cold it raises it (205 to 251 ps and 135
-to 192 ps), and at tt with every second point of the tt table it raises the interpolation error
-from 9 to 37 ps. At ss_hot a 10 uA pulse gives no high edge. The second measure is therefore not
-a way to the 50 ps aim either. The slow range's tt table, with every second point left out, leaves
+(from 99.6 to 17.2 ps with the ff table). At ss_hot and ss_cold it raises it (204.7 to 251.3 ps
+and 134.8 to 192.3 ps), and at tt it raises the interpolation error from 8.7 to 37.0 ps, so the
+block keeps the width alone. The slow range's tt table, with every second point left out, leaves
 9.2 ps at the points left out.
+
+With the clamp of release 0.4 the same record gave 287 ps at ss_hot, 182 ps at ss_cold and
+116 ps at ff_cold within the span of each table, which then ended at 1.61 mA (tt, ss) or 1.28 mA
+(ff), and 135 to 143 ps above it at each process's own 27 C corner.
