@@ -82,8 +82,8 @@ XSslownp slown rangeb inp vdda sg13_lv_pmos w=32u l=0.13u ng=2 as=8.16p ad=8.16p
 * and 14 uA at 105 C, which lowers the input common mode through the shunt resistors.
 XMcp inp clampp vssa vssa sg13_lv_nmos w=80u l=0.13u ng=16 as=14.45p ad=14.45p ps=90.78u pd=90.78u $ sinks 20 mA within 1.25 V with its gate near 1 V at ss_hot; 43.5 fF at the input
 XMcn inn clampn vssa vssa sg13_lv_nmos w=80u l=0.13u ng=16 as=14.45p ad=14.45p ps=90.78u pd=90.78u $ sinks 20 mA within 1.25 V with its gate near 1 V at ss_hot; 43.5 fF at the input
-XMdp clampp clampref inp vdda sg13_lv_pmos w=48u l=0.13u ng=6 as=9.52p ad=9.52p ps=58.38u pd=58.38u $ 24 units of XMb, about 600 uA with the input at clamptop, which lifts the shunt gate past threshold
-XMdn clampn clampref inn vdda sg13_lv_pmos w=48u l=0.13u ng=6 as=9.52p ad=9.52p ps=58.38u pd=58.38u $ 24 units of XMb, about 600 uA with the input at clamptop, which lifts the shunt gate past threshold
+XMdp clampp clampref inp vdda sg13_lv_pmos w=48u l=0.13u ng=6 as=9.52p ad=9.52p ps=58.38u pd=58.38u $ 24 units of XMb, whose current grows with the input above clamptop until the shunt gate passes threshold
+XMdn clampn clampref inn vdda sg13_lv_pmos w=48u l=0.13u ng=6 as=9.52p ad=9.52p ps=58.38u pd=58.38u $ 24 units of XMb, whose current grows with the input above clamptop until the shunt gate passes threshold
 XRcp clampp vssa vssa rppd w=4u l=12.36u b=0 $ 800 Ohm, lets the shunt gate fall fast enough that the width of mark_lo keeps growing above 1.6 mA
 XRcn clampn vssa vssa rppd w=4u l=12.36u b=0 $ 800 Ohm, lets the shunt gate fall fast enough that the width of mark_lo keeps growing above 1.6 mA
 XMq clamptop pbias vdda vdda sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ one pbias unit, 25 uA for the reference
