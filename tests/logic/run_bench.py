@@ -57,41 +57,54 @@ def read_unknown_outputs(text):
     return int(counts[0])
 
 
-def run_cocotb(work):
-    """Run the cocotb bench on Icarus; return the records of its cases."""
+def run_cocotb_bench(work, toplevel, module, cases, test_dir, record_variable, extra_env=None, includes=()):
+    """Run a cocotb bench of rtl/TOPLEVEL.sv on Icarus; return the records of its cases."""
     from cocotb_tools.runner import get_results, get_runner
 
+    source = ROOT / "rtl" / f"{toplevel}.sv"
     record = work / "records.jsonl"
     record.unlink(missing_ok=True)
     log = work / "cocotb.log"
     runner = get_runner("icarus")
-    runner.build(sources=[RTL], hdl_toplevel="calibration", build_dir=work / "cocotb",
+    runner.build(sources=[source], includes=list(includes), hdl_toplevel=toplevel, build_dir=work / "cocotb",
                  timescale=("1ns", "1ps"), always=True, log_file=work / "build.log")
+    environment = {record_variable: str(record), **(extra_env or {})}
     try:
-        results = runner.test(test_module="search_bench", hdl_toplevel="calibration", build_dir=work / "cocotb",
-                              test_dir=work, results_xml=str(work / "results.xml"), seed=1,
-                              extra_env={"LOGIC_RECORD": str(record)}, log_file=log)
+        results = runner.test(test_module=module, hdl_toplevel=toplevel, build_dir=work / "cocotb",
+                              test_dir=test_dir, results_xml=str(work / "results.xml"), seed=1,
+                              extra_env=environment, log_file=log)
     except SystemExit as error:
         raise RuntimeError(f"Icarus stopped with {error.code}; see {log}") from error
     tests, failed = get_results(Path(results))
-    if tests != len(CASES) or failed:
-        raise RuntimeError(f"cocotb ran {tests} cases of {len(CASES)} and {failed} stopped with an error; see {log}")
+    if tests != len(cases) or failed:
+        raise RuntimeError(f"cocotb ran {tests} cases of {len(cases)} and {failed} stopped with an error; see {log}")
     if not record.is_file():
         raise RuntimeError(f"the bench wrote no records; see {log}")
-    return read_records(record.read_text())
+    return read_records(record.read_text(), cases=cases)
+
+
+def run_icarus_reset(work, toplevel, testbench, name, label, includes=()):
+    """Build and run a reset testbench of rtl/TOPLEVEL.sv in Icarus; return its count of unknown outputs."""
+    image = work / f"{name}.vvp"
+    include_flags = [flag for folder in includes for flag in ("-I", str(folder))]
+    subprocess.run(["iverilog", "-g2012", *include_flags, "-o", str(image), str(ROOT / "rtl" / f"{toplevel}.sv"),
+                    str(HERE / testbench)], check=True)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
+    (work / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise RuntimeError(f"vvp ended with {result.returncode}; see {work / f'{name}.log'}")
+    for line in result.stdout.splitlines():
+        if line.startswith("UNKNOWN"):
+            print(f"{label}: {line}")
+    return read_unknown_outputs(result.stdout)
+
+
+def run_cocotb(work):
+    return run_cocotb_bench(work, "calibration", "search_bench", CASES, work, "LOGIC_RECORD")
 
 
 def run_reset_test(work):
-    image = work / "reset.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(RTL), str(HERE / "tb_reset.sv")], check=True)
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    (work / "reset.log").write_text(result.stdout + result.stderr)
-    if result.returncode:
-        raise RuntimeError(f"vvp ended with {result.returncode}; see {work / 'reset.log'}")
-    for line in result.stdout.splitlines():
-        if line.startswith("UNKNOWN"):
-            print(f"logic: {line}")
-    return read_unknown_outputs(result.stdout)
+    return run_icarus_reset(work, "calibration", "tb_reset.sv", "reset", "logic")
 
 
 def main():

@@ -23,7 +23,7 @@ CASES = (
 sys.path.insert(0, str(ROOT))
 from measure.data import DataError  # noqa: E402
 from measure.walk_table import load_block_table, rtl_source, rtl_text  # noqa: E402
-from run_bench import read_records, read_unknown_outputs  # noqa: E402
+from run_bench import run_cocotb_bench, run_icarus_reset  # noqa: E402
 
 
 def committed_table(root=ROOT, include=INCLUDE.relative_to(ROOT)):
@@ -36,43 +36,15 @@ def committed_table(root=ROOT, include=INCLUDE.relative_to(ROOT)):
 
 
 def run_cocotb(work, table):
-    """Run the cocotb bench on Icarus; return the records of its cases."""
-    from cocotb_tools.runner import get_results, get_runner
-
-    record = work / "records.jsonl"
-    record.unlink(missing_ok=True)
-    log = work / "cocotb.log"
-    runner = get_runner("icarus")
-    runner.build(sources=[RTL], includes=[RTL.parent], hdl_toplevel="walk_correction", build_dir=work / "cocotb",
-                 timescale=("1ns", "1ps"), always=True, log_file=work / "build.log")
-    environment = {"WALK_RECORD": str(record), "WALK_TABLE": str(table),
+    environment = {"WALK_TABLE": str(table),
                    "PYTHONPATH": os.pathsep.join(filter(None, (str(ROOT), os.environ.get("PYTHONPATH"))))}
-    try:
-        results = runner.test(test_module="walk_bench", hdl_toplevel="walk_correction", build_dir=work / "cocotb",
-                              test_dir=HERE, results_xml=str(work / "results.xml"), seed=1,
-                              extra_env=environment, log_file=log)
-    except SystemExit as error:
-        raise RuntimeError(f"Icarus stopped with {error.code}; see {log}") from error
-    tests, failed = get_results(Path(results))
-    if tests != len(CASES) or failed:
-        raise RuntimeError(f"cocotb ran {tests} cases of {len(CASES)} and {failed} stopped with an error; see {log}")
-    if not record.is_file():
-        raise RuntimeError(f"the bench wrote no records; see {log}")
-    return read_records(record.read_text(), cases=CASES)
+    return run_cocotb_bench(work, "walk_correction", "walk_bench", CASES, HERE, "WALK_RECORD", environment,
+                            includes=[RTL.parent])
 
 
 def run_reset_test(work):
-    image = work / "walk_reset.vvp"
-    subprocess.run(["iverilog", "-g2012", "-I", str(RTL.parent), "-o", str(image), str(RTL),
-                    str(HERE / "tb_walk_reset.sv")], check=True)
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
-    (work / "walk_reset.log").write_text(result.stdout + result.stderr)
-    if result.returncode:
-        raise RuntimeError(f"vvp ended with {result.returncode}; see {work / 'walk_reset.log'}")
-    for line in result.stdout.splitlines():
-        if line.startswith("UNKNOWN"):
-            print(f"walk_correction: {line}")
-    return read_unknown_outputs(result.stdout)
+    return run_icarus_reset(work, "walk_correction", "tb_walk_reset.sv", "walk_reset", "walk_correction",
+                            includes=[RTL.parent])
 
 
 def main():
