@@ -1,5 +1,4 @@
 # Offset search bench in cocotb
-import json
 import math
 import os
 
@@ -7,8 +6,9 @@ import cocotb
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, RisingEdge, Timer
-from cocotb.types import LogicArray
 from cocotb.utils import get_sim_time
+
+from case_record import CaseRecord
 
 # Typical values of the channel model at the post-amplifier output
 LSB_MV = 1.5
@@ -90,38 +90,13 @@ class Channel:
         return int(offset + noise > threshold_mv(code, busy))
 
 
-class Bench:
+class Bench(CaseRecord):
     """Counts every check of one case and writes its record."""
 
     def __init__(self, dut, case, seed=1):
-        self.dut = dut
-        self.case = case
-        self.checks = 0
-        self.failures = 0
+        super().__init__(dut, case, RECORD)
         self.channel = Channel(seed)
         self.clock = None
-
-    def check(self, ok, message):
-        self.checks += 1
-        if not ok:
-            self.failures += 1
-            if self.failures <= 20:
-                self.dut._log.error("FAIL %s: %s", self.case, message)
-        return ok
-
-    def read(self, signal):
-        value = signal.value
-        if not value.is_resolvable:
-            self.check(False, f"{signal._name} is {value}")
-            return None
-        return value.to_unsigned() if isinstance(value, LogicArray) else int(value)
-
-    def close(self):
-        if RECORD is None:
-            raise RuntimeError("LOGIC_RECORD is not set")
-        with open(RECORD, "a") as handle:
-            handle.write(json.dumps({"case": self.case, "checks": self.checks, "failures": self.failures}) + "\n")
-        self.dut._log.info("%s: %d checks, %d failed", self.case, self.checks, self.failures)
 
 
 async def comparators(bench):

@@ -1,5 +1,4 @@
 # Walk correction bench in cocotb
-import json
 import os
 from collections import deque
 
@@ -9,6 +8,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, Timer
 from cocotb.types import LogicArray
 
+from case_record import CaseRecord
 from measure.walk_table import RANGES, STAMP_BITS, correct, load_block_table, load_table
 
 CLOCK_PERIOD_NS = 5
@@ -27,16 +27,13 @@ RECORD = os.environ.get("WALK_RECORD")
 TABLE = os.environ.get("WALK_TABLE")
 
 
-class Bench:
+class Bench(CaseRecord):
     """Drives one stamp pair a clock and checks every clock's outputs against the reference."""
 
     def __init__(self, dut, case, seed):
         if TABLE is None or RECORD is None:
             raise RuntimeError("WALK_TABLE and WALK_RECORD must be set")
-        self.dut = dut
-        self.case = case
-        self.checks = 0
-        self.failures = 0
+        super().__init__(dut, case, RECORD)
         self.random = np.random.default_rng(seed)
         self.block = load_block_table(TABLE)
         self.tables = load_table(TABLE)
@@ -44,21 +41,6 @@ class Bench:
         self.expected = deque([None] * LATENCY_CYCLES)
         self.held = (0, 0, 0)
         self.results = 0
-
-    def check(self, ok, message):
-        self.checks += 1
-        if not ok:
-            self.failures += 1
-            if self.failures <= 20:
-                self.dut._log.error("FAIL %s: %s", self.case, message)
-        return ok
-
-    def read(self, signal):
-        value = signal.value
-        if not value.is_resolvable:
-            self.check(False, f"{signal._name} is {value}")
-            return None
-        return value.to_unsigned() if isinstance(value, LogicArray) else int(value)
 
     def outputs(self):
         dut = self.dut
@@ -122,9 +104,7 @@ class Bench:
             await self.step()
 
     def close(self):
-        with open(RECORD, "a") as handle:
-            handle.write(json.dumps({"case": self.case, "checks": self.checks, "failures": self.failures}) + "\n")
-        self.dut._log.info("%s: %d results, %d checks, %d failed", self.case, self.results, self.checks, self.failures)
+        super().close(f"{self.results} results, ")
 
     def widths(self, range_pin):
         return self.block.width[RANGES[range_pin]]
