@@ -222,5 +222,10 @@ The architecture was reviewed before design work started, by working concrete ca
      - medium
      - The width is taken modulo 2^16 and the corrected time carries a borrow bit.
      - The walk correction bench's stamps near the wrap (0 to 300 and 65,300 to 65,535) and widths across it, 0 failures in CI of 6f002ab, and the planted fault walk_table_index, caught in that run. Covered.
+   * - R-17
+     - The datasheet had one search serve every range, supply and temperature, one mark at 20 mA everywhere, and a four-cycle walk correction latency.
+     - medium
+     - Search again after range changes and drift; one mark at locked corners; five cycles.
+     - Reading.
 
 Headroom at the ss_cold corner was not shown in the review. The block notes in doc/notes record the threshold voltages at ss and -40 C and the headroom of every stacked device.

@@ -6,7 +6,7 @@ The results of the current release are in the datasheet. This page lists what ea
 
 - The walk table (`make walk-table`, measure/walk_table.csv and the include rtl/walk_table.svh that it generates) gives the width of mark_lo and its leading-edge delay at tt at peaks three to an octave, from 10 uA to 20 mA in the fast range and from 1 uA to 5 mA in the slow range, the TIA core extracted (note "Walk table"). A point whose width does not grow past every point before it is left out, so that each width finds one interval.
 - The input clamp's shunt gates discharge through 800 Ohm instead of 1.25 kOhm, so that the width of mark_lo keeps growing with the peak above 1.6 mA, where it had stopped. The harness starts the shunt gates at 0 V, which the operating point of both ranges needs at ss_cold and ss_cold_bcs with the new resistors (note "Width of mark_lo above the clamp's onset").
-- rtl/walk_correction.sv corrects the TDC's leading stamp of mark_lo by the table's delay at the measured width, with linear interpolation, one result per clock at 200 MHz after four cycles, the width taken modulo 2^16, a borrow bit for the coarse count and a flag for a width off the table (note "Walk correction logic"). Its cocotb bench against a Python reference of the same table and its reset test in Icarus are the command bench walk_correction (rows walk_correction_bench and walk_correction_reset), and the planted fault walk_table_index reads the table one entry off.
+- rtl/walk_correction.sv corrects the TDC's leading stamp of mark_lo by the table's delay at the measured width, with linear interpolation, one result per clock at 200 MHz five cycles after its stamps, the width taken modulo 2^16, a borrow bit for the coarse count and a flag for a width off the table (note "Walk correction logic"). Its cocotb bench against a Python reference of the same table and its reset test in Icarus are the command bench walk_correction (rows walk_correction_bench and walk_correction_reset), and the planted fault walk_table_index reads the table one entry off.
 - The stock OpenROAD flow takes both logic blocks in one run under flow/essrx_logic.sv, on a 300 um die (note "OpenROAD flow of the logic").
 - The walk_compensated bench runs eight fast-range peaks between the table's points at every locked corner and corrects them with the committed table, both as the table gives it in ps and as the block gives it from 5 ps stamps (row walk_compensated_typical at tt, and the figure printed at every corner by the row walk_compensated). `make walk-record` records the residual of a 27 C table of each process over temperature and supply (doc/results/walk_record.md).
 - The model has a delay element in its TIA and post-amplifier fits and a second comparator stage with delay poles fitted to the comparator block on two ramps. The model bench compares both -3 dB bandwidths and the leading-edge delays at 20 and 250 uA with the transistors' (rows model_fast_bandwidth, model_slow_bandwidth and model_delay at every locked corner), and the record moved to measure/model_record.py (note "Model bandwidth and leading-edge delay against the transistors").

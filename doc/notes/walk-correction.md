@@ -16,7 +16,7 @@ rtl/walk_correction.sv takes the TDC's leading and trailing stamps of mark_lo an
 | borrow | out | high when the delay exceeded the leading stamp |
 | off_table | out | high when the width lay below the table's first point or above its last |
 
-The stamps, the strobe and the range are taken on the rising edge of clk. The result of a stamp pair taken at one edge is on the outputs after the fourth edge that follows (a latency of four cycles after the capture, five registers in all), and a strobe in every cycle gives a result in every cycle. Between results the outputs hold the last result and result_valid is low. The reset clears every register at once and is released on the second rising edge after rst_n rises, as in the calibration logic, so stamps in flight at a reset are lost.
+The stamps, the strobe and the range are taken on the rising edge of clk. The result of a stamp pair taken at one edge is on the outputs after the fourth edge that follows, five clock cycles after the cycle in which stamp_valid is high (five registers in all), and a strobe in every cycle gives a result in every cycle. Between results the outputs hold the last result and result_valid is low. The reset clears every register at once and is released on the second rising edge after rst_n rises, as in the calibration logic, so stamps in flight at a reset are lost.
 
 For example, a leading stamp of 100 with a delay of 182 steps gives corrected = 65,454 with borrow high, which is 100 - 182 + 65,536.
 
