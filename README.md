@@ -30,7 +30,7 @@ The figures below come from one `.ci/run` in a clean clone of commit 6f002ab on 
 | Slow range transimpedance | 80.75 kOhm (ss_hot), 61.68 kOhm at the crossing ss_hot_bcs | at least 60 kOhm |
 | Input noise to 1 GHz (.noise estimate, tt) | 107.4 nA | at most 250 nA |
 | Lowest phase margin of every loop | 58.91 deg (ss_cold) | at least 50 deg |
-| Threshold error after calibration (5 mismatch samples a corner) | 1.69 mV | at most 3 mV |
+| Threshold error after calibration in the fast range (5 mismatch samples a corner) | 1.69 mV | at most 3 mV |
 | Leading-edge walk, 20 to 250 uA | 0.43 ns (ss_hot) | at most 1.5 ns |
 | Supply power (tt) | 9.08 mW | at most 24 mW |
 | Highest input under 20 mA (fast) and 5 mA (slow) | 1.249 V (ss_hot) | at most 1.25 V (own row) |
